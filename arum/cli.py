@@ -1,0 +1,118 @@
+import argparse
+import os
+import shlex
+import sys
+
+from . import kits
+from .errors import ArumError, UsageError
+from .sizes import SizesError
+
+
+def kit_argument(parser):
+    parser.add_argument("--kit", required=True, metavar="KIT",
+                        help="process kit: " + " or ".join(kits.names()))
+
+
+def default_sizes(kit):
+    return os.path.join("designs", "sky130" if kit.name == "sky130" else "sg13g2", "sizes.csv")
+
+
+def parse_range(text):
+    try:
+        low, high = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise UsageError(f"--range {text!r} must be LOW:HIGH in volts, such as 0.55:1.15") from None
+    return low, high
+
+
+def command_seed(args):
+    from . import seed
+    kit = kits.get(args.kit)
+    vdd = kit.vdd if args.vdd is None else args.vdd
+    span = kit.range_v if args.range is None else parse_range(args.range)
+    output = args.output or default_sizes(kit)
+    return seed.run(kit, bits=args.bits, vdd=vdd, span=span, output=output,
+                    work=args.work, jobs=args.jobs, command=args.command_line)
+
+
+def command_netlist(args):
+    from . import netlist, sizes
+    kit = kits.get(args.kit)
+    source = args.sizes or default_sizes(kit)
+    cells = sizes.read(source)
+    written = netlist.write_all(cells, args.output, source)
+    print(f"arum netlist: {len(written)} netlists from {source} in {args.output}")
+    return 0
+
+
+def command_layout(args):
+    from . import layout
+    kit = kits.get(args.kit)
+    if not kit.layout:
+        raise UsageError(f"kit {kit.name} has no layout generator in this release; only sky130 is drawn")
+    source = args.sizes or default_sizes(kit)
+    return layout.run(kit, source, args.output, cells=args.cell, core=not args.cells_only)
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="arum",
+        description="Sizing, layout and sign-off of a TIQ flash quantizer.")
+    commands = parser.add_subparsers(dest="command", metavar="COMMAND")
+    commands.required = True
+
+    seed = commands.add_parser("seed", help="square-law seed sizes from extracted device parameters",
+                               description="Extract Vt and k' from ngspice operating points, compute the "
+                                           "strength ratio of every cell and bisect its width ratio "
+                                           "until the simulated threshold meets the target.")
+    kit_argument(seed)
+    seed.add_argument("--bits", type=int, default=5, help="resolution, 2 to 8 (default 5)")
+    seed.add_argument("--vdd", type=float, help="supply in volts (default: the kit's)")
+    seed.add_argument("--range", help="LOW:HIGH, first and last threshold in volts")
+    seed.add_argument("--output", help="sizes file to write (default designs/KIT/sizes.csv)")
+    seed.add_argument("--work", default=os.path.join("runs", "seed"),
+                      help="folder for the ngspice run folders (default runs/seed)")
+    seed.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                      help="ngspice runs at once, one thread each")
+    seed.set_defaults(handler=command_seed)
+
+    net = commands.add_parser("netlist", help="SPICE netlists of every cell and of tiq_core",
+                              description="Render the SPICE netlists of the cells and the core from sizes.csv.")
+    kit_argument(net)
+    net.add_argument("--sizes", help="sizes file (default designs/KIT/sizes.csv)")
+    net.add_argument("--output", default=os.path.join("build", "netlist"))
+    net.set_defaults(handler=command_netlist)
+
+    lay = commands.add_parser("layout", help="Magic layout of every cell and of tiq_core",
+                              description="Render Magic Tcl from sizes.csv and run Magic in batch mode; "
+                                          "GDS goes to build/gds.")
+    kit_argument(lay)
+    lay.add_argument("--sizes", help="sizes file (default designs/KIT/sizes.csv)")
+    lay.add_argument("--output", default="build")
+    lay.add_argument("--cell", type=int, action="append",
+                     help="draw only this cell index (repeatable)")
+    lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core")
+    lay.set_defaults(handler=command_layout)
+    return parser
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = build_parser()
+    args = parser.parse_args(argv)
+    args.command_line = "arum " + " ".join(shlex.quote(a) for a in argv)
+    try:
+        return args.handler(args) or 0
+    except kits.KitError as error:
+        print(f"arum {args.command}: {error}", file=sys.stderr)
+        return 2
+    except SizesError as error:
+        print(f"arum {args.command}: {error}", file=sys.stderr)
+        return 2
+    except ArumError as error:
+        print(f"arum {args.command}: {error}", file=sys.stderr)
+        return error.code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

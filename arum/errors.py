@@ -1,0 +1,11 @@
+class ArumError(Exception):
+    """An error that the command reports in one line and exits with its code."""
+
+    def __init__(self, message, code=1):
+        super().__init__(message)
+        self.code = code
+
+
+class UsageError(ArumError):
+    def __init__(self, message):
+        super().__init__(message, code=2)

@@ -1,0 +1,43 @@
+from . import Corner, Flavour, Kit
+
+NFETS = (
+    Flavour("sky130_fd_pr__nfet_01v8", "n", 0.15, "nfet_01v8"),
+    Flavour("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, "nfet_01v8_lvt"),
+)
+
+# pfet_01v8_lvt has no model bin below L = 0.35 um
+PFETS = (
+    Flavour("sky130_fd_pr__pfet_01v8", "p", 0.15, "pfet_01v8"),
+    Flavour("sky130_fd_pr__pfet_01v8_hvt", "p", 0.15, "pfet_01v8_hvt"),
+    Flavour("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, "pfet_01v8_lvt"),
+)
+
+CORNERS = (
+    Corner("tt", "tt", 27),
+    Corner("ss", "ss", 125),
+    Corner("ff", "ff", -40),
+)
+
+KIT = Kit(
+    name="sky130",
+    vdd=1.8,
+    range_v=(0.55, 1.15),
+    w_min=0.42,
+    w_max=20.0,
+    l_min=0.15,
+    l_max=8.0,
+    grid=0.005,
+    finger_w_max=4.0,
+    nfets=NFETS,
+    pfets=PFETS,
+    model_lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+    sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
+    mismatch_sections={"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
+    corners=CORNERS,
+    temps=(-40, 27, 125),
+    spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
+    model_files=("$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice",),
+    layout=True,
+    extra={"stdcells": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd",
+           "magicrc": "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"},
+)

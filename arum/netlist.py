@@ -1,0 +1,28 @@
+import os
+
+from . import sizes as sizes_file
+from .templates import render
+
+
+def cell_netlist(cell):
+    return render("spice/tiq_cell.spice.j2", cell=cell)
+
+
+def core_netlist(cells, source):
+    order = sizes_file.gray_order(sizes_file.bits_of(cells))
+    return render("spice/tiq_core.spice.j2", cells=cells, order=order, source=source)
+
+
+def write_all(cells, folder, source):
+    os.makedirs(folder, exist_ok=True)
+    written = []
+    for cell in cells:
+        path = os.path.join(folder, f"{cell.name}.spice")
+        with open(path, "w") as handle:
+            handle.write(cell_netlist(cell))
+        written.append(path)
+    path = os.path.join(folder, "tiq_core.spice")
+    with open(path, "w") as handle:
+        handle.write(core_netlist(cells, source))
+    written.append(path)
+    return written
