@@ -26,10 +26,10 @@ def parse_range(text):
 
 
 def command_seed(args):
-    from . import seed
     kit = kits.get(args.kit)
     vdd = kit.vdd if args.vdd is None else args.vdd
     span = kit.range_v if args.range is None else parse_range(args.range)
+    from . import seed
     output = args.output or default_sizes(kit)
     return seed.run(kit, bits=args.bits, vdd=vdd, span=span, output=output,
                     work=args.work, jobs=args.jobs, command=args.command_line)

@@ -1,0 +1,52 @@
+import re
+
+from arum import netlist, sizes
+from conftest import plain_cells
+
+
+def test_cell_devices_follow_sizes():
+    cells = plain_cells()
+    cells[0] = cells[0].__class__(**{**cells[0].__dict__, "nfet": "sky130_fd_pr__nfet_01v8_lvt",
+                                     "pfet": "sky130_fd_pr__pfet_01v8_hvt", "wp_um": 0.42, "fingers_p": 1})
+    text = netlist.cell_netlist(cells[0])
+    devices = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert [d[0] for d in devices] == ["xn1", "xp1", "xn2", "xp2"]
+    assert devices[0][1:5] == ["mid", "vin", "vss", "vss"]
+    assert devices[1][1:5] == ["mid", "vin", "vddq", "vddq"]
+    assert devices[2][1:5] == ["t", "mid", "vss", "vss"]
+    assert devices[3][1:5] == ["t", "mid", "vddq", "vddq"]
+    assert devices[0][5] == devices[2][5] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert devices[1][5] == devices[3][5] == "sky130_fd_pr__pfet_01v8_hvt"
+    assert "w=0.42" in devices[1] and "l=0.15" in devices[1]
+    assert ".subckt tiq_cell_01 vin t vddq vss" in text
+
+
+def test_fingers_in_netlist():
+    cell = plain_cells()[30]
+    text = netlist.cell_netlist(cell)
+    assert cell.wp_um > 8
+    assert f"nf={cell.fingers_p}" in text and cell.fingers_p == 3
+
+
+def test_core_instances_every_cell_once():
+    cells = plain_cells()
+    text = netlist.core_netlist(cells, "test case")
+    header = re.search(r"^\.subckt tiq_core (.*)$", text, re.M).group(1).split()
+    assert header == ["vin"] + [f"t{k}" for k in range(1, 32)] + ["vddq", "vss"]
+    instances = re.findall(r"^xc(\d\d) vin t(\d+) vddq vss tiq_cell_(\d\d)$", text, re.M)
+    assert [int(i[0]) for i in instances] == sizes.gray_order(5)
+    assert all(int(a) == int(b) == int(c) for a, b, c in instances)
+    assert text.count(".subckt tiq_cell_") == 31
+
+
+def test_no_multiplier_on_own_subcircuits():
+    text = netlist.core_netlist(plain_cells(), "test case")
+    for line in text.splitlines():
+        if line.startswith("x"):
+            assert not re.search(r"\bm\s*=", line), line
+
+
+def test_write_all(tmp_path):
+    written = netlist.write_all(plain_cells(), tmp_path, "test case")
+    assert len(written) == 32
+    assert (tmp_path / "tiq_cell_31.spice").exists()
