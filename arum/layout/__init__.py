@@ -1,0 +1,164 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import sizes as sizes_file
+from ..errors import ArumError
+from ..templates import render
+from . import column, magic, row
+from .devices import DeviceGeometry, check_drawn, spec
+from .geometry import Rect, microns
+
+WORKERS = 4
+WIDTH_TOLERANCE = 0.005
+
+
+class LayoutError(ArumError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def device_specs(kit, cell):
+    """The nfet and the pfet of one cell, each finger no wider than the kit allows."""
+    result = []
+    for polarity, flavour, width, length, fingers in (
+            ("n", cell.nfet, cell.wn_um, cell.ln_um, cell.fingers_n),
+            ("p", cell.pfet, cell.wp_um, cell.lp_um, cell.fingers_p)):
+        known = kit.flavour(flavour)
+        if known.polarity != polarity:
+            raise LayoutError(f"{cell.name}: {flavour} is not an {polarity}fet")
+        if fingers < 1 or width / fingers > kit.finger_w_max + 1e-9:
+            raise LayoutError(f"{cell.name}: {flavour} W = {width} um in {fingers} fingers is over "
+                              f"{kit.finger_w_max} um a finger")
+        if length < known.l_min - 1e-9 or width < kit.w_min - 1e-9:
+            raise LayoutError(f"{cell.name}: {flavour} {width}/{length} is under the kit's least size")
+        result.append(spec(known.name, polarity, width, length, fingers))
+    return tuple(result)
+
+
+class Layout:
+    def __init__(self, kit, cells, output_dir):
+        self.kit = kit
+        self.cells = cells
+        self.output = output_dir
+        self.mag_dir = os.path.abspath(os.path.join(output_dir, "mag"))
+        self.gds_dir = os.path.abspath(os.path.join(output_dir, "gds"))
+        self.run_dir = os.path.abspath(os.path.join(output_dir, "layout"))
+        self.specs = {cell.cell: device_specs(kit, cell) for cell in cells}
+        self.devices = {}
+        self.columns = {}
+        self.height = None
+
+    def gds(self, name):
+        return os.path.join(self.gds_dir, f"{name}.gds")
+
+    def probe(self):
+        """Generate every distinct device once and read its geometry back."""
+        os.makedirs(self.mag_dir, exist_ok=True)
+        os.makedirs(self.gds_dir, exist_ok=True)
+        unique = sorted({item for pair in self.specs.values() for item in pair},
+                        key=lambda d: (d.flavour, d.finger_um, d.l_um, d.nf))
+        text = magic.run(self.kit, render("magic/probe.tcl.j2", devices=unique, mag_dir=self.mag_dir),
+                         os.path.join(self.run_dir, "devices"))
+        names = {}
+        for line in text.splitlines():
+            if line.startswith("arum device "):
+                _, _, index, name = line.split()
+                names[int(index)] = name
+        for index, device in enumerate(unique):
+            if index not in names:
+                raise LayoutError(f"the generator gave no cell for {device}")
+            path = os.path.join(self.mag_dir, names[index] + ".mag")
+            try:
+                self.devices[device] = DeviceGeometry(device, names[index], path)
+            except (OSError, KeyError, ValueError) as error:
+                raise LayoutError(f"{names[index]}: cannot read the generated device ({error})") from None
+        for cell in self.cells:
+            n, p = self.specs[cell.cell]
+            for device, width in ((n, cell.wn_um), (p, cell.wp_um)):
+                error = check_drawn(device, self.devices[device], width)
+                if error > WIDTH_TOLERANCE:
+                    say(f"arum layout: note: {cell.name} {device.flavour} is drawn "
+                        f"{error * 100:.1f}% wider than {width} um (fingers on a 10 nm grid)")
+        needs = [column.height_need(*self.geometry(cell)) for cell in self.cells]
+        self.height = column.snap(max(max(needs), row.least_height()))
+
+    def geometry(self, cell):
+        n, p = self.specs[cell.cell]
+        return self.devices[n], self.devices[p]
+
+    def draw_cell(self, cell):
+        drawn = column.build(cell.name, *self.geometry(cell), self.height)
+        self.write(drawn.name, drawn.shapes, drawn.placements, drawn.labels,
+                   Rect(0, 0, drawn.width, drawn.height))
+        self.columns[cell.cell] = drawn
+        return drawn
+
+    def draw_row(self, name, order):
+        missing = [k for k in order if k not in self.columns]
+        if missing:
+            raise LayoutError(f"{name}: cells {missing} are not drawn")
+        drawn = row.build(name, [self.columns[k] for k in order], order)
+        self.write(name, drawn.shapes, drawn.placements, drawn.labels,
+                   Rect(0, 0, drawn.width, drawn.height))
+        return drawn
+
+    def write(self, name, shapes, placements, labels, bbox):
+        script = render("magic/cell.tcl.j2", cell_name=name, shapes=shapes, placements=placements,
+                        labels=labels, bbox=bbox, mag_dir=self.mag_dir, gds=self.gds(name))
+        magic.run(self.kit, script, os.path.join(self.run_dir, name),
+                  outputs=[self.gds(name), os.path.join(self.mag_dir, name + ".mag")])
+
+    def draw_cells(self, numbers):
+        by_number = {cell.cell: cell for cell in self.cells}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = [(k, pool.submit(self.draw_cell, by_number[k])) for k in numbers]
+            failures = []
+            for k, future in futures:
+                try:
+                    drawn = future.result()
+                except ArumError as error:
+                    failures.append(error)
+                    say(f"arum layout: tiq_cell_{k:02d} failed")
+                    continue
+                say(f"arum layout: {drawn.name} {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um")
+        if failures:
+            raise failures[0]
+
+
+def area_um2(drawn):
+    return microns(drawn.width) * microns(drawn.height)
+
+
+def run(kit, sizes_path, output_dir, cells=None, core=True, rows=None):
+    cells_all = sizes_file.read(sizes_path)
+    numbers = [c.cell for c in cells_all]
+    if cells:
+        unknown = [k for k in cells if k not in numbers]
+        if unknown:
+            raise LayoutError(f"{sizes_path} has no cell {unknown[0]}")
+        chosen = sorted(set(cells))
+    else:
+        chosen = numbers
+    layout = Layout(kit, cells_all, output_dir)
+    say(f"arum layout: {len(chosen)} cells from {sizes_path}")
+    layout.probe()
+    say(f"arum layout: common height {microns(layout.height):.2f} um")
+    layout.draw_cells(chosen)
+    for name, order in (rows or {}).items():
+        drawn = layout.draw_row(name, order)
+        say(f"arum layout: {name} {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um")
+    if not core:
+        return 0
+    if chosen != numbers:
+        say("arum layout: tiq_core is drawn only with every cell; not drawn")
+        return 0
+    order = sizes_file.gray_order(sizes_file.bits_of(cells_all))
+    drawn = layout.draw_row("tiq_core", order)
+    say(f"arum layout: tiq_core {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um, "
+        f"straps {microns(drawn.strap):.2f} um wide")
+    say(f"tiq_core area {area_um2(drawn):.1f} um2")
+    return 0
