@@ -8,6 +8,9 @@ from ..kits import expand
 TIMEOUT_S = 600
 DONE = "arum done"
 
+# magic reports these and carries on, which would leave a cell without its devices
+FAULTS = ("couldn't be read", "Unrecognized layer", "arum error:")
+
 
 class MagicError(ArumError):
     pass
@@ -46,11 +49,14 @@ def run(kit, script_text, folder, outputs=()):
     with open(log, errors="replace") as handle:
         text = handle.read()
     missing = [path for path in outputs if not os.path.exists(path) or os.path.getsize(path) == 0]
-    if result.returncode != 0 or DONE not in text or missing:
+    faults = [line for line in text.splitlines() if any(f in line for f in FAULTS)]
+    if result.returncode != 0 or DONE not in text or missing or faults:
         reason = []
         if result.returncode != 0:
             reason.append(f"exit {result.returncode}")
-        if DONE not in text:
+        if faults:
+            reason.append(faults[0].strip())
+        elif DONE not in text:
             reason.append("the script did not finish")
         if missing:
             reason.append("no " + ", ".join(os.path.basename(p) for p in missing))

@@ -9,6 +9,7 @@ STRAP_SPACE = U(1.6)
 STRAP_MIN = U(5.0)
 STRAP_PIN = U(2.0)
 VIA4_INSET = U(0.12)
+VIA4_GAP = U(0.25)
 
 VIN_BUS = (U(0.8), U(1.3))
 VIA2 = U(0.28)
@@ -68,8 +69,10 @@ def build(name, columns, numbers):
     x = 0
     vin_lines = []
     t_lines = []
+    spans = []
     for column, number in zip(columns, numbers):
         placements.append(Placement(column.name, f"xc{number:02d}", x, 0))
+        spans.append((x, x + column.width))
         vin_lines.append((x + column.vin_x[0], x + column.vin_x[1]))
         t_lines.append((x + column.t_x[0], x + column.t_x[1]))
         x += column.width
@@ -79,12 +82,13 @@ def build(name, columns, numbers):
     if strap < STRAP_MIN:
         raise ValueError(f"{name}: height {height} leaves straps narrower than 5 um")
 
-    # supply straps on met4 and met5, stitched by via4 along their length
+    # supply straps on met4 and met5, stitched by a via4 block over every column
     bands = {"vss": (0, strap), "vddq": (height - strap, height)}
     for low, high in bands.values():
         paint("metal4", Rect(0, low, width, high))
         paint("metal5", Rect(0, low, width, high))
-        paint("via4", Rect(VIA4_INSET, low + VIA4_INSET, width - VIA4_INSET, high - VIA4_INSET))
+        for left, right in spans:
+            paint("via4", Rect(left + VIA4_GAP, low + VIA4_INSET, right - VIA4_GAP, high - VIA4_INSET))
 
     # via stacks from the met1 rails up to met4
     for keepouts, flip in ((vin_lines, False), (t_lines, True)):

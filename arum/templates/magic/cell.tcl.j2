@@ -1,3 +1,4 @@
+if {[catch {
 drc off
 snap internal
 addpath {{ mag_dir }}
@@ -22,5 +23,9 @@ property FIXED_BBOX "{{ bbox.values() }}"
 gds write {{ gds }}
 cd {{ mag_dir }}
 save {{ cell_name }}
-puts "arum done"
+} problem]} {
+    puts "arum error: $problem"
+} else {
+    puts "arum done"
+}
 quit -noprompt

@@ -1,3 +1,4 @@
+if {[catch {
 drc off
 snap internal
 {% for device in devices %}
@@ -6,5 +7,9 @@ load $name
 save {{ mag_dir }}/$name
 puts "arum device {{ loop.index0 }} $name"
 {% endfor %}
-puts "arum done"
+} problem]} {
+    puts "arum error: $problem"
+} else {
+    puts "arum done"
+}
 quit -noprompt
