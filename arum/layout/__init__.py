@@ -1,5 +1,4 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import sizes as sizes_file
@@ -7,14 +6,10 @@ from ..errors import ArumError
 from ..templates import render
 from . import column, magic, row
 from .devices import DeviceGeometry, check_drawn, spec
-from .geometry import Rect, microns
+from .geometry import LayoutError, Rect, microns
 
 WORKERS = 4
 WIDTH_TOLERANCE = 0.005
-
-
-class LayoutError(ArumError):
-    pass
 
 
 def say(text):

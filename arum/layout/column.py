@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .geometry import Label, Placement, Rect, Shape, box, bounding, units
+from .geometry import Label, LayoutError, Placement, Rect, Shape, box, bounding, units
 
 U = units
 
@@ -11,17 +11,16 @@ TAP_DIFF = (U(0.18), U(0.47))
 TAP_END = U(0.12)
 
 # spacings of the layers that meet between inverters and across abutted columns
-SPACING = {"diff": U(0.27), "li": U(0.17), "metal1": U(0.14), "metal2": U(0.14), "poly": U(0.21)}
+SPACING = {"diff": U(0.27), "li": U(0.17), "metal1": U(0.14), "metal2": U(0.14)}
 
-# implants keep half their 0.38 um spacing inside the column edge, so any two columns abut;
-# the select implants grow 0.125 um around diffusion
+# implant edges stay half their 0.38 um spacing inside the column, so that columns of any
+# flavours abut. magic grows the select implants 0.125 um around diffusion.
 IMPLANT_EDGE = U(0.19)
 SELECT_OVER_DIFF = U(0.125)
 DIFF_EDGE = IMPLANT_EDGE + SELECT_OVER_DIFF
 
 LI = U(0.17)
 LI_SPACE = U(0.17)
-M1_SPACE = U(0.14)
 PAD = U(0.26)
 PAD_TALL = U(0.32)
 BAR = U(0.32)
@@ -64,13 +63,11 @@ class Column:
     labels: list
     vin_x: tuple
     t_x: tuple
-    y_gap: int
 
 
 def lower_need(n):
     """Height from the cell bottom to the nfet centre."""
-    tap_li_top = TAP_CONTACT[1]
-    need = tap_li_top + LI_SPACE - min(p.li.y1 for p in n.pads)
+    need = TAP_CONTACT[1] + LI_SPACE - min(p.li.y1 for p in n.pads)
     need = max(need, TAP_DIFF[1] + PC_TO_TAP - min(p.contact.y1 for p in n.pads))
     need = max(need, TAP_DIFF[1] + POLY_TO_TAP - n.poly.y1)
     need = max(need, TAP_DIFF[1] + DIFF_TO_TAP - n.diff.y1)
@@ -113,7 +110,7 @@ def build(name, n, p, height):
     yn = lower_need(n)
     yp = height - upper_need(p)
     if yp - yn < gap_need(n, p):
-        raise ValueError(f"{name}: height {height} is below the column's need")
+        raise LayoutError(f"{name}: the common height is below the column's own need")
 
     shapes = []
     placements = []
@@ -127,14 +124,13 @@ def build(name, n, p, height):
     y_gap = (n_top + p_bottom) // 2
 
     inverters = [Inverter(n, p), Inverter(n, p)]
-    x = 0
     previous = None
     for index, inverter in enumerate(inverters):
         left = spine_offset(inverter)
         if previous is None:
             c0 = max(DIFF_EDGE - (min(n.diff.x1 - n.column_x(0), p.diff.x1 - p.column_x(0))),
                      SPACING["li"] // 2 + left + LI // 2,
-                     SPACING["metal2"] // 2 + left + PAD // 2 + U(0.055))
+                     SPACING["metal2"] // 2 + left + PAD // 2)
         else:
             c0 = previous_right(previous) + clearance(previous, inverter)
         c0 = snap(c0)
@@ -170,7 +166,7 @@ def build(name, n, p, height):
     well_bottom = max(well_bottom, yn + n.diff.y2 + NDIFF_TO_NWELL)
     paint("nwell", Rect(0, well_bottom, width, height))
 
-    for index, inverter in enumerate(inverters):
+    for inverter in inverters:
         route_inverter(inverter, yn, yp, y_gap, height, paint)
 
     first, second = inverters
@@ -203,11 +199,12 @@ def build(name, n, p, height):
     labels.append(Label("vss", "metal1", Rect(0, 0, width, RAIL), 4))
 
     return Column(name, width, height, shapes, placements, labels,
-                  (x_in - PAD // 2, x_in + PAD // 2), (x_t - PAD // 2, x_t + PAD // 2), y_gap)
+                  (x_in - PAD // 2, x_in + PAD // 2), (x_t - PAD // 2, x_t + PAD // 2))
 
 
 def spine_offset(inverter):
     """Distance from the first source column to the gate spine."""
+    # interleaved gate contacts need the spine beside the device, from the lower bar to the upper
     if inverter.interleaved:
         return LI // 2 + LI_SPACE + LI // 2 + U(0.03)
     return 0
@@ -244,7 +241,7 @@ def route_inverter(inverter, yn, yp, y_gap, height, paint):
     n, p = inverter.n, inverter.p
     spine = inverter.spine
 
-    # source and drain columns of the nfet
+    # even columns are sources, so the first column never meets the gate pad in the gap
     for k, x in enumerate(inverter.columns_n):
         metal = n.column_metal[k]
         half = (metal.x2 - metal.x1) // 2

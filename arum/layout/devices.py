@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .geometry import Rect, bounding, units
+from .geometry import Rect, bounding
 from .mag import read_layers
 
 GATES = ("nmos", "nmoslvt", "pmos", "pmoslvt", "pmoshvt")
@@ -92,6 +92,3 @@ class DeviceGeometry:
 def check_drawn(spec, geometry, width_um):
     drawn = geometry.finger_drawn_um * spec.nf
     return abs(drawn - width_um) / width_um
-
-
-__all__ = ["DeviceSpec", "DeviceGeometry", "spec", "finger_width", "units", "check_drawn"]

@@ -1,7 +1,13 @@
 from dataclasses import dataclass
 
+from ..errors import ArumError
+
 # magic internal units on sky130 (magscale 1 2): 5 nm
 UNIT_UM = 0.005
+
+
+class LayoutError(ArumError):
+    pass
 
 
 def units(value_um):
