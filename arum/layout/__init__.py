@@ -5,11 +5,14 @@ from .. import sizes as sizes_file
 from ..errors import ArumError
 from ..templates import render
 from . import column, magic, row
-from .devices import DeviceGeometry, check_drawn, spec
+from .devices import DeviceGeometry, drawn_errors, spec
 from .geometry import LayoutError, Rect, microns
 
 WORKERS = 4
-WIDTH_TOLERANCE = 0.005
+
+# lvs compares sizes within 1%
+NOTE_ABOVE = 0.002
+LVS_TOLERANCE = 0.01
 
 
 def say(text):
@@ -71,13 +74,22 @@ class Layout:
                 self.devices[device] = DeviceGeometry(device, names[index], path)
             except (OSError, KeyError, ValueError) as error:
                 raise LayoutError(f"{names[index]}: cannot read the generated device ({error})") from None
+        refused = []
         for cell in self.cells:
             n, p = self.specs[cell.cell]
-            for device, width in ((n, cell.wn_um), (p, cell.wp_um)):
-                error = check_drawn(device, self.devices[device], width)
-                if error > WIDTH_TOLERANCE:
-                    say(f"arum layout: note: {cell.name} {device.flavour} is drawn "
-                        f"{error * 100:.1f}% wider than {width} um (fingers on a 10 nm grid)")
+            for device, width, length in ((n, cell.wn_um, cell.ln_um), (p, cell.wp_um, cell.lp_um)):
+                geometry = self.devices[device]
+                for what, error, drawn in zip(("W", "L"), drawn_errors(geometry, width, length),
+                                              (geometry.finger_drawn_um * device.nf, geometry.length_drawn_um)):
+                    text = (f"{cell.name} {device.flavour} {what} is drawn {drawn:g} um, "
+                            f"{error * 100:.1f}% off the sizes")
+                    if error >= LVS_TOLERANCE:
+                        refused.append(text)
+                    elif error > NOTE_ABOVE:
+                        say(f"arum layout: note: {text}")
+        if refused:
+            raise LayoutError("the kit's generator draws L and W a finger on a 10 nm grid, and LVS "
+                              "allows 1%: " + "; ".join(refused))
         needs = [column.height_need(*self.geometry(cell)) for cell in self.cells]
         self.height = column.snap(max(max(needs), row.least_height()))
 

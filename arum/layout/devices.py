@@ -25,13 +25,13 @@ class DeviceSpec:
         return f"sky130::{self.flavour}"
 
 
-def finger_width(width_um, fingers):
-    # the generator centres each finger, so it rounds the finger up to 10 nm
-    return round(width_um / fingers + 0.004999, 2)
+def to_grid(value_um):
+    # the generator centres every gate, so it rounds its length and width up to 10 nm
+    return round(value_um + 0.004999, 2)
 
 
 def spec(flavour, polarity, width_um, length_um, fingers):
-    return DeviceSpec(flavour, polarity, finger_width(width_um, fingers), round(length_um, 3), fingers)
+    return DeviceSpec(flavour, polarity, to_grid(width_um / fingers), to_grid(length_um), fingers)
 
 
 @dataclass
@@ -80,6 +80,11 @@ class DeviceGeometry:
         return self.diff.height * 0.005
 
     @property
+    def length_drawn_um(self):
+        gates = [r for name in GATES for r in self.layers.get(name, [])]
+        return max(r.width for r in gates) * 0.005
+
+    @property
     def interleaved(self):
         # short multi-finger devices get their gate contacts alternately at top and bottom
         fingers_with_both = len(self.top_pads) == self.spec.nf and len(self.bottom_pads) == self.spec.nf
@@ -89,6 +94,7 @@ class DeviceGeometry:
         return self.columns[index].cx
 
 
-def check_drawn(spec, geometry, width_um):
-    drawn = geometry.finger_drawn_um * spec.nf
-    return abs(drawn - width_um) / width_um
+def drawn_errors(geometry, width_um, length_um):
+    """Relative differences of the drawn total width and length from the sizes."""
+    width = geometry.finger_drawn_um * geometry.spec.nf
+    return abs(width - width_um) / width_um, abs(geometry.length_drawn_um - length_um) / length_um
