@@ -41,7 +41,6 @@ class Layout:
     def __init__(self, kit, cells, output_dir):
         self.kit = kit
         self.cells = cells
-        self.output = output_dir
         self.mag_dir = os.path.abspath(os.path.join(output_dir, "mag"))
         self.gds_dir = os.path.abspath(os.path.join(output_dir, "gds"))
         self.run_dir = os.path.abspath(os.path.join(output_dir, "layout"))

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .column import PIN, RAIL
-from .geometry import Label, Placement, Rect, Shape, box, units
+from .geometry import Label, LayoutError, Placement, Rect, Shape, box, units
 
 U = units
 
@@ -80,7 +80,7 @@ def build(name, columns, numbers):
 
     strap = (height - STRAP_SPACE) // 2 // 2 * 2
     if strap < STRAP_MIN:
-        raise ValueError(f"{name}: height {height} leaves straps narrower than 5 um")
+        raise LayoutError(f"{name}: the row height leaves straps narrower than 5 um")
 
     # supply straps on met4 and met5, stitched by a via4 block over every column
     bands = {"vss": (0, strap), "vddq": (height - strap, height)}
