@@ -16,7 +16,8 @@ SHEETS = os.path.join("sky130A", "libs.tech", "ngspice", "r+c", "res_typical__ca
 
 PORTS = ["vin"] + [f"t{k}" for k in range(1, 32)] + ["vddq", "vss"]
 
-# signoff's extraction folder; its flat.res.ext holds the node coordinates that the netlist leaves out
+# the netlist has no node at the far pin, so the node coordinates are read from flat.res.ext in
+# signoff's extraction folder
 RC_FOLDER = os.path.join(ROOT, "build", "signoff", "layout_flavours.extract.tiq_core", "cells", "tiq_core", "rc")
 
 
