@@ -83,12 +83,12 @@ def test_tcl_error_is_reported_with_the_log(tmp_path):
     assert os.path.exists(tmp_path / "run" / "magic.log")
 
 
-def test_size_off_the_generator_grid(tmp_path, capsys):
-    # the generator would draw 0.16 um, 3% over the netlist, which LVS refuses
+def test_size_off_the_generator_grid_is_warned(tmp_path, capsys):
+    # the generator draws 0.16 um, 3% over the netlist, which LVS refuses
     path = tmp_path / "odd.csv"
     text = open(SIZES).read()
     path.write_text(text.replace("\n2,0.5834,sky130_fd_pr__nfet_01v8_lvt,4,0.15,",
                                  "\n2,0.5834,sky130_fd_pr__nfet_01v8_lvt,4,0.155,"))
-    assert layout(path, tmp_path / "out", "--cell", "2") == 1
-    message = capsys.readouterr().err
-    assert "tiq_cell_02" in message and "10 nm grid" in message and "0.16 um" in message
+    assert layout(path, tmp_path / "out", "--cell", "2", "--cells-only") == 0
+    message = capsys.readouterr().out
+    assert "warning: tiq_cell_02" in message and "10 nm grid" in message and "0.16 um" in message

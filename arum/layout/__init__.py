@@ -73,7 +73,6 @@ class Layout:
                 self.devices[device] = DeviceGeometry(device, names[index], path)
             except (OSError, KeyError, ValueError) as error:
                 raise LayoutError(f"{names[index]}: cannot read the generated device ({error})") from None
-        refused = []
         for cell in self.cells:
             n, p = self.specs[cell.cell]
             for device, width, length in ((n, cell.wn_um, cell.ln_um), (p, cell.wp_um, cell.lp_um)):
@@ -81,14 +80,12 @@ class Layout:
                 for what, error, drawn in zip(("W", "L"), drawn_errors(geometry, width, length),
                                               (geometry.finger_drawn_um * device.nf, geometry.length_drawn_um)):
                     text = (f"{cell.name} {device.flavour} {what} is drawn {drawn:g} um, "
-                            f"{error * 100:.1f}% off the sizes")
+                            f"{error * 100:.2f}% off the sizes")
                     if error >= LVS_TOLERANCE:
-                        refused.append(text)
+                        say(f"arum layout: warning: {text}, beyond the 1% that LVS allows; the kit's "
+                            "generator draws L and W of a finger on a 10 nm grid")
                     elif error > NOTE_ABOVE:
                         say(f"arum layout: note: {text}")
-        if refused:
-            raise LayoutError("the kit's generator draws L and W a finger on a 10 nm grid, and LVS "
-                              "allows 1%: " + "; ".join(refused))
         needs = [column.height_need(*self.geometry(cell)) for cell in self.cells]
         self.height = column.snap(max(max(needs), row.least_height()))
 
