@@ -62,24 +62,24 @@ def deck(kit, vdd, flavours, name, corner="tt", temp=27):
     for flavour in flavours:
         for l_um in lengths(kit, flavour):
             bins.check(kit, flavour.name, WIDTH_UM, l_um, 1)
-            name = tag(len(devices))
-            devices.append((name, flavour, l_um))
+            label = tag(len(devices))
+            devices.append((label, flavour, l_um))
             size = geometry(kit, WIDTH_UM, l_um)
             if flavour.polarity == "n":
-                body.append(f"v{name} d{name} 0 {vdd:g}")
-                body.append(f"x{name} d{name} vg 0 0 {flavour.name} {size}")
+                body.append(f"v{label} d{label} 0 {vdd:g}")
+                body.append(f"x{label} d{label} vg 0 0 {flavour.name} {size}")
             else:
-                body.append(f"v{name} d{name} 0 0")
-                body.append(f"x{name} d{name} vgp vdd vdd {flavour.name} {size}")
+                body.append(f"v{label} d{label} 0 0")
+                body.append(f"x{label} d{label} vgp vdd vdd {flavour.name} {size}")
 
     body += [".control", "set numdgt=10", f"dc vg 0 {vdd:g} {STEP_V:g}",
              "let vgs = v(vg)",
              "print " + " ".join(f"vgs[{j}]" for j in range(points))]
     needs = [f"vgs[{j}]" for j in range(points)]
-    for name, flavour, l_um in devices:
-        body.append(f"let id{name} = abs(i(v{name}))")
-        body.append("print " + " ".join(f"id{name}[{j}]" for j in range(points)))
-        needs += [f"id{name}[{j}]" for j in range(points)]
+    for label, flavour, l_um in devices:
+        body.append(f"let id{label} = abs(i(v{label}))")
+        body.append("print " + " ".join(f"id{label}[{j}]" for j in range(points)))
+        needs += [f"id{label}[{j}]" for j in range(points)]
     body += [".endc", ".end", ""]
     return spice.Deck(name, "\n".join(body), tuple(needs)), devices
 
@@ -93,6 +93,9 @@ def fit(vgs, current, label):
 
     chosen = None
     for _ in range(FIT_ROUNDS):
+        if not (vgs[0] <= vt + WINDOW_V[0] and vt + WINDOW_V[1] <= vgs[-1] + 1e-9):
+            raise ExtractError(f"{label}: the fit window Vt + {WINDOW_V[0]:g} V to Vt + {WINDOW_V[1]:g} V "
+                               f"at Vt = {vt:.3f} V leaves the {vgs[0]:g} V to {vgs[-1]:g} V sweep")
         mask = (vgs >= vt + WINDOW_V[0] - 1e-12) & (vgs <= vt + WINDOW_V[1] + 1e-12)
         if mask.sum() < 10:
             raise ExtractError(f"{label}: only {int(mask.sum())} sweep points between Vt + "
@@ -131,7 +134,7 @@ def extract(kit, vdd, work, corner="tt", temp=27, jobs=1):
             kp = 2 * slope ** 2 * l_um / WIDTH_UM
             if not (math.isfinite(vt) and math.isfinite(kp) and kp > 0):
                 raise ExtractError(f"{label}: fit gave Vt {vt} and k' {kp}")
-            table[(flavour.name, l_um)] = Params(flavour.name, flavour.polarity, l_um, vt, kp)
+            table[(flavour.name, l_um)] = Params(flavour.name, flavour.polarity, l_um, float(vt), float(kp))
     return table
 
 

@@ -6,13 +6,17 @@ from dataclasses import dataclass, field, replace
 
 from . import bins, devices, spice
 from . import sizes as sizes_file
-from .errors import UsageError
+from .errors import ArumError, UsageError
 from .netlist import cell_netlist
 
 TOLERANCE_LSB = 0.1
 ROUNDS = 24
 SWEEP_STEP_V = 0.00025
 STEP_LIMIT = 1.5
+
+
+class SeedError(ArumError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -70,6 +74,8 @@ def check_inputs(kit, bits, vdd, span, jobs):
 
 
 def check_reach(points, vdd, nfet, pfet):
+    # the least Vt over the reference lengths, because Vtn at 0.15 um (about 0.62 V) lies above
+    # targets that a wide short nfet reaches in simulation
     vtn = min(nfet.at(l).vt for l in nfet.lengths)
     vtp = min(pfet.at(l).vt for l in pfet.lengths)
     for index, target in enumerate(points, start=1):
@@ -83,7 +89,7 @@ def check_reach(points, vdd, nfet, pfet):
 
 @dataclass
 class Search:
-    """Secant search of one cell's width ratio x = ln(Wp/Wn) at fixed lengths."""
+    """Secant search of one cell's width ratio x = ln(Wp/Wn)."""
     cell: int
     target: float
     ln: float
@@ -195,8 +201,9 @@ class Seeder:
     def hold(self, search):
         """Hold the stronger device just past a step in the threshold and trim the weaker one instead.
 
-        The threshold jumps where the finger count or the model bin of the stronger device changes,
-        by up to 0.4 LSB, and the target can fall inside the jump."""
+        The threshold steps where the finger count of the stronger device changes (8 mV for a
+        pfet_01v8 going from 12 um in three fingers to 12.005 um in four), so a target can fall inside
+        the step and no width of the stronger device alone reaches it."""
         if search.fixed is not None or not (search.low and search.high):
             return False
         if search.high[0] > 0:
@@ -250,12 +257,12 @@ class Seeder:
 
         if search.low and search.high:
             (x0, e0), (x1, e1) = search.low, search.high
-            edge = self.finger_edge(search)
-            if edge is not None:
-                search.x = edge
-                return
-            if self.finger_edge(search, tried=True) is not None:
-                if not self.hold(search):
+            sides = self.finger_sides(search)
+            if sides:
+                untried = [side for side, seen in sides if not seen]
+                if untried:
+                    search.x = untried[0]
+                elif not self.hold(search):
                     search.stuck = "the target falls in the threshold step at a finger count change"
                 return
             if len(search.moved) >= 3 and len(set(search.moved[-3:])) == 1:
@@ -290,31 +297,27 @@ class Seeder:
                 return
         search.x = proposal
 
-    def finger_edge(self, search, tried=False):
-        """The untried size on either side of a finger count change inside the bracket.
-
-        With tried set, the edge is returned only when both sides of it have been simulated."""
+    def finger_sides(self, search):
+        """Both sizes at a finger count change inside the bracket, with whether each was simulated."""
         if search.fixed is not None:
             return None
-        ends = [self.widths(search.low[0]), self.widths(search.high[0])]
-        role = 1 if search.high[0] > 0 and search.low[0] >= 0 else 0 if search.high[0] <= 0 else None
-        if role is None:
+        ends = (search.low[0], search.high[0])
+        if min(ends) >= 0:
+            index = 1
+        elif max(ends) <= 0:
+            index = 0
+        else:
             return None
-        varying = sorted(end[role] for end in ends)
+        varying = sorted(self.widths(x)[index] for x in ends)
         counts = [sizes_file.fingers(w, self.kit.finger_w_max) for w in varying]
         if counts[1] - counts[0] != 1:
             return None
         below = self.kit.snap(counts[0] * self.kit.finger_w_max)
-        above = self.kit.snap(below + self.kit.grid)
-        fixed = self.kit.w_min
-        candidates = [(fixed, below) if role else (below, fixed), (fixed, above) if role else (above, fixed)]
-        known = [(wn, wp, search.ln, search.lp) in search.tried for wn, wp in candidates]
-        if tried:
-            return 0.0 if all(known) else None
-        for (wn, wp), seen in zip(candidates, known):
-            if not seen:
-                return math.log(wp / wn)
-        return None
+        sides = []
+        for width in (below, self.kit.snap(below + self.kit.grid)):
+            wn, wp = (self.kit.w_min, width) if index else (width, self.kit.w_min)
+            sides.append((math.log(wp / wn), (wn, wp, search.ln, search.lp) in search.tried))
+        return sides
 
     def nudge(self, search, item, error):
         grid = self.kit.grid
@@ -341,6 +344,17 @@ class Seeder:
             if (wn, wp, search.ln, search.lp) not in search.tried:
                 return x
         return None
+
+
+def check_template(kit):
+    """Stop when the cell template would write sizes that the kit's models read in other units."""
+    unit = kit.extra.get("geometry_unit", "")
+    probe = sizes_file.CellSize(1, 0.0, kit.base_nfet.name, 0.5, 0.25, 1, kit.base_pfet.name, 0.5, 0.25, 1, 0.0)
+    text = cell_netlist(probe)
+    if f"w=0.5{unit} " not in text or f"l=0.25{unit} " not in text:
+        raise SeedError(f"kit {kit.name} reads device sizes with the unit {unit!r}, but the cell template "
+                        f"writes them as bare microns, so its netlist would hold devices a million times "
+                        f"too large")
 
 
 def cell_deck(kit, vdd, cells, round_number, corner="tt", temp=27):
@@ -445,6 +459,7 @@ def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=Non
     nfet = device(extracted, kit.base_nfet.name)
     pfet = device(extracted, kit.base_pfet.name)
     check_reach(points, vdd, nfet, pfet)
+    check_template(kit)
 
     seeder = Seeder(kit, vdd, nfet, pfet, lsb)
     searches, rows = plan(seeder, points)

@@ -17,6 +17,7 @@ FAILURES = (
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"vector .* is not available", re.IGNORECASE),
     re.compile(r"\bmeas(?:ure)?\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
@@ -61,13 +62,18 @@ def number(text):
     return value
 
 
+def failure_lines(output, count=3):
+    lines = [line.strip() for line in output.splitlines()
+             if any(pattern.search(line) for pattern in FAILURES)]
+    return " / ".join(repr(line) for line in lines[:count])
+
+
 def parse(deck, output, log=""):
     """Values from `name = number` lines, with ngspice's own failure lines raised."""
     where = f"; see {log}" if log else ""
-    for line in output.splitlines():
-        for pattern in FAILURES:
-            if pattern.search(line):
-                raise SpiceError(f"deck {deck}: ngspice reported {line.strip()!r}{where}")
+    failures = failure_lines(output)
+    if failures:
+        raise SpiceError(f"deck {deck}: ngspice reported {failures}{where}")
 
     values = {}
     for line in output.splitlines():
@@ -119,9 +125,10 @@ def run(kit, deck, folder, hang_guard=HANG_GUARD_S):
         handle.write(output)
 
     if done.returncode != 0:
-        tail = [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]
-        raise SpiceError(f"deck {deck.name}: ngspice exited with code {done.returncode} "
-                         f"({tail[0].strip()}); see {log}")
+        shown = failure_lines(output) or repr(([line.strip() for line in output.splitlines()
+                                                if line.strip()] or ["no output"])[-1])
+        raise SpiceError(f"deck {deck.name}: ngspice exited with code {done.returncode} after {shown}; "
+                         f"see {log}")
 
     result = Result(deck.name, parse(deck.name, output, log), log)
     missing = [name for name in deck.needs if name not in result]

@@ -1,0 +1,13 @@
+import functools
+import os
+
+from arum import devices, kits
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "test_devices")
+
+
+@functools.lru_cache(maxsize=None)
+def sky130_table():
+    """Vt and k' of every sky130 flavour at tt, 27 C, 1.8 V, extracted once for the session."""
+    return devices.extract(kits.get("sky130"), 1.8, WORK, jobs=2)
