@@ -131,8 +131,8 @@ def check(kit, device, w_um, l_um, nf):
         problems.append(f"L outside {max(kit.l_min, flavour.l_min):g} to {kit.l_max:g} um")
     if not kit.w_min - 1e-9 <= finger <= kit.finger_w_max + 1e-9:
         problems.append(f"finger width {finger:g} um outside {kit.w_min:g} to {kit.finger_w_max:g} um")
-    if not (on_grid(w_um, kit.grid) and on_grid(l_um, kit.grid)):
-        problems.append(f"size off the {kit.grid * 1000:g} nm grid")
+    if not (on_grid(finger, kit.grid) and on_grid(l_um, kit.grid)):
+        problems.append(f"finger width or L off the {kit.grid * 1000:g} nm grid")
     if problems:
         raise BinError(f"{size}: " + ", ".join(problems))
     return found

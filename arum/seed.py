@@ -124,7 +124,29 @@ class Seeder:
         return min(max(value, low), high)
 
     def width(self, value):
-        return self.clamp(self.kit.snap(value), self.kit.w_min, self.kit.w_max)
+        """The nearest width whose fingers are each on the grid."""
+        value = self.clamp(value, self.kit.w_min, self.kit.w_max)
+        count = sizes_file.fingers(value, self.kit.finger_w_max)
+        return round(count * self.kit.snap(value / count), 6)
+
+    def neighbour(self, width, steps):
+        """The legal width a number of finger grid steps away, or None past the bounds."""
+        grid, widest = self.kit.grid, self.kit.finger_w_max
+        for _ in range(abs(steps)):
+            count = sizes_file.fingers(width, widest)
+            finger = self.kit.snap(width / count)
+            if steps > 0 and finger + grid > widest + 1e-9:
+                width = (count + 1) * (math.floor(count * widest / (count + 1) / grid + 1e-9) + 1) * grid
+            elif steps > 0:
+                width = count * (finger + grid)
+            elif count > 1 and count * (finger - grid) <= (count - 1) * widest + 1e-9:
+                width = (count - 1) * widest
+            else:
+                width = count * (finger - grid)
+            width = round(width, 6)
+            if not self.kit.w_min - 1e-9 <= width <= self.kit.w_max + 1e-9:
+                return None
+        return width
 
     def widths(self, x, fixed=None):
         """Widths for the ratio e^x: the weaker device at the least width unless one device is held."""
@@ -202,8 +224,8 @@ class Seeder:
         """Hold the stronger device just past a step in the threshold and trim the weaker one instead.
 
         The threshold steps where the finger count of the stronger device changes (8 mV for a
-        pfet_01v8 going from 12 um in three fingers to 12.005 um in four), so a target can fall inside
-        the step and no width of the stronger device alone reaches it."""
+        pfet_01v8 going from 12 um in three fingers to 12.005 um in four, with a 0.42/4 nfet), so a
+        target can fall inside the step and no width of the stronger device alone reaches it."""
         if search.fixed is not None or not (search.low and search.high):
             return False
         if search.high[0] > 0:
@@ -312,29 +334,26 @@ class Seeder:
         counts = [sizes_file.fingers(w, self.kit.finger_w_max) for w in varying]
         if counts[1] - counts[0] != 1:
             return None
-        below = self.kit.snap(counts[0] * self.kit.finger_w_max)
+        below = round(counts[0] * self.kit.finger_w_max, 6)
         sides = []
-        for width in (below, self.kit.snap(below + self.kit.grid)):
+        for width in (below, self.neighbour(below, 1)):
             wn, wp = (self.kit.w_min, width) if index else (width, self.kit.w_min)
             sides.append((math.log(wp / wn), (wn, wp, search.ln, search.lp) in search.tried))
         return sides
 
     def nudge(self, search, item, error):
-        grid = self.kit.grid
         rising = error < 0
         for count in range(1, 4):
             wn, wp = item.wn_um, item.wp_um
-            step = count * grid
             if search.fixed is not None:
                 vary = "n" if search.fixed[0] == "p" else "p"
             else:
                 vary = "p" if wp > self.kit.w_min + 1e-9 or (rising and wn <= self.kit.w_min + 1e-9) else "n"
             if vary == "p":
-                wp = wp + step if rising else wp - step
+                wp = self.neighbour(wp, count if rising else -count)
             else:
-                wn = wn - step if rising else wn + step
-            wn, wp = round(wn, 6), round(wp, 6)
-            if min(wn, wp) < self.kit.w_min - 1e-9 or max(wn, wp) > self.kit.w_max + 1e-9:
+                wn = self.neighbour(wn, -count if rising else count)
+            if wn is None or wp is None:
                 return None
             x = math.log(wp / wn)
             if search.low and x <= search.low[0] + 1e-12:

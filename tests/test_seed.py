@@ -144,9 +144,10 @@ def test_targets_inside_a_finger_step_are_held(tmp_path, monkeypatch):
     assert all(search.done for search in searches)
     assert all(abs(cell.vth_tt_v - cell.target_v) <= 0.1 * lsb for cell in finals)
 
-    # cell 1 lands in the step from 12 um to 12.005 um of nfet, cell 30 in that of the pfet at 16 um
+    # cell 1 lands in the step of the nfet from 12 um in three fingers to 12.02 um in four, cell 30 in
+    # that of the pfet from 16 um in four fingers to 16.025 um in five
     held = {search.cell: search.fixed for search in searches if search.fixed}
-    assert held == {1: ("n", 12.005), 30: ("p", 16.005)}
+    assert held == {1: ("n", 12.02), 30: ("p", 16.025)}
 
 
 def test_run_lists_a_cell_out_of_reach_and_exits_1(tmp_path, monkeypatch):
