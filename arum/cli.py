@@ -40,7 +40,7 @@ def command_netlist(args):
     kit = kits.get(args.kit)
     source = args.sizes or default_sizes(kit)
     cells = sizes.read(source)
-    written = netlist.write_all(cells, args.output, source)
+    written = netlist.write_all(kit, cells, args.output, source)
     print(f"arum netlist: {len(written)} netlists from {source} in {args.output}")
     return 0
 

@@ -37,7 +37,7 @@ def lengths(kit, flavour):
 
 
 def geometry(kit, w_um, l_um):
-    unit = kit.extra.get("geometry_unit", "")
+    unit = kit.geometry_unit
     return f"w={w_um:g}{unit} l={l_um:g}{unit}"
 
 

@@ -365,17 +365,6 @@ class Seeder:
         return None
 
 
-def check_template(kit):
-    """Stop when the cell template would write sizes that the kit's models read in other units."""
-    unit = kit.extra.get("geometry_unit", "")
-    probe = sizes_file.CellSize(1, 0.0, kit.base_nfet.name, 0.5, 0.25, 1, kit.base_pfet.name, 0.5, 0.25, 1, 0.0)
-    text = cell_netlist(probe)
-    if f"w=0.5{unit} " not in text or f"l=0.25{unit} " not in text:
-        raise SeedError(f"kit {kit.name} reads device sizes with the unit {unit!r}, but the cell template "
-                        f"writes them as bare microns, so its netlist would hold devices a million times "
-                        f"too large")
-
-
 def cell_deck(kit, vdd, cells, round_number, corner="tt", temp=27):
     body = [f"* arum seed round {round_number}, {kit.name} {corner} {temp} C, {len(cells)} cells on one vin",
             spice.library(kit, corner),
@@ -383,7 +372,7 @@ def cell_deck(kit, vdd, cells, round_number, corner="tt", temp=27):
             f"vdd vddq 0 {vdd:g}",
             "vin vin 0 0"]
     for item in cells:
-        body.append(cell_netlist(item).rstrip("\n"))
+        body.append(cell_netlist(kit, item).rstrip("\n"))
     for item in cells:
         body.append(f"xc{item.cell:02d} vin t{item.cell:02d} vddq 0 {item.name}")
     body += [".control", f"dc vin 0 {vdd:g} {SWEEP_STEP_V:g}"]
@@ -478,7 +467,6 @@ def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=Non
     nfet = device(extracted, kit.base_nfet.name)
     pfet = device(extracted, kit.base_pfet.name)
     check_reach(points, vdd, nfet, pfet)
-    check_template(kit)
 
     seeder = Seeder(kit, vdd, nfet, pfet, lsb)
     searches, rows = plan(seeder, points)
@@ -486,7 +474,10 @@ def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=Non
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     sizes_file.write(output, finals, command)
-    print(table(rows, lsb), file=out)
+    printed = table(rows, lsb)
+    print(printed, file=out)
+    with open(os.path.join(os.path.dirname(output) or ".", "seed.txt"), "w") as handle:
+        handle.write(f"# written by: {command}\n{devices.report(extracted)}\n\n{printed}\n")
     worst = max(abs(f.vth_tt_v - f.target_v) for f in finals) / lsb
     misses = [s for s in searches if not s.done]
     print(f"{len(finals)} cells written to {output}, worst {worst:.3f} LSB, LSB {lsb * 1000:.2f} mV, "

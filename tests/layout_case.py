@@ -4,6 +4,7 @@ import subprocess
 
 from arum import kits, layout, netlist, sizes
 
+KIT = kits.get("sky130")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = os.path.join(ROOT, "tests", "cases", "sizes_flavours.csv")
 CONFIG = "tests/cases/layout_flavours.toml"
@@ -16,7 +17,7 @@ PAIR_ORDER = [31, 2]
 
 def pair_netlist(cells):
     by_number = {cell.cell: cell for cell in cells}
-    text = "".join(netlist.cell_netlist(by_number[k]) for k in PAIR_ORDER)
+    text = "".join(netlist.cell_netlist(KIT, by_number[k]) for k in PAIR_ORDER)
     ports = " ".join(f"t{k}" for k in PAIR_ORDER)
     text += f".subckt {PAIR} vin {ports} vddq vss\n"
     for k in PAIR_ORDER:
@@ -27,11 +28,11 @@ def pair_netlist(cells):
 @functools.lru_cache(maxsize=None)
 def build():
     """Every cell of the flavour case, the two-column pair and tiq_core, with their netlists."""
-    status = layout.run(kits.get("sky130"), SIZES, BUILD, rows={PAIR: PAIR_ORDER})
+    status = layout.run(KIT, SIZES, BUILD, rows={PAIR: PAIR_ORDER})
     assert status == 0
     cells = sizes.read(SIZES)
     folder = os.path.join(BUILD, "netlist")
-    netlist.write_all(cells, folder, SIZES)
+    netlist.write_all(KIT, cells, folder, SIZES)
     with open(os.path.join(folder, f"{PAIR}.spice"), "w") as handle:
         handle.write(pair_netlist(cells))
     return BUILD

@@ -1,14 +1,17 @@
 import re
 
 from arum import netlist, sizes
+from arum import kits
 from conftest import plain_cells
+
+SKY130 = kits.get("sky130")
 
 
 def test_cell_devices_follow_sizes():
     cells = plain_cells()
     cells[0] = cells[0].__class__(**{**cells[0].__dict__, "nfet": "sky130_fd_pr__nfet_01v8_lvt",
                                      "pfet": "sky130_fd_pr__pfet_01v8_hvt", "wp_um": 0.42, "fingers_p": 1})
-    text = netlist.cell_netlist(cells[0])
+    text = netlist.cell_netlist(SKY130, cells[0])
     devices = [line.split() for line in text.splitlines() if line.startswith("x")]
     assert [d[0] for d in devices] == ["xn1", "xp1", "xn2", "xp2"]
     assert devices[0][1:5] == ["mid", "vin", "vss", "vss"]
@@ -23,14 +26,14 @@ def test_cell_devices_follow_sizes():
 
 def test_fingers_in_netlist():
     cell = plain_cells()[30]
-    text = netlist.cell_netlist(cell)
+    text = netlist.cell_netlist(SKY130, cell)
     assert cell.wp_um > 8
     assert f"nf={cell.fingers_p}" in text and cell.fingers_p == 3
 
 
 def test_core_instances_every_cell_once():
     cells = plain_cells()
-    text = netlist.core_netlist(cells, "test case")
+    text = netlist.core_netlist(SKY130, cells, "test case")
     header = re.search(r"^\.subckt tiq_core (.*)$", text, re.M).group(1).split()
     assert header == ["vin"] + [f"t{k}" for k in range(1, 32)] + ["vddq", "vss"]
     instances = re.findall(r"^xc(\d\d) vin t(\d+) vddq vss tiq_cell_(\d\d)$", text, re.M)
@@ -40,13 +43,23 @@ def test_core_instances_every_cell_once():
 
 
 def test_no_multiplier_on_own_subcircuits():
-    text = netlist.core_netlist(plain_cells(), "test case")
+    text = netlist.core_netlist(SKY130, plain_cells(), "test case")
     for line in text.splitlines():
         if line.startswith("x"):
             assert not re.search(r"\bm\s*=", line), line
 
 
 def test_write_all(tmp_path):
-    written = netlist.write_all(plain_cells(), tmp_path, "test case")
+    written = netlist.write_all(SKY130, plain_cells(), tmp_path, "test case")
     assert len(written) == 32
     assert (tmp_path / "tiq_cell_31.spice").exists()
+
+
+def test_sg13g2_sizes_in_metres_with_ng():
+    ihp = kits.get("ihp-sg13g2")
+    cell = plain_cells()[0].__class__(**{**plain_cells()[0].__dict__, "nfet": "sg13_lv_nmos",
+                                         "pfet": "sg13_lv_pmos", "ln_um": 0.13, "lp_um": 0.13})
+    text = netlist.cell_netlist(ihp, cell)
+    line = next(l for l in text.splitlines() if l.startswith("xn1"))
+    assert line.endswith("sg13_lv_nmos l=0.13u w=2u ng=1")
+    assert " nf=" not in text

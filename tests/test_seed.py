@@ -144,10 +144,10 @@ def test_targets_inside_a_finger_step_are_held(tmp_path, monkeypatch):
     assert all(search.done for search in searches)
     assert all(abs(cell.vth_tt_v - cell.target_v) <= 0.1 * lsb for cell in finals)
 
-    # cell 1 lands in the step of the nfet from 12 um in three fingers to 12.02 um in four, cell 30 in
-    # that of the pfet from 16 um in four fingers to 16.025 um in five
+    # cell 1 lands in the step of the nfet from 12 um in three fingers to 12.04 um in four, cell 30 in
+    # that of the pfet from 16 um in four fingers to 16.05 um in five (fingers on the 10 nm grid)
     held = {search.cell: search.fixed for search in searches if search.fixed}
-    assert held == {1: ("n", 12.02), 30: ("p", 16.025)}
+    assert held == {1: ("n", 12.04), 30: ("p", 16.05)}
 
 
 def test_run_lists_a_cell_out_of_reach_and_exits_1(tmp_path, monkeypatch):
@@ -162,15 +162,6 @@ def test_run_lists_a_cell_out_of_reach_and_exits_1(tmp_path, monkeypatch):
     assert len(sizes.read(output)) == 3
     assert "cells outside 0.1 LSB:" in text
     assert "cell  3 target 1.3000 V" in text and "nfet at the longest reference length" in text
-
-
-def test_template_units_are_checked(monkeypatch):
-    seed.check_template(SKY130)
-    microns = dataclasses.replace(SKY130, extra={**SKY130.extra, "geometry_unit": "u"})
-    with pytest.raises(seed.SeedError, match="writes them as bare microns"):
-        seed.check_template(microns)
-    monkeypatch.setattr(seed, "cell_netlist", lambda cell: "xn1 mid vin vss vss n l=0.25u w=0.5u nf=1\n")
-    seed.check_template(microns)
 
 
 def test_a_few_cells_with_ngspice(tmp_path):

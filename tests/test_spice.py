@@ -111,8 +111,9 @@ def test_in_bin_sizes_pass():
 def test_kit_bounds_without_bins_fail():
     with pytest.raises(bins.BinError, match="W outside 0.15 to 20 um"):
         bins.check(kits.get("ihp-sg13g2"), "sg13_lv_nmos", 0.1, 0.13, 1)
-    with pytest.raises(bins.BinError, match="off the 5 nm grid"):
-        bins.check(SKY130, "sky130_fd_pr__nfet_01v8", 1.003, 0.15, 1)
+    with pytest.raises(bins.BinError, match="off the 10 nm grid"):
+        bins.check(SKY130, "sky130_fd_pr__nfet_01v8", 1.005, 0.15, 1)
+    bins.check(SKY130, "sky130_fd_pr__nfet_01v8", 1.01, 0.15, 1)
 
 
 def test_out_of_bin_cell_never_reaches_ngspice(tmp_path):

@@ -43,6 +43,8 @@ class Kit:
     model_files: tuple = ()
     reference_lengths: tuple = (0.15, 0.5, 1.0, 2.0, 4.0)
     layout: bool = False
+    finger_parameter: str = "nf"
+    geometry_unit: str = ""
     extra: dict = field(default_factory=dict)
 
     @property

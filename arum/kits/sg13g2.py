@@ -35,5 +35,8 @@ KIT = Kit(
     model_files=("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",),
     reference_lengths=(0.13, 0.5, 1.0, 2.0, 4.0),
     layout=False,
-    extra={"stdcells": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell", "geometry_unit": "u"},
+    # the PSP models read metres, and .option scale does not reach them
+    finger_parameter="ng",
+    geometry_unit="u",
+    extra={"stdcells": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"},
 )

@@ -26,7 +26,8 @@ KIT = Kit(
     w_max=20.0,
     l_min=0.15,
     l_max=8.0,
-    grid=0.005,
+    # the kit's device generator draws L and each finger's W on a 10 nm grid
+    grid=0.01,
     finger_w_max=4.0,
     nfets=NFETS,
     pfets=PFETS,
