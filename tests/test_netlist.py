@@ -51,8 +51,9 @@ def test_no_multiplier_on_own_subcircuits():
 
 def test_write_all(tmp_path):
     written = netlist.write_all(SKY130, plain_cells(), tmp_path, "test case")
-    assert len(written) == 32
+    assert len(written) == 34
     assert (tmp_path / "tiq_cell_31.spice").exists()
+    assert (tmp_path / "tiq_adc.spice").exists() and (tmp_path / "tiq_encoder.spice").exists()
 
 
 def test_sg13g2_sizes_in_metres_with_ng():
@@ -63,3 +64,29 @@ def test_sg13g2_sizes_in_metres_with_ng():
     line = next(l for l in text.splitlines() if l.startswith("xn1"))
     assert line.endswith("sg13_lv_nmos l=0.13u w=2u ng=1")
     assert " nf=" not in text
+
+
+def test_encoder_gives_every_code_and_reads_each_bit_once():
+    from collections import Counter
+    from arum import encoder
+    for count in range(32):
+        assert encoder.code({k: int(k <= count) for k in range(1, 32)}) == count
+    reads = Counter(net for item in encoder.gates() for pin, net in item.pins
+                    if pin not in ("X", "Y") and net.startswith("t"))
+    assert reads == Counter({f"t{k}": 1 for k in range(1, 32)})
+
+
+def test_encoder_path_from_t24_passes_three_xor():
+    from arum import encoder
+    gates = encoder.gates()
+    drivers = {item.net("X") if "X" in dict(item.pins) else item.net("Y"): item for item in gates}
+
+    def depth(net, cell):
+        if net not in drivers:
+            return 0
+        item = drivers[net]
+        inputs = [n for p, n in item.pins if p not in ("X", "Y")]
+        return (item.cell == cell) + max(depth(n, cell) for n in inputs)
+
+    assert depth("d0", "xor2_1") == 3
+    assert depth("d1", "xor2_1") == 2
