@@ -1,0 +1,279 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from arum import measure
+from conftest import CASES, ROOT
+
+DC_CASES = os.path.join(CASES, "dc")
+STEP = 0.25e-3
+FINE_STEP = 1e-5
+
+
+def ramp(widths, lead=1000, tail=1000, step=STEP, start=0.3, idd=None):
+    """A clean transfer: code 0 for lead points, then codes 1 to 30 for their widths in points."""
+    assert len(widths) == 30
+    edges = lead + np.concatenate(([0], np.cumsum(widths)))
+    index = np.arange(edges[-1] + tail)
+    code = np.searchsorted(edges, index, side="right")
+    vin = start + index * step
+    current = np.full(len(vin), 2e-3) if idd is None else idd(vin)
+    return vin, code, current, edges
+
+
+def result_of(vin, code, current):
+    return measure.transfer(measure.sweep_from(vin, code, current))
+
+
+def deviated(deviations, lsb_points=1000):
+    """Widths in points of a fine sweep with the given DNL of each code, LSB 1000 points."""
+    widths = [lsb_points] * 30
+    for k, dnl in deviations.items():
+        widths[k - 1] = round(lsb_points * (1 + dnl))
+    assert sum(widths) == 30 * lsb_points
+    return widths
+
+
+def fine_figures(widths):
+    vin, code, current, _ = ramp(widths, lead=500, tail=500, step=FINE_STEP)
+    return result_of(vin, code, current)
+
+
+# hand calculation
+
+def test_hand_calculation():
+    # LSB of 80 points is 20 mV: T1 = 0.55 V, T31 = 1.15 V
+    widths = [80] * 30
+    widths[8], widths[9] = 80 + 32, 80 - 32
+    widths[18], widths[19] = 80 - 24, 80 + 24
+    vin, code, current, _ = ramp(widths, idd=lambda v: 2e-3 + 1e-3 * (v - 0.3))
+    result = result_of(vin, code, current)
+
+    assert result.t1 == pytest.approx(0.55, abs=1e-12)
+    assert result.t31 == pytest.approx(1.15, abs=1e-12)
+    assert result.lsb == pytest.approx(0.020, abs=1e-12)
+
+    # W9 = 28 mV, W10 = 12 mV, W19 = 14 mV, W20 = 26 mV
+    expected_dnl = {k: 0.0 for k in range(1, 31)}
+    expected_dnl.update({9: 0.4, 10: -0.4, 19: -0.3, 20: 0.3})
+    assert result.dnl == pytest.approx(expected_dnl, abs=1e-9)
+
+    # transition 10 is 8 mV late, transition 20 is 6 mV early
+    expected_inl = {k: 0.0 for k in range(1, 32)}
+    expected_inl[10] = 0.4
+    expected_inl[20] = -0.3
+    assert result.inl == pytest.approx(expected_inl, abs=1e-9)
+    assert result.transitions[10] == pytest.approx(0.55 + 8 * 0.020 + 0.028, abs=1e-12)
+
+    values = measure.figures(result)
+    assert values["range_v"] == pytest.approx(0.6, abs=1e-12)
+    assert values["dnl_lsb"] == pytest.approx(0.4, abs=1e-9)
+    assert values["inl_lsb"] == pytest.approx(0.4, abs=1e-9)
+    assert values["missing_codes"] == 0 and values["no_missing"] == 1
+    assert values["out_of_sequence"] == 0
+    # idd at (0.55 + 1.15) / 2 = 0.85 V is 2 mA + 0.55 mA
+    assert values["idd_mid_ma"] == pytest.approx(2.55, abs=1e-9)
+
+
+# limits
+
+def test_range_just_past_and_inside():
+    narrow = [67] * 16 + [66] * 14
+    wide = [67] * 24 + [66] * 6
+    assert sum(narrow) * STEP == pytest.approx(0.499) and sum(wide) * STEP == pytest.approx(0.501)
+
+    past = measure.figures(result_of(*ramp(narrow)[:3]))["range_v"]
+    inside = measure.figures(result_of(*ramp(wide)[:3]))["range_v"]
+    assert past == pytest.approx(0.499, abs=1e-9) and past < 0.5
+    assert inside == pytest.approx(0.501, abs=1e-9) and inside > 0.5
+
+
+def spread(total, codes):
+    """Take total points away from the given codes, as evenly as whole points allow."""
+    sign = 1 if total >= 0 else -1
+    share, extra = divmod(abs(total), len(codes))
+    return {k: -sign * (share + (1 if n < extra else 0)) / 1000 for n, k in enumerate(codes)}
+
+
+@pytest.mark.parametrize("dnl, expected", [(0.501, 0.501), (0.499, 0.499), (-0.501, 0.501), (-0.499, 0.499)])
+def test_dnl_just_past_and_inside(dnl, expected):
+    others = [k for k in range(1, 31) if k != 5]
+    deviations = spread(round(dnl * 1000), others)
+    deviations[5] = dnl
+    figure = measure.figures(fine_figures(deviated(deviations)))["dnl_lsb"]
+    assert figure == pytest.approx(expected, abs=1e-9)
+    assert (figure > 0.5) == (expected > 0.5)
+
+
+@pytest.mark.parametrize("bow, expected", [(1001, 1.001), (999, 0.999), (-1001, 1.001), (-999, 0.999)])
+def test_inl_just_past_and_inside(bow, expected):
+    # codes 1 to 7 carry the bow and codes 8 to 30 give it back, so transition 8 is furthest off
+    rising = spread(-bow, list(range(1, 8)))
+    falling = spread(bow, list(range(8, 31)))
+    result = fine_figures(deviated({**rising, **falling}))
+    figure = measure.figures(result)["inl_lsb"]
+    assert figure == pytest.approx(expected, abs=1e-9)
+    assert result.worst_inl()[0] == 8
+    assert np.sign(result.inl[8]) == np.sign(bow)
+
+
+def test_one_missing_code():
+    widths = [80] * 30
+    widths[11], widths[12] = 0, 160
+    values = measure.figures(result_of(*ramp(widths)[:3]))
+    assert values["missing_codes"] == 1 and values["no_missing"] == 0
+
+    values = measure.figures(result_of(*ramp([80] * 30)[:3]))
+    assert values["missing_codes"] == 0 and values["no_missing"] == 1
+
+
+# worst of either sign
+
+@pytest.mark.parametrize("deviations, code, signed", [
+    ({5: 0.30, 20: -0.45, 28: 0.15}, 20, -0.45),
+    ({5: -0.45, 20: 0.30, 28: 0.15}, 5, -0.45),
+    ({5: 0.45, 20: -0.30, 28: -0.15}, 5, 0.45),
+    ({5: -0.30, 20: 0.45, 28: -0.15}, 20, 0.45),
+])
+def test_largest_dnl_of_either_sign(deviations, code, signed):
+    result = fine_figures(deviated(deviations))
+    assert result.worst_dnl() == (code, pytest.approx(signed, abs=1e-9))
+    assert measure.figures(result)["dnl_lsb"] == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("deviations, plateau, signed", [
+    ({4: 0.25, 12: -0.85, 26: 0.60}, range(13, 27), -0.60),
+    ({4: -0.25, 12: 0.85, 26: -0.60}, range(13, 27), 0.60),
+    ({4: 0.60, 12: -0.85, 26: 0.25}, range(5, 13), 0.60),
+    ({4: -0.60, 12: 0.85, 26: -0.25}, range(5, 13), -0.60),
+])
+def test_largest_inl_of_either_sign(deviations, plateau, signed):
+    result = fine_figures(deviated(deviations))
+    code, value = result.worst_inl()
+    assert code in plateau and value == pytest.approx(signed, abs=1e-9)
+    assert measure.figures(result)["inl_lsb"] == pytest.approx(0.60, abs=1e-9)
+
+
+# stray points
+
+def test_stray_full_code_near_t16_leaves_t31():
+    vin, code, current, edges = ramp([80] * 30)
+    stray = edges[15] - 5
+    code[stray] = 31
+    result = result_of(vin, code, current)
+
+    assert result.t1 == pytest.approx(0.55, abs=1e-12)
+    assert result.t31 == pytest.approx(1.15, abs=1e-12)
+    assert result.range_v == pytest.approx(0.6, abs=1e-12)
+    assert result.dnl[15] == pytest.approx(-1 / 80, abs=1e-9)
+    assert result.inl[16] == pytest.approx(-1 / 80, abs=1e-9)
+    assert result.missing == []
+    assert result.out_of_sequence == edges[30] - stray - 1
+
+    # the first code-31 point is far below T31
+    assert vin[np.argmax(code == 31)] < 0.85
+
+
+def test_sparkle_moves_two_widths_only():
+    vin, code, current, edges = ramp([80] * 30)
+    sparkle = edges[19] + 40
+    code[sparkle] = 27
+    result = result_of(vin, code, current)
+
+    assert (result.t1, result.t31) == (pytest.approx(0.55, abs=1e-12), pytest.approx(1.15, abs=1e-12))
+    assert result.dnl[20] == pytest.approx(-1 / 80, abs=1e-9)
+    assert result.dnl[27] == pytest.approx(1 / 80, abs=1e-9)
+    assert all(abs(result.dnl[k]) < 1e-9 for k in range(1, 31) if k not in (20, 27))
+    assert result.inl[21] == pytest.approx(-1 / 80, abs=1e-9)
+    assert result.inl[28] == pytest.approx(0, abs=1e-9)
+    assert result.out_of_sequence == edges[26] - sparkle - 1
+
+
+def test_stray_code_below_t1_leaves_t1():
+    vin, code, current, edges = ramp([80] * 30)
+    code[200] = 5
+    result = result_of(vin, code, current)
+    assert result.t1 == pytest.approx(0.55, abs=1e-12)
+    assert result.dnl[5] == pytest.approx(1 / 80, abs=1e-9)
+    assert result.out_of_sequence == edges[4] - 200 - 1
+
+
+# garbled and one-sided input
+
+def run_case(capsys, *arguments):
+    status = measure.main(["dc", *arguments])
+    output = capsys.readouterr()
+    return status, output.out, output.err
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty"),
+    ("header_only.txt", "no points"),
+    ("bad_header.txt", "header"),
+    ("garbled_line.txt", "line 7"),
+    ("short_line.txt", "line 7"),
+    ("half_code.txt", "whole number"),
+    ("code_32.txt", "whole number"),
+    ("nan_current.txt", "not finite"),
+    ("uneven_step.txt", "equal steps"),
+    ("never_31.txt", "never reaches code 31"),
+    ("never_leaves_0.txt", "never leaves code 0"),
+    ("no_code_0.txt", "no point gives code 0"),
+    ("falls_from_31.txt", "ends at code 30"),
+])
+def test_bad_sweep_fails(capsys, name, message):
+    status, out, err = run_case(capsys, "--sweep", os.path.join(DC_CASES, name))
+    assert status != 0
+    assert out == ""
+    assert message in err and name in err
+
+
+def test_missing_sweep_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, err = run_case(capsys)
+    assert status != 0 and out == ""
+    assert "no sweep file" in err and str(tmp_path) in err
+
+
+def test_step_and_span_are_checked(capsys):
+    good = os.path.join(DC_CASES, "good.txt")
+    status, out, err = run_case(capsys, "--sweep", good, "--step", "0.00025")
+    assert status != 0 and out == "" and "step" in err
+    status, out, err = run_case(capsys, "--sweep", good, "--step", "0.01", "--span", "0.3:1.5")
+    assert status != 0 and out == "" and "1.5" in err
+
+
+def test_good_case_prints_every_figure(capsys):
+    good = os.path.join(DC_CASES, "good.txt")
+    status, out, err = run_case(capsys, "--sweep", good, "--step", "0.01", "--span", "0.3:0.64")
+    assert status == 0, err
+    values = dict(line.split(" = ") for line in out.splitlines())
+    assert set(values) >= {"range_v", "dnl_lsb", "inl_lsb", "missing_codes", "no_missing",
+                           "idd_mid_ma", "out_of_sequence"}
+    assert float(values["range_v"]) == pytest.approx(0.30)
+    assert float(values["dnl_lsb"]) == pytest.approx(0, abs=1e-6)
+    assert values["missing_codes"] == "0" and values["no_missing"] == "1"
+    assert float(values["idd_mid_ma"]) == pytest.approx(1.0)
+
+
+def test_post_runs_as_module_in_run_folder(tmp_path):
+    vin, code, current, _ = ramp([80] * 30)
+    rows = "".join(f" {v:.9e}  {c:.9e}  {i:.9e}\n" for v, c, i in zip(vin, code, current))
+    (tmp_path / measure.SWEEP_FILE).write_text(" v-sweep code idd\n" + rows)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", "--step", "0.00025"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "range_v = 0.6\n" in done.stdout and "missing_codes = 0\n" in done.stdout
+
+
+def test_deck_writes_what_the_post_reads():
+    with open(os.path.join(ROOT, "benches", "dc_ramp.sp")) as handle:
+        deck = handle.read()
+    assert deck.startswith("*")
+    assert "dc vvin 0.3 1.5 0.25m" in deck
+    assert f"wrdata {measure.SWEEP_FILE} code idd" in deck
+    assert "tiq_adc" in deck and "{vdd}" in deck
