@@ -1,10 +1,11 @@
 import os
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import encoder as gate_list
 from .. import sizes as sizes_file
 from ..errors import ArumError
 from ..templates import render
-from . import column, magic, row
+from . import adc, column, encoder, magic, row, stdcells
 from .devices import DeviceGeometry, drawn_errors, spec
 from .geometry import LayoutError, Rect, microns
 
@@ -109,9 +110,25 @@ class Layout:
                    Rect(0, 0, drawn.width, drawn.height))
         return drawn
 
-    def write(self, name, shapes, placements, labels, bbox):
+    def draw_encoder(self, core, bits):
+        try:
+            gates = gate_list.gates(bits)
+        except ValueError as error:
+            raise LayoutError(f"tiq_encoder: {error}") from None
+        drawn = encoder.build(self.kit, "tiq_encoder", gates, adc.core_lines(core), bits)
+        self.write(drawn.name, drawn.shapes, drawn.placements, drawn.labels, drawn.bbox,
+                   paths=[stdcells.library(self.kit)])
+        return drawn
+
+    def draw_adc(self, core, drawn_encoder):
+        drawn = adc.build("tiq_adc", core, drawn_encoder)
+        self.write(drawn.name, drawn.shapes, drawn.placements, drawn.labels, drawn.bbox,
+                   paths=[stdcells.library(self.kit)])
+        return drawn
+
+    def write(self, name, shapes, placements, labels, bbox, paths=()):
         script = render("magic/cell.tcl.j2", cell_name=name, shapes=shapes, placements=placements,
-                        labels=labels, bbox=bbox, mag_dir=self.mag_dir, gds=self.gds(name))
+                        labels=labels, bbox=bbox, mag_dir=self.mag_dir, gds=self.gds(name), paths=paths)
         magic.run(self.kit, script, os.path.join(self.run_dir, name),
                   outputs=[self.gds(name), os.path.join(self.mag_dir, name + ".mag")])
 
@@ -164,4 +181,15 @@ def run(kit, sizes_path, output_dir, cells=None, core=True, rows=None):
     say(f"arum layout: tiq_core {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um, "
         f"straps {microns(drawn.strap):.2f} um wide")
     say(f"tiq_core area {area_um2(drawn):.1f} um2")
+
+    bits = sizes_file.bits_of(cells_all)
+    coder = layout.draw_encoder(drawn, bits)
+    taps = sum(cell.cell == stdcells.TAP for cell in coder.cells)
+    say(f"arum layout: tiq_encoder {len(coder.cells)} cells in one row, {taps} taps, "
+        f"{microns(coder.width):.2f} x {microns(coder.height):.2f} um")
+    top = layout.draw_adc(drawn, coder)
+    say(f"arum layout: tiq_adc {top.tracks} jog tracks, encoder at y = {microns(top.encoder_y):.2f} um")
+    box = top.bbox
+    say(f"tiq_adc bounding box ({microns(box.x1):.2f}, {microns(box.y1):.2f}) to "
+        f"({microns(box.x2):.2f}, {microns(box.y2):.2f}) um, {microns(box.width):.2f} x {microns(box.height):.2f} um")
     return 0

@@ -2,6 +2,9 @@ if {[catch {
 drc off
 snap internal
 addpath {{ mag_dir }}
+{% for path in paths %}
+addpath {{ path }}
+{% endfor %}
 cellname create {{ cell_name }}
 load {{ cell_name }}
 {% for placement in placements %}
