@@ -186,7 +186,7 @@ def run(kit, sizes_path, output_dir, cells=None, core=True, rows=None):
     coder = layout.draw_encoder(drawn, bits)
     taps = sum(cell.cell == stdcells.TAP for cell in coder.cells)
     say(f"arum layout: tiq_encoder {len(coder.cells)} cells in one row, {taps} taps, "
-        f"{microns(coder.width):.2f} x {microns(coder.height):.2f} um")
+        f"{microns(coder.bbox.width):.2f} x {microns(coder.bbox.height):.2f} um")
     top = layout.draw_adc(drawn, coder)
     say(f"arum layout: tiq_adc {top.tracks} jog tracks, encoder at y = {microns(top.encoder_y):.2f} um")
     box = top.bbox

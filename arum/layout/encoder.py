@@ -198,5 +198,6 @@ def build(kit, name, gates, t_x, bits=5):
         labels.append(Label(net, "metal1", Rect(rect.x1, rect.y1, rect.x1 + U(2.0), rect.y2), index[net]))
 
     height = base + (tracks - 1) * channel.PITCH + channel.TRACK // 2 + MARGIN
-    bbox = bounding([Rect(0, 0, width, height)] + [s.rect for s in shapes])
+    cells = Rect(-stdcells.WELL_OVERHANG, 0, width + stdcells.WELL_OVERHANG, height)
+    bbox = bounding([cells] + [s.rect for s in shapes])
     return Encoder(name, width, height, bbox, row, shapes, placements, labels, ports, t_lines, outputs, rails)

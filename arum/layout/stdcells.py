@@ -14,6 +14,7 @@ FILLS = ((8, "sky130_fd_sc_hd__fill_8"), (4, "sky130_fd_sc_hd__fill_4"),
 VGND = (-48, 48)
 VPWR = (496, 592)
 NWELL = (261, 582)
+WELL_OVERHANG = 38
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,7 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["tiq_cell_01", "tiq_cell_02", "tiq_cell_31", "tiq_pair_31_02", "tiq_core"]
+cells = ["tiq_cell_01", "tiq_cell_02", "tiq_cell_31", "tiq_pair_31_02", "tiq_core", "tiq_encoder", "tiq_adc"]
 layout = "build/test_layout/gds/{cell}.gds"
 schematic = "build/test_layout/netlist/{cell}.spice"
 
@@ -13,4 +13,13 @@ ports = "vin t31 t2 vddq vss"
 [[cell]]
 name = "tiq_core"
 ports = "vin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vddq vss"
+parasitics = "rc"
+
+[[cell]]
+name = "tiq_encoder"
+ports = "t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 d0 d1 d2 d3 d4 vdd vss"
+
+[[cell]]
+name = "tiq_adc"
+ports = "vin d0 d1 d2 d3 d4 vddq vdd vss"
 parasitics = "rc"
