@@ -34,8 +34,20 @@ def run_of(folder):
         netlist = "schematic (arum netlist)"
     else:
         raise ReportError(f"{cells}: holds no tiq_adc")
+    log = os.path.join(folder, "run.log")
+    modes = solver = "not stated in run.log"
+    if os.path.isfile(log):
+        with open(log, errors="replace") as handle:
+            text = handle.read()
+        found = re.search(r"^Note: (Compatibility modes selected: .*|No compatibility mode selected)",
+                          text, re.MULTILINE)
+        if found:
+            modes = found.group(1).strip().rstrip("!")
+        found = re.search(r"^Using (.*) as Direct Linear Solver", text, re.MULTILINE)
+        if found:
+            solver = found.group(1).strip()
     return {"process": match.group(1), "vdd": float(match.group(2)), "temp": float(match.group(3)),
-            "netlist": netlist}
+            "netlist": netlist, "modes": modes, "solver": solver}
 
 
 def compare(cells, result):
@@ -102,6 +114,8 @@ def report(sweep_path, sizes_path, command, source):
         f"     - {run['netlist']}",
         "   * - corner",
         f"     - {run['process']}, {run['vdd']:g} V, {run['temp']:g} °C",
+        "   * - ngspice",
+        f"     - {run['modes']}, {run['solver']} solver",
         "",
         "Figures of the ramp",
         "-------------------",
