@@ -83,7 +83,7 @@ def build_parser():
     net.add_argument("--output", default=os.path.join("build", "netlist"))
     net.set_defaults(handler=command_netlist)
 
-    lay = commands.add_parser("layout", help="Magic layout of every cell and of tiq_core",
+    lay = commands.add_parser("layout", help="Magic layout of every cell, tiq_core, tiq_encoder and tiq_adc",
                               description="Render Magic Tcl from sizes.csv and run Magic in batch mode; "
                                           "GDS goes to build/gds.")
     kit_argument(lay)
@@ -91,7 +91,7 @@ def build_parser():
     lay.add_argument("--output", default="build")
     lay.add_argument("--cell", type=int, action="append",
                      help="draw only this cell index (repeatable)")
-    lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core")
+    lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core, tiq_encoder or tiq_adc")
     lay.set_defaults(handler=command_layout)
     return parser
 

@@ -26,7 +26,7 @@ VIA1 = 52
 VIA1_END = 32
 PIN = U(0.3)
 
-# met1 pads at these heights meet the rail spacing only when they lie flat
+# a met1 pad outside these heights lies flat, to keep its spacing to the rails
 PAD_UPRIGHT = (108, 436)
 
 

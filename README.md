@@ -21,7 +21,7 @@ The whole job, from the seed sizes to the sign-off of both kits, is
 |---|---|
 | `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters, the seed table and `designs/KIT/sizes.csv` |
 | `arum netlist --kit sky130` | `build/netlist/tiq_cell_NN.spice` and `tiq_core.spice` |
-| `arum layout --kit sky130` | Magic layout and GDS of every cell and of `tiq_core` |
+| `arum layout --kit sky130` | Magic layout and GDS of every cell, of `tiq_core`, of `tiq_encoder` and of `tiq_adc` |
 
 Every command takes `--help`. An unknown kit, a bad range or a garbled sizes file stops the command with exit 2 and a one-line message, and nothing is written.
 
