@@ -130,6 +130,15 @@ def test_one_missing_code():
     assert values["missing_codes"] == 0 and values["no_missing"] == 1
 
 
+@pytest.mark.parametrize("milliamps", [1.001, 0.999])
+def test_idd_just_past_and_inside(milliamps):
+    # current rises 1 mA/V, so the mid-scale value at 0.85 V is set by the offset
+    offset = milliamps * 1e-3 - 0.85e-3
+    vin, code, current, _ = ramp([80] * 30, idd=lambda v: offset + 1e-3 * v)
+    figure = measure.figures(result_of(vin, code, current))["idd_mid_ma"]
+    assert figure == pytest.approx(milliamps, abs=1e-9)
+
+
 # worst of either sign
 
 @pytest.mark.parametrize("deviations, code, signed", [
