@@ -20,7 +20,7 @@ The whole job, from the seed sizes to the sign-off of both kits, is
 | command | result |
 |---|---|
 | `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters, the seed table and `designs/KIT/sizes.csv` |
-| `arum netlist --kit sky130` | `build/netlist/tiq_cell_NN.spice` and `tiq_core.spice` |
+| `arum netlist --kit sky130` | `build/netlist/tiq_cell_NN.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
 | `arum layout --kit sky130` | Magic layout and GDS of every cell, of `tiq_core`, of `tiq_encoder` and of `tiq_adc` |
 
 Every command takes `--help`. An unknown kit, a bad range or a garbled sizes file stops the command with exit 2 and a one-line message, and nothing is written.
@@ -28,6 +28,10 @@ Every command takes `--help`. An unknown kit, a bad range or a garbled sizes fil
 ## Sign-off
 
 Sign-off is the installed command `signoff`, configured in `signoff/tiq_sky130.toml` and `signoff/tiq_sg13g2.toml`. The specification's limits are the locked copies `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification not yet met and every part not yet built.
+
+## Benches
+
+The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V in 0.25 mV steps and writes the decoded code and the supply current of every point into its run folder. Its post script, `python3 -m arum.measure dc`, prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method. The sign-off runs it on the RC extraction at every corner and temperature of the specification, and 40 times with mismatch at tt. The thresholds of `designs/sky130/sizes.csv` are compared with the transitions of that ramp in `doc/thresholds_sky130.rst`.
 
 ## Tests
 
