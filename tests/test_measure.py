@@ -210,6 +210,19 @@ def test_stray_code_below_t1_leaves_t1():
     assert result.out_of_sequence == edges[4] - 200 - 1
 
 
+
+def test_code_zero_sparkle_above_t1_moves_t1():
+    # T1 follows the last code-0 point by definition, so a glitch to code 0 at mid-scale takes T1
+    # with it and the range row then fails: the bench reads such a glitch as a fault of the block
+    vin, code, current, edges = ramp([80] * 30)
+    glitch = edges[15] + 10
+    code[glitch] = 0
+    result = result_of(vin, code, current)
+    assert result.t1 == pytest.approx(vin[glitch + 1], abs=1e-12)
+    assert result.range_v < 0.5
+    assert result.out_of_sequence == 1
+
+
 # garbled and one-sided input
 
 def run_case(capsys, *arguments):
