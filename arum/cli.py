@@ -54,6 +54,12 @@ def command_layout(args):
     return layout.run(kit, source, args.output, cells=args.cell, core=not args.cells_only)
 
 
+def command_verify(args):
+    from . import verify
+    kit = kits.get(args.kit)
+    return verify.run(kit, args.sizes or default_sizes(kit), args.work)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="arum",
@@ -93,6 +99,16 @@ def build_parser():
                      help="draw only this cell index (repeatable)")
     lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core, tiq_encoder or tiq_adc")
     lay.set_defaults(handler=command_layout)
+
+    check = commands.add_parser("verify", help="bisected thresholds at tt, 27 C against sizes.csv",
+                                description="Bisect vin of every cell with .op runs until t crosses vdd/2 "
+                                            "to 0.05 mV, and compare with vth_tt_v of sizes.csv. "
+                                            "Every cell must agree within 0.5 mV.")
+    kit_argument(check)
+    check.add_argument("--sizes", help="sizes file (default designs/KIT/sizes.csv)")
+    check.add_argument("--work", default=os.path.join("runs", "verify"),
+                       help="folder for the ngspice run folders (default runs/verify)")
+    check.set_defaults(handler=command_verify)
     return parser
 
 

@@ -22,6 +22,7 @@ The whole job, from the seed sizes to the sign-off of both kits, is
 | `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters, the seed table and `designs/KIT/sizes.csv` |
 | `arum netlist --kit sky130` | `build/netlist/tiq_cell_NN.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
 | `arum layout --kit sky130` | Magic layout and GDS of every cell, of `tiq_core`, of `tiq_encoder` and of `tiq_adc` |
+| `arum verify --kit KIT [--sizes FILE]` | every cell's threshold at tt, 27 C, bisected with `.op` runs to 0.05 mV and compared with `sizes.csv`, exit 1 when a cell is more than 0.5 mV off |
 
 Every command takes `--help`. An unknown kit, a bad range or a garbled sizes file stops the command with exit 2 and a one-line message, and nothing is written.
 
