@@ -13,7 +13,7 @@ def test_cell_devices_follow_sizes():
                                      "pfet": "sky130_fd_pr__pfet_01v8_hvt", "wp_um": 0.42, "fingers_p": 1})
     text = netlist.cell_netlist(SKY130, cells[0])
     devices = [line.split() for line in text.splitlines() if line.startswith("x")]
-    assert [d[0] for d in devices] == ["xn1", "xp1", "xn2", "xp2"]
+    assert [d[0] for d in devices] == ["xn1_1", "xp1_1", "xn2_1", "xp2_1"]
     assert devices[0][1:5] == ["mid", "vin", "vss", "vss"]
     assert devices[1][1:5] == ["mid", "vin", "vddq", "vddq"]
     assert devices[2][1:5] == ["t", "mid", "vss", "vss"]
@@ -24,11 +24,17 @@ def test_cell_devices_follow_sizes():
     assert ".subckt tiq_cell_01 vin t vddq vss" in text
 
 
-def test_fingers_in_netlist():
+def test_every_finger_is_its_own_instance():
     cell = plain_cells()[30]
+    cell = cell.__class__(**{**cell.__dict__, "wn_um": 4.02, "fingers_n": 2, "wp_um": 9.0, "fingers_p": 3})
     text = netlist.cell_netlist(SKY130, cell)
-    assert cell.wp_um > 8
-    assert f"nf={cell.fingers_p}" in text and cell.fingers_p == 3
+    devices = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert [d[0] for d in devices] == ["xn1_1", "xn1_2", "xp1_1", "xp1_2", "xp1_3",
+                                       "xn2_1", "xn2_2", "xp2_1", "xp2_2", "xp2_3"]
+    assert all(d[-1] == "nf=1" for d in devices)
+    assert {d[-2] for d in devices if d[5].endswith("nfet_01v8")} == {"w=2.01"}
+    assert {d[-2] for d in devices if d[5].endswith("pfet_01v8")} == {"w=3"}
+    assert [d[1] for d in devices] == ["mid"] * 5 + ["t"] * 5
 
 
 def test_core_instances_every_cell_once():
@@ -61,7 +67,7 @@ def test_sg13g2_sizes_in_metres_with_ng():
     cell = plain_cells()[0].__class__(**{**plain_cells()[0].__dict__, "nfet": "sg13_lv_nmos",
                                          "pfet": "sg13_lv_pmos", "ln_um": 0.13, "lp_um": 0.13})
     text = netlist.cell_netlist(ihp, cell)
-    line = next(l for l in text.splitlines() if l.startswith("xn1"))
+    line = next(l for l in text.splitlines() if l.startswith("xn1_1"))
     assert line.endswith("sg13_lv_nmos l=0.13u w=2u ng=1")
     assert " nf=" not in text
 
