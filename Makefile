@@ -1,17 +1,19 @@
 # the package is run from this tree, so that a patched copy builds with its own templates
 ARUM = PYTHONPATH=$(CURDIR) python3 -m arum
-KIT = sky130
 SIZES = designs/sky130/sizes.csv
+SIZES_SG13G2 = designs/sg13g2/sizes.csv
+VENV = $(HOME)/.venvs/arum-ladder
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout signoff test venv clean
 
 all: netlist layout
 
 netlist:
-	$(ARUM) netlist --kit $(KIT) --sizes $(SIZES)
+	$(ARUM) netlist --kit sky130 --sizes $(SIZES)
+	$(ARUM) netlist --kit ihp-sg13g2 --sizes $(SIZES_SG13G2)
 
 layout: netlist
-	$(ARUM) layout --kit $(KIT) --sizes $(SIZES)
+	$(ARUM) layout --kit sky130 --sizes $(SIZES)
 
 signoff: all
 	signoff run signoff/tiq_sky130.toml
@@ -19,6 +21,12 @@ signoff: all
 
 test:
 	python3 -m pytest -q
+
+venv:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --upgrade pip
+	$(VENV)/bin/python3 -m pip install -e .
+	@echo "activate with: . $(VENV)/bin/activate"
 
 clean:
 	rm -rf build

@@ -7,6 +7,10 @@ from . import kits
 from .errors import ArumError, UsageError
 from .sizes import SizesError
 
+# 1 is kept for a check that ran and failed, which the commands return themselves
+EXIT_INPUT = 2
+EXIT_RUN = 3
+
 
 def kit_argument(parser):
     parser.add_argument("--kit", required=True, metavar="KIT",
@@ -14,7 +18,11 @@ def kit_argument(parser):
 
 
 def default_sizes(kit):
-    return os.path.join("designs", "sky130" if kit.name == "sky130" else "sg13g2", "sizes.csv")
+    return os.path.join("designs", kit.folder, "sizes.csv")
+
+
+def default_build(kit, *parts):
+    return os.path.join("build", kit.folder, *parts)
 
 
 def parse_range(text):
@@ -29,8 +37,11 @@ def command_seed(args):
     kit = kits.get(args.kit)
     vdd = kit.vdd if args.vdd is None else args.vdd
     span = kit.range_v if args.range is None else parse_range(args.range)
-    from . import seed
+    from . import output as folders, seed
+    seed.check_inputs(kit, args.bits, vdd, span, args.jobs)
     output = args.output or default_sizes(kit)
+    folders.folder(os.path.dirname(output) or ".", "--output")
+    folders.folder(args.work, "--work")
     return seed.run(kit, bits=args.bits, vdd=vdd, span=span, output=output,
                     work=args.work, jobs=args.jobs, command=args.command_line)
 
@@ -39,9 +50,10 @@ def command_netlist(args):
     from . import netlist, sizes
     kit = kits.get(args.kit)
     source = args.sizes or default_sizes(kit)
-    cells = sizes.read(source)
-    written = netlist.write_all(kit, cells, args.output, source)
-    print(f"arum netlist: {len(written)} netlists from {source} in {args.output}")
+    cells = sizes.read(source, kit)
+    folder = args.output or default_build(kit, "netlist")
+    written = netlist.write_all(kit, cells, folder, source)
+    print(f"arum netlist: {len(written)} netlists from {source} in {folder}")
     return 0
 
 
@@ -51,7 +63,7 @@ def command_layout(args):
     if not kit.layout:
         raise UsageError(f"kit {kit.name} has no layout generator in this release; only sky130 is drawn")
     source = args.sizes or default_sizes(kit)
-    return layout.run(kit, source, args.output, cells=args.cell, core=not args.cells_only)
+    return layout.run(kit, source, args.output or default_build(kit), cells=args.cell, core=not args.cells_only)
 
 
 def command_verify(args):
@@ -82,19 +94,21 @@ def build_parser():
                       help="ngspice runs at once, one thread each")
     seed.set_defaults(handler=command_seed)
 
-    net = commands.add_parser("netlist", help="SPICE netlists of every cell and of tiq_core",
-                              description="Render the SPICE netlists of the cells and the core from sizes.csv.")
+    net = commands.add_parser("netlist", help="SPICE netlists of every cell, tiq_core, and on sky130 tiq_encoder and tiq_adc",
+                              description="Render the SPICE netlists of the cells and the core (on sky130 also "
+                                          "tiq_encoder and tiq_adc) from sizes.csv, one instance a finger.")
     kit_argument(net)
     net.add_argument("--sizes", help="sizes file (default designs/KIT/sizes.csv)")
-    net.add_argument("--output", default=os.path.join("build", "netlist"))
+    net.add_argument("--output", help="folder for the netlists (default build/KIT/netlist, KIT being sky130 "
+                                       "or sg13g2); it is replaced whole once every netlist is written")
     net.set_defaults(handler=command_netlist)
 
     lay = commands.add_parser("layout", help="Magic layout of every cell, tiq_core, tiq_encoder and tiq_adc",
                               description="Render Magic Tcl from sizes.csv and run Magic in batch mode; "
-                                          "GDS goes to build/gds.")
+                                          "GDS goes to build/sky130/gds.")
     kit_argument(lay)
     lay.add_argument("--sizes", help="sizes file (default designs/KIT/sizes.csv)")
-    lay.add_argument("--output", default="build")
+    lay.add_argument("--output", help="folder for mag, gds and the Magic runs (default build/sky130)")
     lay.add_argument("--cell", type=int, action="append",
                      help="draw only this cell index (repeatable)")
     lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core, tiq_encoder or tiq_adc")
@@ -119,15 +133,12 @@ def main(argv=None):
     args.command_line = "arum " + " ".join(shlex.quote(a) for a in argv)
     try:
         return args.handler(args) or 0
-    except kits.KitError as error:
+    except (kits.KitError, SizesError, UsageError) as error:
         print(f"arum {args.command}: {error}", file=sys.stderr)
-        return 2
-    except SizesError as error:
-        print(f"arum {args.command}: {error}", file=sys.stderr)
-        return 2
+        return EXIT_INPUT
     except ArumError as error:
         print(f"arum {args.command}: {error}", file=sys.stderr)
-        return error.code
+        return EXIT_RUN
 
 
 if __name__ == "__main__":

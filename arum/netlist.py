@@ -1,6 +1,7 @@
 import os
+import shutil
 
-from . import encoder
+from . import encoder, output
 from . import sizes as sizes_file
 from .templates import render, um
 
@@ -33,20 +34,20 @@ def adc_netlist(kit, cells, source):
 
 
 def write_all(kit, cells, folder, source):
-    os.makedirs(folder, exist_ok=True)
-    written = []
-    for cell in cells:
-        path = os.path.join(folder, f"{cell.name}.spice")
-        with open(path, "w") as handle:
-            handle.write(cell_netlist(kit, cell))
-        written.append(path)
-    views = {"tiq_core": core_netlist(kit, cells, source)}
+    """Every netlist of the kit, written beside the folder and moved into place when all are done."""
+    texts = {cell.name: cell_netlist(kit, cell) for cell in cells}
+    texts["tiq_core"] = core_netlist(kit, cells, source)
     if kit.name == "sky130":
-        views["tiq_encoder"] = encoder_netlist(cells)
-        views["tiq_adc"] = adc_netlist(kit, cells, source)
-    for name, text in views.items():
-        path = os.path.join(folder, f"{name}.spice")
-        with open(path, "w") as handle:
-            handle.write(text)
-        written.append(path)
-    return written
+        texts["tiq_encoder"] = encoder_netlist(cells)
+        texts["tiq_adc"] = adc_netlist(kit, cells, source)
+
+    staged = output.staging(folder)
+    try:
+        for name, text in texts.items():
+            with open(os.path.join(staged, f"{name}.spice"), "w") as handle:
+                handle.write(text)
+        output.replace(staged, folder)
+    except BaseException:
+        shutil.rmtree(staged, ignore_errors=True)
+        raise
+    return [os.path.join(folder, f"{name}.spice") for name in texts]

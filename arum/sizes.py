@@ -70,7 +70,8 @@ def write(path, cells, command):
         handle.write(buffer.getvalue())
 
 
-def read(path):
+def read(path, kit=None):
+    """Cells of a sizes file; with a kit, every row is also held to the kit's devices and bounds."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -82,10 +83,12 @@ def read(path):
     reader = csv.DictReader(lines[1:])
     if reader.fieldnames is None or [n.strip() for n in reader.fieldnames] != COLUMNS:
         raise SizesError(f"{path}: header must be {','.join(COLUMNS)}")
+
     cells = []
+    where = {}
     for number, row in enumerate(reader, start=3):
         if None in row or any(v is None or v.strip() == "" for v in row.values()):
-            raise SizesError(f"{path}:{number}: wrong number of fields")
+            raise SizesError(f"{path}, line {number}: wrong number of fields")
         values = {}
         for name in COLUMNS:
             raw = row[name].strip()
@@ -99,16 +102,89 @@ def read(path):
                     if not math.isfinite(values[name]):
                         raise ValueError
             except ValueError:
-                raise SizesError(f"{path}:{number}: {name} = {raw!r} is not a valid value") from None
-        cells.append(CellSize(**values))
+                raise SizesError(f"{path}, line {number}: {name} = {raw!r} is not a valid value") from None
+        item = CellSize(**values)
+        if item.cell in where:
+            raise SizesError(f"{path}, line {number}: cell {item.cell} again, first on line {where[item.cell]}")
+        where[item.cell] = number
+        cells.append(item)
     if not cells:
         raise SizesError(f"{path}: no cells")
+    check_numbering(path, cells, where)
+    if kit is not None:
+        for item in cells:
+            problems = row_problems(kit, item)
+            if problems:
+                raise SizesError(f"{path}, line {where[item.cell]} (cell {item.cell}): " + "; ".join(problems))
+    return cells
+
+
+def check_numbering(path, cells, where):
     indices = [c.cell for c in cells]
-    if indices != list(range(1, len(cells) + 1)):
-        raise SizesError(f"{path}: cells must be numbered 1 to {len(cells)} in order")
+    bad = [k for k in indices if k < 1]
+    if bad:
+        raise SizesError(f"{path}, line {where[bad[0]]}: cell {bad[0]} is not a cell number; cells count from 1")
+    missing = sorted(set(range(1, max(indices) + 1)) - set(indices))
+    if missing:
+        shown = ", ".join(str(k) for k in missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise SizesError(f"{path}: no row for cell {shown}; the rows must number the cells 1 to "
+                         f"{max(indices)}")
+    for previous, item in zip(cells, cells[1:]):
+        if item.cell != previous.cell + 1:
+            raise SizesError(f"{path}, line {where[item.cell]}: cell {item.cell} follows cell {previous.cell}; "
+                             "the rows must be in cell order")
     if (len(cells) + 1) & len(cells):
         raise SizesError(f"{path}: {len(cells)} cells is not 2^bits - 1")
-    return cells
+
+
+def row_problems(kit, item):
+    """What is wrong with one row against the kit, each problem naming its field."""
+    from . import bins
+
+    problems = []
+    for name in ("target_v", "vth_tt_v"):
+        value = getattr(item, name)
+        if not value > 0:
+            problems.append(f"{name} = {value:g} must be above 0 V")
+    for polarity, role, w_name, l_name, nf_name in (("n", "nfet", "wn_um", "ln_um", "fingers_n"),
+                                                    ("p", "pfet", "wp_um", "lp_um", "fingers_p")):
+        device, w, l, nf = (getattr(item, name) for name in (role, w_name, l_name, nf_name))
+        own = [f for f in (kit.nfets if polarity == "n" else kit.pfets) if f.name == device]
+        if not own:
+            other = [f.name for f in kit.nfets + kit.pfets if f.name == device]
+            kind = "a pfet" if polarity == "n" else "an nfet"
+            listed = ", ".join(f.name for f in (kit.nfets if polarity == "n" else kit.pfets))
+            problems.append(f"{role} = {device} is {kind} of kit {kit.name}" if other else
+                            f"{role} = {device} is not a device of kit {kit.name}, whose {role}s are {listed}")
+            continue
+        flavour = own[0]
+        before = len(problems)
+        least_l = max(kit.l_min, flavour.l_min)
+        if not kit.w_min - 1e-9 <= w <= kit.w_max + 1e-9:
+            problems.append(f"{w_name} = {w:g} is outside the kit's W of {kit.w_min:g} to {kit.w_max:g} um")
+        if not least_l - 1e-9 <= l <= kit.l_max + 1e-9:
+            problems.append(f"{l_name} = {l:g} is outside the L of {device}, {least_l:g} to {kit.l_max:g} um")
+        if nf < 1:
+            problems.append(f"{nf_name} = {nf} must be at least 1")
+        if len(problems) > before:
+            continue
+        finger = w / nf
+        if not kit.w_min - 1e-9 <= finger <= kit.finger_w_max + 1e-9:
+            problems.append(f"{nf_name} = {nf} gives {finger:g} um a finger of {w_name} = {w:g}, outside "
+                            f"{kit.w_min:g} to {kit.finger_w_max:g} um")
+            continue
+        if not bins.on_grid(finger, kit.grid):
+            problems.append(f"{w_name} = {w:g} in {nf} fingers gives {finger:g} um a finger, off the kit's "
+                            f"{kit.grid * 1000:g} nm grid")
+        if not bins.on_grid(l, kit.grid):
+            problems.append(f"{l_name} = {l:g} is off the kit's {kit.grid * 1000:g} nm grid")
+        if len(problems) > before:
+            continue
+        try:
+            bins.check(kit, device, w, l, nf)
+        except bins.BinError as error:
+            problems.append(f"{w_name} and {l_name}: {error}")
+    return problems
 
 
 def bits_of(cells):

@@ -4,7 +4,7 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import bins, spice
+from . import output, spice
 from . import sizes as sizes_file
 from .netlist import cell_netlist
 
@@ -129,9 +129,8 @@ def report(cells, searches, out):
 def run(kit, source, work, out=None):
     out = out or sys.stdout
     started = time.monotonic()
-    cells = sizes_file.read(source)
-    for item in cells:
-        bins.check_cell(kit, item)
+    cells = sizes_file.read(source, kit)
+    output.folder(work, "--work")
     vdd = kit.vdd
 
     print(f"arum verify: {len(cells)} cells of {source}, {kit.name} tt 27 C, vdd {vdd:g} V", file=out)

@@ -38,7 +38,7 @@ def test_garbled_sizes_file(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert layout(path, tmp_path / "out") == 2
     message = capsys.readouterr().err
-    assert "garbled.csv:6" in message
+    assert "garbled.csv, line 6: wrong number of fields" in message
     assert not (tmp_path / "out").exists()
 
 
@@ -49,14 +49,16 @@ def test_finger_over_the_kit_limit(tmp_path, capsys):
     fields[5] = "1"
     lines[2] = ",".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    assert layout(path, tmp_path / "out", "--cell", "1") == 1
-    assert "tiq_cell_01" in capsys.readouterr().err
+    assert layout(path, tmp_path / "out", "--cell", "1") == 2
+    message = capsys.readouterr().err
+    assert "wide.csv, line 3 (cell 1): fingers_n = 1 gives 10.02 um a finger of wn_um = 10.02" in message
+    assert not (tmp_path / "out").exists()
 
 
 def test_magic_that_fails(tmp_path, monkeypatch, capsys):
     program = fake_magic(tmp_path, 'print("fake magic: no licence for this run")\nsys.exit(3)')
     monkeypatch.setattr(magic.shutil, "which", lambda name: program)
-    assert layout(SIZES, tmp_path / "out", "--cell", "15", "--cells-only") == 1
+    assert layout(SIZES, tmp_path / "out", "--cell", "15", "--cells-only") == 3
     message = capsys.readouterr().err
     assert "Magic failed" in message and "exit 3" in message
     assert "no licence for this run" in message
@@ -70,7 +72,7 @@ def test_magic_that_leaves_no_gds(tmp_path, monkeypatch, capsys):
             f"sys.exit(subprocess.call([{REAL_MAGIC!r}] + sys.argv[1:]))")
     program = fake_magic(tmp_path, body)
     monkeypatch.setattr(magic.shutil, "which", lambda name: program)
-    assert layout(SIZES, tmp_path / "out", "--cell", "15", "--cells-only") == 1
+    assert layout(SIZES, tmp_path / "out", "--cell", "15", "--cells-only") == 3
     message = capsys.readouterr().err
     assert "no tiq_cell_15.gds" in message
 
@@ -83,12 +85,19 @@ def test_tcl_error_is_reported_with_the_log(tmp_path):
     assert os.path.exists(tmp_path / "run" / "magic.log")
 
 
-def test_size_off_the_generator_grid_is_warned(tmp_path, capsys):
-    # the generator draws 0.16 um, 3% over the netlist, which LVS refuses
+def test_size_off_the_generator_grid_is_refused(tmp_path, capsys):
+    # the generator would draw 0.16 um, 3% over the netlist, which LVS refuses
     path = tmp_path / "odd.csv"
     text = open(SIZES).read()
     path.write_text(text.replace("\n2,0.5834,sky130_fd_pr__nfet_01v8_lvt,4,0.15,",
                                  "\n2,0.5834,sky130_fd_pr__nfet_01v8_lvt,4,0.155,"))
-    assert layout(path, tmp_path / "out", "--cell", "2", "--cells-only") == 0
-    message = capsys.readouterr().out
-    assert "warning: tiq_cell_02" in message and "10 nm grid" in message and "0.16 um" in message
+    assert layout(path, tmp_path / "out", "--cell", "2", "--cells-only") == 2
+    message = capsys.readouterr().err
+    assert "odd.csv, line 4 (cell 2): ln_um = 0.155 is off the kit's 10 nm grid" in message
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell_is_a_usage_error(tmp_path, capsys):
+    assert layout(SIZES, tmp_path / "out", "--cell", "40") == 2
+    assert "--cell 40:" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -24,6 +24,7 @@ class Corner:
 @dataclass(frozen=True)
 class Kit:
     name: str
+    folder: str
     vdd: float
     range_v: tuple
     w_min: float

@@ -11,6 +11,7 @@ CORNERS = (
 
 KIT = Kit(
     name="ihp-sg13g2",
+    folder="sg13g2",
     vdd=1.2,
     range_v=(0.35, 0.8),
     w_min=0.15,

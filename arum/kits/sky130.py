@@ -20,6 +20,7 @@ CORNERS = (
 
 KIT = Kit(
     name="sky130",
+    folder="sky130",
     vdd=1.8,
     range_v=(0.55, 1.15),
     w_min=0.42,

@@ -2,8 +2,9 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import encoder as gate_list
+from .. import output
 from .. import sizes as sizes_file
-from ..errors import ArumError
+from ..errors import ArumError, UsageError
 from ..templates import render
 from . import adc, column, encoder, magic, row, stdcells
 from .devices import DeviceGeometry, drawn_errors, spec
@@ -154,15 +155,16 @@ def area_um2(drawn):
 
 
 def run(kit, sizes_path, output_dir, cells=None, core=True, rows=None):
-    cells_all = sizes_file.read(sizes_path)
+    cells_all = sizes_file.read(sizes_path, kit)
     numbers = [c.cell for c in cells_all]
     if cells:
         unknown = [k for k in cells if k not in numbers]
         if unknown:
-            raise LayoutError(f"{sizes_path} has no cell {unknown[0]}")
+            raise UsageError(f"--cell {unknown[0]}: {sizes_path} has no cell {unknown[0]}")
         chosen = sorted(set(cells))
     else:
         chosen = numbers
+    output.folder(output_dir)
     layout = Layout(kit, cells_all, output_dir)
     say(f"arum layout: {len(chosen)} cells from {sizes_path}")
     layout.probe()
