@@ -84,12 +84,17 @@ def deck(kit, vdd, flavours, name, corner="tt", temp=27):
     return spice.Deck(name, "\n".join(body), tuple(needs)), devices
 
 
+def tangent_vt(vgs, root):
+    """Where the tangent to sqrt(Id) at its steepest point crosses zero, the first guess of Vt."""
+    slope = np.gradient(root, vgs)
+    steepest = int(np.argmax(slope))
+    return vgs[steepest] - root[steepest] / slope[steepest]
+
+
 def fit(vgs, current, label):
     """Vt and slope of sqrt(Id) against Vgs over Vt + 0.1 V to Vt + 0.4 V."""
     root = np.sqrt(np.maximum(current, 0.0))
-    slope = np.gradient(root, vgs)
-    steepest = int(np.argmax(slope))
-    vt = vgs[steepest] - root[steepest] / slope[steepest]
+    vt = tangent_vt(vgs, root)
 
     chosen = None
     for _ in range(FIT_ROUNDS):

@@ -16,7 +16,14 @@ STEP_TOLERANCE = 1e-3
 
 
 class MeasureError(ArumError):
-    pass
+    """A sweep that reads but gives no transfer, which is a failed measurement."""
+
+
+class SweepError(MeasureError):
+    """A missing or garbled sweep, or one that is not the bench's, which is bad input."""
+
+    def __init__(self, message):
+        super().__init__(message, code=2)
 
 
 @dataclass
@@ -57,53 +64,56 @@ def sweep_from(vin, code, idd, source="sweep"):
     code_values = np.asarray(code, dtype=float)
     idd = np.asarray(idd, dtype=float)
     if not (len(vin) == len(code_values) == len(idd)):
-        raise MeasureError(f"{source}: columns of unequal length")
+        raise SweepError(f"{source}: columns of unequal length")
     if len(vin) < 3:
-        raise MeasureError(f"{source}: {len(vin)} sweep points, too few to measure a transfer")
+        raise SweepError(f"{source}: {len(vin)} sweep points, too few to measure a transfer")
     for name, values in zip(COLUMNS, (vin, code_values, idd)):
         if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{source}: column {name} holds a value that is not finite")
+            raise SweepError(f"{source}: column {name} holds a value that is not finite")
 
     code = np.rint(code_values).astype(int)
     off = np.flatnonzero((np.abs(code_values - code) > 1e-6) | (code < 0) | (code > FULL))
     if off.size:
         index = off[0]
-        raise MeasureError(f"{source}: code {code_values[index]!r} at vin = {vin[index]:.6g} V "
-                           f"is not a whole number from 0 to {FULL}")
+        raise SweepError(f"{source}: code {code_values[index]:.9g} at vin = {vin[index]:.6g} V "
+                         f"is not a whole number from 0 to {FULL}")
 
     # the code density needs one step for every point
     steps = np.diff(vin)
     step = (vin[-1] - vin[0]) / (len(vin) - 1)
     if step <= 0 or np.any(np.abs(steps - step) > STEP_TOLERANCE * step):
         index = int(np.argmax(np.abs(steps - step)))
-        raise MeasureError(f"{source}: vin is not swept upwards in equal steps "
-                           f"(step {steps[index]:.6g} V at {vin[index]:.6g} V, mean {step:.6g} V)")
+        raise SweepError(f"{source}: vin is not swept upwards in equal steps "
+                         f"(step {steps[index]:.6g} V at {vin[index]:.6g} V, mean {step:.6g} V)")
     return Sweep(vin, code, idd, step, source)
 
 
 def read_sweep(path):
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no sweep file, so the deck wrote no decoded sweep")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        raise SweepError(f"{path}: no sweep file, so the deck wrote no decoded sweep")
+    try:
+        with open(path, errors="replace") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read the sweep file ({error.strerror})") from None
     if not lines:
-        raise MeasureError(f"{path}: the sweep file is empty")
+        raise SweepError(f"{path}: the sweep file is empty")
 
     # wrdata with wr_vecnames heads the columns with the scale and vector names
     header, rows = lines[0], lines[1:]
     if len(header) != len(COLUMNS) or header[1:] != list(COLUMNS[1:]):
-        raise MeasureError(f"{path}: header {' '.join(header)!r} is not 'v-sweep code idd'")
+        raise SweepError(f"{path}: header {' '.join(header)!r} is not 'v-sweep code idd'")
     if not rows:
-        raise MeasureError(f"{path}: the sweep file holds a header and no points")
+        raise SweepError(f"{path}: the sweep file holds a header and no points")
 
     values = []
     for number, fields in enumerate(rows, start=2):
         if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path}, line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
+            raise SweepError(f"{path}, line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
         try:
             values.append([float(field) for field in fields])
         except ValueError:
-            raise MeasureError(f"{path}, line {number}: {' '.join(fields)!r} is not three numbers") from None
+            raise SweepError(f"{path}, line {number}: {' '.join(fields)!r} is not three numbers") from None
     table = np.array(values)
     return sweep_from(table[:, 0], table[:, 1], table[:, 2], source=path)
 
@@ -180,19 +190,19 @@ def parse_span(text):
     try:
         low, high = (float(part) for part in text.split(":"))
     except ValueError:
-        raise MeasureError(f"--span {text!r} must be LOW:HIGH in volts") from None
+        raise SweepError(f"--span {text!r} must be LOW:HIGH in volts") from None
     return low, high
 
 
 def check_sweep(sweep, step=None, span=None):
     if step is not None and abs(sweep.step - step) > STEP_TOLERANCE * step:
-        raise MeasureError(f"{sweep.source}: step {sweep.step:.6g} V, the bench sweeps in {step:.6g} V")
+        raise SweepError(f"{sweep.source}: step {sweep.step:.6g} V, the bench sweeps in {step:.6g} V")
     if span is not None:
         low, high = span
         slack = sweep.step / 2
         if abs(sweep.vin[0] - low) > slack or abs(sweep.vin[-1] - high) > slack:
-            raise MeasureError(f"{sweep.source}: vin runs from {sweep.vin[0]:.6g} V to {sweep.vin[-1]:.6g} V, "
-                               f"the bench sweeps {low:.6g} V to {high:.6g} V")
+            raise SweepError(f"{sweep.source}: vin runs from {sweep.vin[0]:.6g} V to {sweep.vin[-1]:.6g} V, "
+                             f"the bench sweeps {low:.6g} V to {high:.6g} V")
 
 
 def command_dc(args):

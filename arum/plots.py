@@ -11,7 +11,10 @@ STYLES = {-40: ":", 27: "-", 125: "--"}
 
 
 class PlotError(ArumError):
-    pass
+    """A run folder without the sweeps or tools the plot needs, which is bad input."""
+
+    def __init__(self, message):
+        super().__init__(message, code=2)
 
 
 def sweep_path(folder, process, temp):
@@ -27,9 +30,13 @@ def transfers(folder):
 
 
 def draw(results, output, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    """Write the PNG and return its DNL and INL axes."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError as error:
+        raise PlotError(f"matplotlib cannot be loaded ({error}), so no plot is drawn") from None
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
     for (process, temp), result in results.items():
@@ -50,8 +57,13 @@ def draw(results, output, title):
     lower.set_xlabel("code")
     upper.legend(ncol=3, fontsize="small")
     figure.tight_layout()
-    figure.savefig(output, dpi=90, metadata={"Description": title})
-    pyplot.close(figure)
+    try:
+        figure.savefig(output, dpi=90, metadata={"Description": title})
+    except OSError as error:
+        raise PlotError(f"{output}: cannot write ({error.strerror})") from None
+    finally:
+        pyplot.close(figure)
+    return upper, lower
 
 
 def command_dc(args):

@@ -73,11 +73,15 @@ def check_inputs(kit, bits, vdd, span, jobs):
         raise UsageError(f"--jobs {jobs}: at least one ngspice run is needed")
 
 
+def least_vt(device):
+    return min(device.at(l).vt for l in device.lengths)
+
+
 def check_reach(points, vdd, nfet, pfet):
     # the least Vt over the reference lengths, because Vtn at 0.15 um (about 0.62 V) lies above
     # targets that a wide short nfet reaches in simulation
-    vtn = min(nfet.at(l).vt for l in nfet.lengths)
-    vtp = min(pfet.at(l).vt for l in pfet.lengths)
+    vtn = least_vt(nfet)
+    vtp = least_vt(pfet)
     for index, target in enumerate(points, start=1):
         if target < vtn:
             raise UsageError(f"target {index} ({target:.4f} V) is below the least Vtn of {nfet.name} "
@@ -109,6 +113,20 @@ class Search:
     def restart(self):
         self.low = self.high = self.last = None
         self.moved = []
+
+    def keep_if_closer(self, item, simulated):
+        if self.best is None or abs(simulated - self.target) < abs(self.best[1] - self.target):
+            self.best = (item, simulated)
+
+
+def least_area(options):
+    """(ln, lp, x) of the option (ln, lp, x, wn, wp) with the shorter longest channel, then the least area."""
+    def cost(item):
+        ln, lp, _, wn, wp = item
+        return max(ln, lp), wn * ln + wp * lp
+
+    ln, lp, x, _, _ = min(options, key=cost)
+    return ln, lp, x
 
 
 class Seeder:
@@ -183,19 +201,17 @@ class Seeder:
         """The stronger device at the least length, the weaker one at the least length that fits."""
         least_n, least_p = self.nfet.lengths[0], self.pfet.lengths[0]
         pairs = [(least_n, lp) for lp in self.pfet.lengths] + [(ln, least_p) for ln in self.nfet.lengths[1:]]
-        best = None
+        options = []
         for ln, lp in pairs:
             x, solved = self.seed_x(target, ln, lp)
             if not solved or abs(x) > self.x_max:
                 continue
             wn, wp = self.widths(x)
-            key = (max(ln, lp), wn * ln + wp * lp)
-            if best is None or key < best[0]:
-                best = (key, ln, lp, x)
-        if best is None:
+            options.append((ln, lp, x, wn, wp))
+        if not options:
             x, _ = self.seed_x(target, least_n, least_p)
             return least_n, least_p, self.clamp(x, -self.x_max, self.x_max)
-        return best[1], best[2], best[3]
+        return least_area(options)
 
     def cell(self, search, x=None):
         wn, wp = self.widths(search.x if x is None else x, search.fixed)
@@ -257,8 +273,7 @@ class Seeder:
         x = math.log(item.wp_um / item.wn_um)
         error = simulated - search.target
         search.tried[(item.wn_um, item.wp_um, search.ln, search.lp)] = simulated
-        if search.best is None or abs(error) < abs(search.best[1] - search.target):
-            search.best = (item, simulated)
+        search.keep_if_closer(item, simulated)
         if abs(error) <= TOLERANCE_LSB * self.lsb:
             search.done = True
             return
@@ -394,21 +409,41 @@ def size_text(w, l, nf):
     return f"{w:g}/{l:g}" + (f" x{nf}" if nf > 1 else "")
 
 
+HEADINGS = (
+    ("cell", ""),
+    ("target", "(V)"),
+    ("square-law r", ""),
+    ("strength ratio r^2", "(kp Wp/Lp)/(kn Wn/Ln)"),
+    ("seed nfet", "W/L (um) x nf"),
+    ("seed pfet", "W/L (um) x nf"),
+    ("square-law Vth", "(V)"),
+    ("seed Vth", "simulated (V)"),
+    ("final nfet", "W/L (um) x nf"),
+    ("final pfet", "W/L (um) x nf"),
+    ("final Vth", "simulated (V)"),
+    ("final error", "(LSB)"),
+)
+
+
 def table(rows, lsb):
-    header = (f"{'cell':>4} {'target V':>9} {'r':>7} {'ratio':>8}  {'seed nfet':>12} {'seed pfet':>12} "
-              f"{'pred V':>7} {'seed V':>7}  {'nfet W/L':>12} {'pfet W/L':>12} {'sim V':>7} {'err LSB':>8}")
-    lines = [header]
+    """The seed and final sizes of every cell, in columns as wide as their widest entry."""
+    body = []
     for row in rows:
         seed, final = row["seed"], row["final"]
-        r = f"{row['r']:7.4f} {row['r'] ** 2:8.4f}" if row["r"] is not None else f"{'none':>7} {'none':>8}"
-        lines.append(f"{final.cell:4d} {final.target_v:9.4f} {r}  "
-                     f"{size_text(seed.wn_um, seed.ln_um, seed.fingers_n):>12} "
-                     f"{size_text(seed.wp_um, seed.lp_um, seed.fingers_p):>12} "
-                     f"{row['predicted']:7.4f} {row['seed_v']:7.4f}  "
-                     f"{size_text(final.wn_um, final.ln_um, final.fingers_n):>12} "
-                     f"{size_text(final.wp_um, final.lp_um, final.fingers_p):>12} "
-                     f"{final.vth_tt_v:7.4f} {(final.vth_tt_v - final.target_v) / lsb:8.3f}")
-    return "\n".join(lines)
+        r = "none" if row["r"] is None else f"{row['r']:.4f}"
+        ratio = "none" if row["r"] is None else f"{row['r'] ** 2:.4f}"
+        body.append([f"{final.cell}", f"{final.target_v:.4f}", r, ratio,
+                     size_text(seed.wn_um, seed.ln_um, seed.fingers_n),
+                     size_text(seed.wp_um, seed.lp_um, seed.fingers_p),
+                     f"{row['predicted']:.4f}", f"{row['seed_v']:.4f}",
+                     size_text(final.wn_um, final.ln_um, final.fingers_n),
+                     size_text(final.wp_um, final.lp_um, final.fingers_p),
+                     f"{final.vth_tt_v:.4f}", f"{(final.vth_tt_v - final.target_v) / lsb:+.3f}"])
+
+    lines = [list(names) for names in zip(*HEADINGS)] + body
+    widths = [max(len(line[k]) for line in lines) for k in range(len(HEADINGS))]
+    return "\n".join("  ".join(field.ljust(width) for field, width in zip(line, widths)).rstrip()
+                     for line in lines)
 
 
 def device(extracted, name):

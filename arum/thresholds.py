@@ -7,11 +7,22 @@ import sys
 from . import measure, sizes
 from .errors import ArumError
 
-HEADER = re.compile(r"^\*\s*run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C", re.IGNORECASE)
+HEADER = re.compile(r"^\*\s*run at (\w+), (\d+(?:\.\d*)?) V, (-?\d+(?:\.\d*)?) C", re.IGNORECASE)
 
 
 class ReportError(ArumError):
-    pass
+    """A run folder, sizes file or output that the report cannot use, which is bad input."""
+
+    def __init__(self, message):
+        super().__init__(message, code=2)
+
+
+def read_text(path):
+    try:
+        with open(path, errors="replace") as handle:
+            return handle.read()
+    except OSError as error:
+        raise ReportError(f"{path}: cannot read ({error.strerror})") from None
 
 
 def run_of(folder):
@@ -21,12 +32,10 @@ def run_of(folder):
     for path in (deck, cells):
         if not os.path.isfile(path):
             raise ReportError(f"{path}: missing, so the run folder cannot be identified")
-    with open(deck) as handle:
-        match = HEADER.match(handle.readline())
+    match = HEADER.match((read_text(deck).splitlines() or [""])[0])
     if not match:
         raise ReportError(f"{deck}: first line does not name the corner as '* run at PROCESS, V, C'")
-    with open(cells) as handle:
-        text = handle.read()
+    text = read_text(cells)
     found = re.search(r"^\*\s*tiq_adc, extracted by (\w+)", text, re.MULTILINE)
     if found:
         netlist = f"extracted (RC) by {found.group(1)}"
@@ -34,20 +43,30 @@ def run_of(folder):
         netlist = "schematic (arum netlist)"
     else:
         raise ReportError(f"{cells}: holds no tiq_adc")
+
+    # the report states the ngspice mode and solver of the run, so a log without them is refused
     log = os.path.join(folder, "run.log")
-    modes = solver = "not stated in run.log"
-    if os.path.isfile(log):
-        with open(log, errors="replace") as handle:
-            text = handle.read()
-        found = re.search(r"^Note: (Compatibility modes selected: .*|No compatibility mode selected)",
-                          text, re.MULTILINE)
-        if found:
-            modes = found.group(1).strip().rstrip("!")
-        found = re.search(r"^Using (.*) as Direct Linear Solver", text, re.MULTILINE)
-        if found:
-            solver = found.group(1).strip()
+    if not os.path.isfile(log):
+        raise ReportError(f"{log}: missing, so the ngspice mode and solver of the run are unknown")
+    text = read_text(log)
+    found = re.search(r"^Note: (Compatibility modes selected: .*|No compatibility mode selected)",
+                      text, re.MULTILINE)
+    if not found:
+        raise ReportError(f"{log}: no 'Note: ... compatibility mode' line, so the ngspice mode of the run "
+                          "is unknown")
+    modes = found.group(1).strip().rstrip("!")
+    found = re.search(r"^Using (.*) as Direct Linear Solver", text, re.MULTILINE)
+    if not found:
+        raise ReportError(f"{log}: no 'Using ... as Direct Linear Solver' line, so the solver of the run "
+                          "is unknown")
+    solver = found.group(1).strip()
     return {"process": match.group(1), "vdd": float(match.group(2)), "temp": float(match.group(3)),
             "netlist": netlist, "modes": modes, "solver": solver}
+
+
+def largest_difference(rows):
+    """The row whose ramp transition is furthest from the seed threshold, of either sign."""
+    return max(rows, key=lambda row: abs(row[3]))
 
 
 def compare(cells, result):
@@ -72,13 +91,16 @@ def report(sweep_path, sizes_path, command, source):
     if run["process"].lower() != "tt" or abs(run["temp"] - 27) > 1e-6:
         raise ReportError(f"{folder}: the run is at {run['process']}, {run['temp']:g} C, not tt, 27 C")
 
-    cells = sizes.read(sizes_path)
+    try:
+        cells = sizes.read(sizes_path)
+    except sizes.SizesError as error:
+        raise ReportError(str(error)) from None
     sweep = measure.read_sweep(sweep_path)
     result = measure.transfer(sweep)
     if len(cells) != measure.FULL:
         raise ReportError(f"{sizes_path}: {len(cells)} cells, the DC ramp decodes {measure.FULL}")
     rows = compare(cells, result)
-    worst = max(rows, key=lambda row: abs(row[3]))
+    worst = largest_difference(rows)
     values = measure.figures(result)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(sweep_path), datetime.timezone.utc)
 
@@ -154,13 +176,16 @@ def main(argv=None):
     parser.add_argument("--output", default=os.path.join("doc", "thresholds_sky130.rst"))
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        source = os.path.relpath(args.sweep)
-        text = report(args.sweep, args.sizes, args.command, source)
-    except (ArumError, sizes.SizesError) as error:
+        text = report(args.sweep, args.sizes, args.command, os.path.relpath(args.sweep))
+    except ArumError as error:
         print(f"arum.thresholds: {error}", file=sys.stderr)
-        return getattr(error, "code", 1)
-    with open(args.output, "w") as handle:
-        handle.write(text)
+        return error.code
+    try:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        print(f"arum.thresholds: {args.output}: cannot write ({error.strerror})", file=sys.stderr)
+        return 2
     print(f"arum.thresholds: wrote {args.output}")
     return 0
 

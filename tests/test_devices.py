@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from arum import devices, kits, spice
-from device_case import sky130_table
+from device_case import sg13g2_table, sky130_table
 
 SKY130 = kits.get("sky130")
+SG13G2 = kits.get("ihp-sg13g2")
 
 TWO_POINTS = """* two drain currents in saturation, W 1 um, L 1 um, Vds = 1.8 V
 {library}
@@ -29,6 +30,25 @@ op
 let idn2 = -i(vdn)
 let idp2 = i(vdp)
 print idn2 idp2
+.endc
+.end
+"""
+
+
+ONE_NFET = """* two drain currents of {device} in saturation, W 1 um, L {length} um, Vds = {vds} V
+{library}
+vg g 0 {vgs1}
+vd d 0 {vds}
+xn d g 0 0 {device} {geometry}
+.control
+set numdgt=10
+op
+let id1 = -i(vd)
+print id1
+alter vg dc = {vgs2}
+op
+let id2 = -i(vd)
+print id2
 .endc
 .end
 """
@@ -58,6 +78,23 @@ def test_extraction_matches_two_drain_currents(tmp_path):
     assert 0.4 < vtn < 0.8 and 0.7 < vtp < 1.1
 
 
+@pytest.mark.parametrize("kit, table, device, length, vgs", [
+    (SKY130, sky130_table, "sky130_fd_pr__nfet_01v8_lvt", 1.0, (0.60, 0.80)),
+    (SG13G2, sg13g2_table, "sg13_lv_nmos", 1.0, (0.35, 0.55)),
+], ids=["nfet_01v8_lvt", "sg13_lv_nmos"])
+def test_second_device_matches_two_drain_currents(tmp_path, kit, table, device, length, vgs):
+    # both gate voltages lie inside Vt + 0.1 V to Vt + 0.4 V, Vt being 0.45 V and 0.21 V
+    text = ONE_NFET.format(device=device, length=f"{length:g}", vds=kit.vdd, vgs1=vgs[0], vgs2=vgs[1],
+                           library=spice.library(kit), geometry=devices.geometry(kit, 1, length))
+    currents = spice.run(kit, spice.Deck("two_points", text, ("id1", "id2")), str(tmp_path / "two_points"))
+    vt, kp = two_point_line(vgs[0], currents["id1"], vgs[1], currents["id2"], 1, length)
+
+    extracted = table()[(device, length)]
+    assert vgs[0] - 0.4 <= vt <= vgs[0] - 0.1 and vgs[1] - 0.4 <= vt <= vgs[1] - 0.1
+    assert extracted.vt == pytest.approx(vt, abs=0.01)
+    assert extracted.kp == pytest.approx(kp, rel=0.05)
+
+
 def test_every_flavour_at_every_length():
     table = sky130_table()
     for flavour in SKY130.nfets + SKY130.pfets:
@@ -76,6 +113,19 @@ def test_fit_of_an_ideal_square_law():
     vt, slope = devices.fit(vgs, current, "ideal")
     assert vt == pytest.approx(0.45, abs=1e-4)
     assert 2 * slope ** 2 * 0.5 / 1.0 == pytest.approx(200e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("below, above, expected", [
+    # the steeper line is the one from zero at 0.4 V
+    (3.0, 1.0, 0.4),
+    # the steeper line runs through 0.4 at 0.8 V and crosses zero at 0.8 - 0.4/3 V
+    (1.0, 3.0, 0.8 - 0.4 / 3),
+])
+def test_first_vt_is_taken_at_the_steepest_slope(below, above, expected):
+    # sqrt(Id) rises from zero at 0.4 V with one slope up to a knee at 0.8 V and another above it
+    vgs = np.arange(0, 361) * 0.005
+    root = np.where(vgs < 0.8, below * np.maximum(vgs - 0.4, 0), below * 0.4 + above * (vgs - 0.8))
+    assert devices.tangent_vt(vgs, root) == pytest.approx(expected, abs=1e-9)
 
 
 def test_fit_without_room_for_its_window_fails():

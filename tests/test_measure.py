@@ -166,6 +166,59 @@ def test_largest_inl_of_either_sign(deviations, plateau, signed):
     assert measure.figures(result)["inl_lsb"] == pytest.approx(0.60, abs=1e-9)
 
 
+@pytest.mark.parametrize("offset, whole", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_code_just_off_a_whole_number(offset, whole):
+    vin, code, current, edges = ramp([80] * 30)
+    code = code.astype(float)
+    code[edges[4] + 10] += offset
+    if whole:
+        assert measure.sweep_from(vin, code, current).code[edges[4] + 10] == 5
+    else:
+        message = rf"code {5 + offset:.9g} at vin = 0.6325 V is not a whole number"
+        with pytest.raises(measure.SweepError, match=message):
+            measure.sweep_from(vin, code, current)
+
+
+@pytest.mark.parametrize("relative, equal", [(0.999e-3, True), (-0.999e-3, True), (1.001e-3, False),
+                                             (-1.001e-3, False)])
+def test_step_just_off_the_mean(relative, equal):
+    # one point moved lengthens one step and shortens the next by the same amount
+    vin, code, current, _ = ramp([80] * 30)
+    vin[500] += relative * STEP
+    if equal:
+        assert measure.sweep_from(vin, code, current).step == pytest.approx(STEP, rel=1e-12)
+    else:
+        with pytest.raises(measure.SweepError, match="vin is not swept upwards in equal steps"):
+            measure.sweep_from(vin, code, current)
+
+
+@pytest.mark.parametrize("relative, equal", [(0.999e-3, True), (-0.999e-3, True), (1.001e-3, False),
+                                             (-1.001e-3, False)])
+def test_bench_step_just_off_the_sweep(relative, equal):
+    sweep = measure.sweep_from(*ramp([80] * 30)[:3])
+    bench = sweep.step / (1 + relative)
+    if equal:
+        measure.check_sweep(sweep, step=bench)
+    else:
+        with pytest.raises(measure.SweepError, match="the bench sweeps in"):
+            measure.check_sweep(sweep, step=bench)
+
+
+@pytest.mark.parametrize("end, steps, inside", [
+    (0, 0.49, True), (0, -0.49, True), (0, 0.51, False), (0, -0.51, False),
+    (1, 0.49, True), (1, -0.49, True), (1, 0.51, False), (1, -0.51, False),
+])
+def test_span_just_off_the_sweep(end, steps, inside):
+    sweep = measure.sweep_from(*ramp([80] * 30)[:3])
+    span = [sweep.vin[0], sweep.vin[-1]]
+    span[end] += steps * STEP
+    if inside:
+        measure.check_sweep(sweep, span=tuple(span))
+    else:
+        with pytest.raises(measure.SweepError, match="the bench sweeps"):
+            measure.check_sweep(sweep, span=tuple(span))
+
+
 # stray points
 
 def test_stray_full_code_near_t16_leaves_t31():
@@ -231,41 +284,43 @@ def run_case(capsys, *arguments):
     return status, output.out, output.err
 
 
-@pytest.mark.parametrize("name, message", [
-    ("empty.txt", "empty"),
-    ("header_only.txt", "no points"),
-    ("bad_header.txt", "header"),
-    ("garbled_line.txt", "line 7"),
-    ("short_line.txt", "line 7"),
-    ("half_code.txt", "whole number"),
-    ("code_32.txt", "whole number"),
-    ("nan_current.txt", "not finite"),
-    ("uneven_step.txt", "equal steps"),
-    ("never_31.txt", "never reaches code 31"),
-    ("never_leaves_0.txt", "never leaves code 0"),
-    ("no_code_0.txt", "no point gives code 0"),
-    ("falls_from_31.txt", "ends at code 30"),
+# a garbled sweep is bad input and exits 2, one that reads but gives no transfer is a failed measurement
+@pytest.mark.parametrize("name, code, message", [
+    ("empty.txt", 2, "empty"),
+    ("header_only.txt", 2, "no points"),
+    ("bad_header.txt", 2, "header"),
+    ("garbled_line.txt", 2, "line 7"),
+    ("short_line.txt", 2, "line 7"),
+    ("half_code.txt", 2, "whole number"),
+    ("code_32.txt", 2, "whole number"),
+    ("nan_current.txt", 2, "not finite"),
+    ("uneven_step.txt", 2, "equal steps"),
+    ("never_31.txt", 1, "never reaches code 31"),
+    ("never_leaves_0.txt", 1, "never leaves code 0"),
+    ("no_code_0.txt", 1, "no point gives code 0"),
+    ("falls_from_31.txt", 1, "ends at code 30"),
 ])
-def test_bad_sweep_fails(capsys, name, message):
+def test_bad_sweep_fails(capsys, name, code, message):
     status, out, err = run_case(capsys, "--sweep", os.path.join(DC_CASES, name))
-    assert status != 0
+    assert status == code
     assert out == ""
     assert message in err and name in err
+    assert len(err.strip().splitlines()) == 1
 
 
 def test_missing_sweep_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status, out, err = run_case(capsys)
-    assert status != 0 and out == ""
+    assert status == 2 and out == ""
     assert "no sweep file" in err and str(tmp_path) in err
 
 
 def test_step_and_span_are_checked(capsys):
     good = os.path.join(DC_CASES, "good.txt")
     status, out, err = run_case(capsys, "--sweep", good, "--step", "0.00025")
-    assert status != 0 and out == "" and "step" in err
+    assert status == 2 and out == "" and "step" in err
     status, out, err = run_case(capsys, "--sweep", good, "--step", "0.01", "--span", "0.3:1.5")
-    assert status != 0 and out == "" and "1.5" in err
+    assert status == 2 and out == "" and "1.5" in err
 
 
 def test_good_case_prints_every_figure(capsys):
@@ -290,6 +345,18 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "range_v = 0.6\n" in done.stdout and "missing_codes = 0\n" in done.stdout
+
+
+@pytest.mark.parametrize("name, code, message", [
+    ("garbled_line.txt", 2, ", line 7: '3.500000000e-01 4.0000x0000e+00 1.000000000e-03' is not three numbers"),
+    ("never_leaves_0.txt", 1, ": the sweep never leaves code 0 for good"),
+])
+def test_post_exit_code_as_module(name, code, message):
+    path = os.path.join(DC_CASES, name)
+    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", "--sweep", path],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == code and done.stdout == ""
+    assert done.stderr == f"arum.measure dc: {path}{message}\n"
 
 
 def test_deck_writes_what_the_post_reads():

@@ -1,9 +1,13 @@
 import os
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from arum import plots
+from conftest import CASES, ROOT
 
 STEP = 0.25e-3
 
@@ -42,9 +46,47 @@ def test_plot_names_the_worst_point(tmp_path, capsys, worst):
     assert f"worst DNL +0.500 LSB at code 12, {worst[0]} {worst[1]} C" in printed
 
 
-def test_missing_point_fails(tmp_path, capsys):
+def plotted(axis, label):
+    line = next(line for line in axis.get_lines() if line.get_label() == label)
+    return dict(zip(line.get_xdata(), line.get_ydata()))
+
+
+def test_panels_hold_the_dnl_and_inl_of_the_sweeps(tmp_path):
+    results = plots.transfers(folder_with(tmp_path / "runs", ("ss", -40)))
+    upper, lower = plots.draw(results, str(tmp_path / "dc.png"), "case")
+    assert upper.get_ylabel() == "DNL (LSB)" and lower.get_ylabel() == "endpoint INL (LSB)"
+
+    # at ss -40 C code 12 holds 120 points and code 13 holds 40, with an LSB of 80 points, so
+    # transition 13 is 40 points late and transition 14 is back in place
+    dnl, inl = plotted(upper, "ss -40 C"), plotted(lower, "ss -40 C")
+    assert dnl[12] == pytest.approx(0.5, abs=1e-9) and dnl[13] == pytest.approx(-0.5, abs=1e-9)
+    assert inl[13] == pytest.approx(0.5, abs=1e-9)
+    assert inl[12] == pytest.approx(0, abs=1e-9) and inl[14] == pytest.approx(0, abs=1e-9)
+
+    # the other points are 8 points off at codes 5 and 6
+    dnl, inl = plotted(upper, "ff 125 C"), plotted(lower, "ff 125 C")
+    assert dnl[5] == pytest.approx(0.1, abs=1e-9) and dnl[6] == pytest.approx(-0.1, abs=1e-9)
+    assert inl[6] == pytest.approx(0.1, abs=1e-9) and dnl[12] == pytest.approx(0, abs=1e-9)
+
+
+def test_missing_point_exits_2(tmp_path, capsys):
     folder = folder_with(tmp_path / "runs", ("tt", 27))
     os.remove(folder / "ff_temp_-40" / "dc_sweep.txt")
-    assert plots.main(["dc", str(folder), str(tmp_path / "dc.png")]) == 1
+    assert plots.main(["dc", str(folder), str(tmp_path / "dc.png")]) == 2
     assert "no sweep for ff, -40 C" in capsys.readouterr().err
+    assert not (tmp_path / "dc.png").exists()
+
+
+@pytest.mark.parametrize("case, status, message", [
+    ("garbled_line.txt", 2, "line 7"),
+    ("never_31.txt", 1, "never reaches code 31"),
+])
+def test_exit_code_of_a_bad_point(tmp_path, case, status, message):
+    folder = folder_with(tmp_path / "runs", ("tt", 27))
+    shutil.copy(os.path.join(CASES, "dc", case), folder / "ss_temp_125" / "dc_sweep.txt")
+    done = subprocess.run([sys.executable, "-m", "arum.plots", "dc", str(folder), str(tmp_path / "dc.png")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == status and done.stdout == ""
+    assert done.stderr.startswith("arum.plots dc: ") and message in done.stderr and "ss_temp_125" in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "dc.png").exists()

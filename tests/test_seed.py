@@ -1,7 +1,7 @@
-import dataclasses
 import io
 import math
 import os
+import re
 import time
 
 import pytest
@@ -57,6 +57,81 @@ def test_r_out_of_reach():
     assert seed.strength_root(0.60, 1.8, 0.62, 0.46) is None
     assert seed.strength_root(1.34, 1.8, 0.62, 0.46) is None
     assert seed.strength_root(0.62, 1.8, 0.62, 0.46) == 0
+
+
+def device_with(name, polarity, vts):
+    params = {l_um: devices.Params(name, polarity, l_um, vt, 100e-6) for l_um, vt in vts.items()}
+    return seed.Device(name, params)
+
+
+def stated_seeder(lsb=0.02):
+    table = stated_table()
+    return seed.Seeder(SKY130, 1.8, seed.device(table, "sky130_fd_pr__nfet_01v8"),
+                       seed.device(table, "sky130_fd_pr__pfet_01v8"), lsb)
+
+
+@pytest.mark.parametrize("vts", [{0.15: 0.62, 1.0: 0.54}, {0.15: 0.54, 1.0: 0.62}])
+def test_reach_takes_the_least_vtn(vts):
+    nfet = device_with("nfet", "n", vts)
+    pfet = device_with("pfet", "p", {0.15: 0.46, 1.0: 0.90})
+    assert seed.least_vt(nfet) == 0.54
+    seed.check_reach([0.55, 1.0], 1.8, nfet, pfet)
+    message = r"target 1 \(0.5300 V\) is below the least Vtn of nfet \(0.5400 V\)"
+    with pytest.raises(seed.UsageError, match=message):
+        seed.check_reach([0.53, 1.0], 1.8, nfet, pfet)
+
+
+@pytest.mark.parametrize("vts", [{0.15: 0.46, 1.0: 0.90}, {0.15: 0.90, 1.0: 0.46}])
+def test_reach_takes_the_least_vtp(vts):
+    nfet = device_with("nfet", "n", {0.15: 0.62, 1.0: 0.54})
+    pfet = device_with("pfet", "p", vts)
+    assert seed.least_vt(pfet) == 0.46
+    seed.check_reach([0.6, 1.33], 1.8, nfet, pfet)
+    message = r"target 2 \(1.3500 V\) is at or above VDD - \|Vtp\| of pfet \(1.3400 V\)"
+    with pytest.raises(seed.UsageError, match=message):
+        seed.check_reach([0.6, 1.35], 1.8, nfet, pfet)
+
+
+@pytest.mark.parametrize("errors, kept", [
+    ((-0.06, 0.04), 1), ((0.04, -0.06), 0),
+    ((0.06, -0.04), 1), ((-0.04, 0.06), 0),
+])
+def test_search_keeps_the_least_error(errors, kept):
+    seeder = stated_seeder()
+    search = seed.Search(1, 0.85, 0.15, 0.15, 0.5)
+    tried = []
+    for error in errors:
+        tried.append((seeder.cell(search), 0.85 + error))
+        seeder.step(search, 0.85 + error)
+    assert tried[0][0] != tried[1][0]
+    assert search.best == tried[kept]
+
+
+@pytest.mark.parametrize("fraction, done", [(0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)])
+def test_search_is_done_inside_a_tenth_of_an_lsb(fraction, done):
+    assert seed.TOLERANCE_LSB == 0.1
+    seeder = stated_seeder(lsb=0.02)
+    search = seed.Search(1, 0.85, 0.15, 0.15, 0.5)
+    seeder.step(search, 0.85 + fraction * 0.02)
+    assert search.done == done
+
+
+# options are (ln, lp, x, wn, wp); gate area wn ln + wp lp
+SHORT_SMALL = (0.15, 0.15, 1.5, 0.42, 10.0)
+SHORT_LARGE = (0.15, 0.15, 1.8, 0.42, 12.0)
+LONG_SMALL = (0.5, 0.15, -1.0, 0.8, 0.42)
+SHORT_LARGEST = (0.15, 0.15, 2.5, 0.42, 19.0)
+
+
+@pytest.mark.parametrize("options, chosen", [
+    ([SHORT_SMALL, SHORT_LARGE], SHORT_SMALL),
+    ([SHORT_LARGE, SHORT_SMALL], SHORT_SMALL),
+    ([LONG_SMALL, SHORT_LARGEST], SHORT_LARGEST),
+    ([SHORT_LARGEST, LONG_SMALL], SHORT_LARGEST),
+])
+def test_lengths_of_the_least_area(options, chosen):
+    # the shorter longest channel comes first, then the gate area
+    assert seed.least_area(options) == chosen[:3]
 
 
 def test_targets():
@@ -195,3 +270,26 @@ def test_committed_sizes_have_31_placed_cells():
         assert cell.fingers_n == sizes.fingers(cell.wn_um, 4.0)
         assert cell.fingers_p == sizes.fingers(cell.wp_um, 4.0)
         bins.check_cell(SKY130, cell)
+
+
+def test_table_columns_line_up_with_fingers():
+    placed = sizes.CellSize(1, 0.55, "sky130_fd_pr__nfet_01v8", 12.04, 0.15, 4,
+                            "sky130_fd_pr__pfet_01v8", 0.42, 0.15, 1, 0.5502)
+    wide = sizes.CellSize(31, 1.15, "sky130_fd_pr__nfet_01v8", 0.48, 4.0, 1,
+                          "sky130_fd_pr__pfet_01v8", 13.76, 0.15, 4, 1.1496)
+    rows = [{"seed": placed, "final": placed, "r": None, "predicted": 0.62, "seed_v": 0.5631},
+            {"seed": wide, "final": wide, "r": 2.816, "predicted": 1.1499, "seed_v": 1.0424}]
+    lines = seed.table(rows, 0.02).splitlines()
+    assert len(lines) == 4
+
+    # columns are parted by two or more spaces, and a field holds single spaces at most
+    starts = [[found.start() for found in re.finditer(r"\S+(?: \S+)*", line)] for line in lines]
+    assert len(starts[0]) == len(seed.HEADINGS) == 12
+    assert set(starts[1]) < set(starts[0])
+    assert starts[2] == starts[3] == starts[0]
+
+    fields = [re.split(r"  +", line.strip()) for line in lines]
+    assert fields[0][4:6] == ["seed nfet", "seed pfet"] and fields[1][:2] == ["(V)", "(kp Wp/Lp)/(kn Wn/Ln)"]
+    assert fields[2] == ["1", "0.5500", "none", "none", "12.04/0.15 x4", "0.42/0.15", "0.6200", "0.5631",
+                         "12.04/0.15 x4", "0.42/0.15", "0.5502", "+0.010"]
+    assert fields[3][4:6] == ["0.48/4", "13.76/0.15 x4"] and fields[3][-1] == "-0.020"

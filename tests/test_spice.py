@@ -125,13 +125,24 @@ def test_out_of_bin_cell_never_reaches_ngspice(tmp_path):
 
 
 def test_binning_is_per_finger_in_ngspice(tmp_path):
-    """The probe behind bins.PER_FINGER: 0.6 um in two fingers has no bin, in one finger it has."""
+    """0.6 um in two fingers has no bin in ngspice or in bins.check, in one finger it has."""
     library = spice.library(SKY130)
     good = spice.Deck("onefinger", f"* one finger\n{library}\nvd d 0 1.8\nvg g 0 1\n"
                       "xa d g 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1\n"
                       ".control\nop\nlet id = -i(vd)\nprint id\n.endc\n.end\n", ("id",))
     bad = spice.Deck("twofingers", good.text.replace("nf=1", "nf=2"), ("id",))
     assert spice.run(SKY130, good, str(tmp_path / "good"))["id"] > 0
-    with pytest.raises(spice.SpiceError, match="could not find a valid modelname|deck twofingers"):
+    with pytest.raises(spice.SpiceError, match=r"deck twofingers: ngspice exited with code 1 after "
+                                               r".*'could not find a valid modelname'"):
         spice.run(SKY130, bad, str(tmp_path / "bad"))
-    assert bins.PER_FINGER
+
+    # ngspice names the instance it could not bin just above its message
+    log = (tmp_path / "bad" / "twofingers.log").read_text().splitlines()
+    where = log.index("could not find a valid modelname")
+    instance = log[where - 1].split()
+    assert instance[0] == "m.xa.msky130_fd_pr__nfet_01v8" and instance[5] == "nshort_model"
+    assert [float(instance[instance.index(name) + 1]) for name in ("w=", "l=", "nf=")] == [0.6, 0.15, 2]
+
+    assert bins.check(SKY130, "sky130_fd_pr__nfet_01v8", 0.6, 0.15, 1).model == "nshort_model.40"
+    with pytest.raises(bins.BinError, match=r"W 0.6 um L 0.15 um nf 2 \(0.3 um a finger\) has no model bin"):
+        bins.check(SKY130, "sky130_fd_pr__nfet_01v8", 0.6, 0.15, 2)
