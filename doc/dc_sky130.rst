@@ -5,7 +5,7 @@ The figure shows the DNL and the endpoint INL of every code of ``tiq_adc`` after
 
 .. image:: dc_sky130.png
 
-At tt, 27 °C every code is within 0.1 LSB. Away from it, the seed sizes do not track. The largest DNL sits at codes 6, 14 and 25, worst 1.58 LSB at code 14 at ss, -40 °C.
+At tt, 27 °C every code is within 0.1 LSB. Away from it, the seed sizes do not track, and the largest errors sit at codes 6, 14 and 25, where the seed changes a device between two neighbouring cells. The worst DNL is 1.58 LSB at code 14 at ss, -40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -22,5 +22,7 @@ At tt, 27 °C every code is within 0.1 LSB. Away from it, the seed sizes do not 
    * - 25
      - 25 and 26
      - nfet length steps from 0.15 µm to 0.5 µm
+
+At other points the length step at code 25 shows as a DNL step. At ss, -40 °C it moves the thresholds so far that cells 26 and 27 switch before cells 24 and 25, and the transfer runs backwards there. As ``vin`` rises past T23, the code falls below 23 while ``t26`` and ``t27`` are high and ``t24`` and ``t25`` are still low, and it then jumps to 27 when cells 24 and 25 switch. Codes 24 to 26 never appear, which gives the three missing codes of that point, and the figure draws them at -1 LSB. Code 25 is missing there and is not a DNL step.
 
 The seed places each cell at tt, 27 °C only and does not hold the thresholds of neighbouring cells together over corners, so the INL bows by up to 4.6 LSB at ss, -40 °C. Corner tracking is the job of ``arum size``.

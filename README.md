@@ -1,41 +1,98 @@
 # arum-ladder
 
-arum-ladder sizes, draws and signs off a 5-bit threshold-inverter-quantization (TIQ) flash quantizer. Each of the 31 comparators is a pair of identical cascaded inverters whose switching point is set by the strength ratio of its nfet and pfet, so the quantizer needs no resistor ladder. The `arum` command extracts device parameters from ngspice, computes the ratio of every cell, writes the sizes to `designs/KIT/sizes.csv`, and builds every netlist and the SKY130 layout from that file.
+arum-ladder sizes, draws and signs off a 5-bit threshold-inverter-quantization (TIQ) flash quantizer on SKY130 and SG13G2. Each of the 31 comparators is a pair of identical cascaded inverters whose switching point is set by the strength ratio of its nfet and pfet, so the quantizer needs no resistor ladder. An encoder of sky130_fd_sc_hd cells turns the 31 thermometer bits into a Gray code and then into binary. The `arum` command extracts device parameters from ngspice, computes the ratio of every cell, writes the sizes to `designs/KIT/sizes.csv`, and builds every netlist and the SKY130 layout from that file.
+
+The top cell `tiq_adc` contains `tiq_core` (the cells `tiq_cell_01` to `tiq_cell_31` on one input) and `tiq_encoder`.
+
+| port | direction | function |
+|---|---|---|
+| `vin` | input | analog input |
+| `d0` to `d4` | output | output code in straight binary, `d4` is the MSB |
+| `vddq` | supply | quantizer core, 1.8 V, the supply that the calibration trims |
+| `vdd` | supply | encoder, 1.8 V |
+| `vss` | ground | |
+
+Thermometer bit `t_k` is high when `vin` is above threshold T_k. While the thermometer code has no bubble, the output code is the number of high thermometer bits, 0 to 31. The encoder forms it through a Gray code, so a single bubble disturbs a single Gray bit.
+
+## Status
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The runs so far end with SIGNOFF OPEN. The figures below are from `signoff run signoff/tiq_sky130.toml` on the RC extraction of `tiq_adc`, and every open row is listed with its reason in `signoff/pending`. The limits are the specification's.
+
+| row | limit | figure | state |
+|---|---|---|---|
+| input_range | at least 0.5 V at tt, 27 °C | 0.599 V | met |
+| dnl | at most 0.5 LSB at tt, ss and ff and at -40, 27 and 125 °C | 0.098 LSB at tt, 27 °C, worst 1.58 LSB at ss, -40 °C | open, 8 of 9 points fail |
+| inl | at most 1 LSB at the same 9 points | 0.097 LSB at tt, 27 °C, worst 4.57 LSB at ss, -40 °C | open, 7 of 9 points fail |
+| missing_codes | none at the same 9 points | 3 at ss, -40 °C, none elsewhere | open |
+| mc_no_missing | at least 36 of 40 Monte Carlo runs at tt without a missing code | 0 of 40 | open |
+| settle | at most 2 ns at ss, 125 °C | not measured, because the step bench is not built | open |
+| core_area | at most 4000 µm² | 1424.5 µm² | met |
+| idd_mid (stretch) | at most 1 mA at the same 9 points | worst 0.619 mA at ff, 125 °C | met |
+| capture_250msps (stretch) | no code error at 250 MS/s | not measured, because the capture bench is not built | printed as not measured |
+| DRC, LVS and PEX | pass | pass on `tiq_core`, `tiq_encoder` and `tiq_adc` | met |
+| SG13G2, every row (stretch) | as for SKY130 | not measured, because there is no `tiq_adc` netlist for SG13G2 yet | open |
+
+The committed sizes are the seed's. They place each cell at tt, 27 °C and do not hold neighbouring cells together over corners or mismatch, which is the job of `arum size`.
 
 ## Set-up
 
-The project needs these tools on PATH: ngspice 45, Magic 8.3, netgen, KLayout and the sign-off command `signoff`, with `PDK_ROOT` pointing at the folder that holds `sky130A` and `ihp-sg13g2`. The Python packages (numpy, scipy, optuna, jinja2, pytest, and tomli on Python older than 3.11) are all served by PyPI and are installed with the package:
+The project needs these tools on PATH: ngspice 45, Magic 8.3, netgen, KLayout and the sign-off command `signoff`. xschem 3.4 will be needed by the schematic views, which are not built yet. `PDK_ROOT` must point at the folder that holds `sky130A` and `ihp-sg13g2`.
 
-    python3 -m pip install -e .
+    make venv
+    . ~/.venvs/arum-ladder/bin/activate
 
-## Use
+`make venv` creates a venv in `~/.venvs/arum-ladder` (`make venv VENV=path` puts it elsewhere) and installs the package into it in editable mode, with numpy, scipy, optuna, jinja2, matplotlib, pytest, and tomli on Python older than 3.11. All of them are served by PyPI. Keep the venv outside the checkout, because signoff copies the project for every planted fault.
 
-The whole job, from the seed sizes to the sign-off of both kits, is
+## Commands
+
+The flow from the seed sizes to the sign-off of both kits is
 
     arum seed --kit sky130 --bits 5 --vdd 1.8 --range 0.55:1.15
     make signoff
 
-`make all` builds the netlists (`build/netlist/`) and the layout (`build/mag/`, `build/gds/`) from the committed `designs/sky130/sizes.csv` without re-running the seed.
+`make all` builds the netlists of both kits and the SKY130 layout from the committed `designs/sky130/sizes.csv` and `designs/sg13g2/sizes.csv` without running the seed. Other files can be given with `make all SIZES=FILE SIZES_SG13G2=FILE`. `make signoff` runs `make all` and then `signoff run` on both configurations.
 
 | command | result |
 |---|---|
-| `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters, the seed table and `designs/KIT/sizes.csv` |
-| `arum netlist --kit sky130` | `build/netlist/tiq_cell_NN.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
-| `arum layout --kit sky130` | Magic layout and GDS of every cell, of `tiq_core`, of `tiq_encoder` and of `tiq_adc` |
-| `arum verify --kit KIT [--sizes FILE]` | every cell's threshold at tt, 27 C, bisected with `.op` runs to 0.05 mV and compared with `sizes.csv`, exit 1 when a cell is more than 0.5 mV off |
+| `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters and the seed table in `designs/KIT/seed.txt`, and the sizes in `designs/KIT/sizes.csv` |
+| `arum netlist --kit sky130` | `build/sky130/netlist/` with 34 netlists: `tiq_cell_01.spice` to `tiq_cell_31.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
+| `arum netlist --kit ihp-sg13g2` | `build/sg13g2/netlist/` with the 31 cells and `tiq_core.spice` |
+| `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/` |
+| `arum verify --kit KIT [--sizes FILE]` | the threshold of every cell at tt, 27 °C, bisected with `.op` runs to 0.05 mV and compared with `vth_tt_v` of the sizes file |
+| `arum size`, `arum cal`, `arum views` | not built yet (the sizing with corners, mismatch and delay, the calibration sweep, and the xschem symbol, LEF, behavioural Verilog and datasheet) |
 
-Every command takes `--help`. An unknown kit, a bad range or a garbled sizes file stops the command with exit 2 and a one-line message, and nothing is written.
+Every command takes `--help`. The sizes file defaults to `designs/KIT/sizes.csv`, and `--output` writes elsewhere than the default. A netlist folder is written beside its place and moved in only when every file is written.
+
+Every netlist holds one instance for each finger with `nf=1` (`ng=1` on SG13G2), as the extraction does, so a schematic run does not depend on the `hsa` compatibility mode of ngspice. Instances are named by stage and finger (`xn1_1`, `xn1_2`, `xp2_1`).
+
+Every command reads the sizes file through one check that holds each row to the kit. The `nfet` and `pfet` columns must name devices of the kit with that polarity, and every finger must have a model bin.
+
+| kit | W | width of a finger | L | grid of L and of a finger's width |
+|---|---|---|---|---|
+| sky130 | 0.42 µm to 20 µm | at most 4 µm | 0.15 µm (0.35 µm for `pfet_01v8_lvt`) to 8 µm | 10 nm |
+| ihp-sg13g2 | 0.15 µm to 20 µm | at most 4 µm | 0.13 µm to 8 µm | 5 nm |
+
+A row that fails the check stops the command with one line that names the file, line, cell and field, and nothing is written. An output or work folder that cannot be written stops it in the same way.
+
+| exit code | meaning |
+|---|---|
+| 0 | the command ran and every check passed |
+| 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, or `arum seed` with a cell outside 0.1 LSB of its target |
+| 2 | bad input or usage (unknown kit, bad option, a sizes file that the kit refuses, an output folder that cannot be written), and nothing was written |
+| 3 | a tool could not run or failed, for example ngspice or Magic missing, crashed or leaving no output |
 
 ## Sign-off
 
-Sign-off is the installed command `signoff`, configured in `signoff/tiq_sky130.toml` and `signoff/tiq_sg13g2.toml`. The specification's limits are the locked copies `signoff/*.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification not yet met and every part not yet built.
+Sign-off is the installed command `signoff`, configured in `signoff/tiq_sky130.toml` and `signoff/tiq_sg13g2.toml`. The specification's limits are the locked copies `signoff/*.limits.toml`. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row of the specification not yet met and every part not yet built. The SKY130 configuration unsets the `hsa` mode of ngspice, under which the standard cells take about 40 Newton iterations a point of the DC ramp.
 
 ## Benches
 
-The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V in 0.25 mV steps and writes the decoded code and the supply current of every point into its run folder. Its post script, `python3 -m arum.measure dc`, prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method. The sign-off runs it on the RC extraction at every corner and temperature of the specification, and 40 times with mismatch at tt. The thresholds of `designs/sky130/sizes.csv` are compared with the transitions of that ramp in `doc/thresholds_sky130.rst`.
+The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V in 0.25 mV steps and writes the decoded code and the supply current of every point into its run folder. Its post script, `python3 -m arum.measure dc`, prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method. The sign-off runs it on the RC extraction at every corner and temperature of the specification, and 40 times with mismatch at tt.
+
+`python3 -m arum.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The three post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
 
 ## Tests
 
     python3 -m pytest -q
 
-This is the command that CI (`.ci/run`) calls before it builds everything and runs `signoff run` on both configurations.
+CI (`.ci/run`) calls this command, then installs the package without `-e` into a fresh venv and builds from it, then runs `make all` and `signoff run` on both configurations, and prints `signoff/pending`. The RC span of `tests/test_schematic_span.py` is a known miss. It is marked as an expected failure and listed in `signoff/pending`.
