@@ -99,6 +99,24 @@ def on_grid(value, grid):
     return abs(value / grid - round(value / grid)) < 1e-6
 
 
+def bounds(kit, flavour, w_um, l_um, nf):
+    """The kit limits that a size of a whole number of fingers breaks, as (quantity, allowed)."""
+    least_l = max(kit.l_min, flavour.l_min)
+    finger = w_um / nf
+    broken = []
+    if not kit.w_min - 1e-9 <= w_um <= kit.w_max + 1e-9:
+        broken.append(("W", f"{kit.w_min:g} to {kit.w_max:g} um"))
+    if not least_l - 1e-9 <= l_um <= kit.l_max + 1e-9:
+        broken.append(("L", f"{least_l:g} to {kit.l_max:g} um"))
+    if not kit.w_min - 1e-9 <= finger <= kit.finger_w_max + 1e-9:
+        broken.append(("finger", f"{kit.w_min:g} to {kit.finger_w_max:g} um"))
+    if not on_grid(finger, kit.grid):
+        broken.append(("finger grid", f"{kit.grid * 1000:g} nm grid"))
+    if not on_grid(l_um, kit.grid):
+        broken.append(("L grid", f"{kit.grid * 1000:g} nm grid"))
+    return broken
+
+
 def check(kit, device, w_um, l_um, nf):
     """Raise BinError unless the device size is inside the kit bounds and one model bin."""
     size = f"{device} W {w_um:g} um L {l_um:g} um nf {nf}"
@@ -124,14 +142,11 @@ def check(kit, device, w_um, l_um, nf):
         raise BinError(f"{size} ({w * 1e6:g} um a finger) has no model bin; nearest: "
                        + "; ".join(item.describe() for item in nearest))
 
-    problems = []
-    if not kit.w_min - 1e-9 <= w_um <= kit.w_max + 1e-9:
-        problems.append(f"W outside {kit.w_min:g} to {kit.w_max:g} um")
-    if not max(kit.l_min, flavour.l_min) - 1e-9 <= l_um <= kit.l_max + 1e-9:
-        problems.append(f"L outside {max(kit.l_min, flavour.l_min):g} to {kit.l_max:g} um")
-    if not kit.w_min - 1e-9 <= finger <= kit.finger_w_max + 1e-9:
-        problems.append(f"finger width {finger:g} um outside {kit.w_min:g} to {kit.finger_w_max:g} um")
-    if not (on_grid(finger, kit.grid) and on_grid(l_um, kit.grid)):
+    found_bounds = dict(bounds(kit, flavour, w_um, l_um, nf))
+    problems = [f"{quantity} outside {found_bounds[quantity]}" for quantity in ("W", "L") if quantity in found_bounds]
+    if "finger" in found_bounds:
+        problems.append(f"finger width {finger:g} um outside {found_bounds['finger']}")
+    if "finger grid" in found_bounds or "L grid" in found_bounds:
         problems.append(f"finger width or L off the {kit.grid * 1000:g} nm grid")
     if problems:
         raise BinError(f"{size}: " + ", ".join(problems))

@@ -37,11 +37,8 @@ def command_seed(args):
     kit = kits.get(args.kit)
     vdd = kit.vdd if args.vdd is None else args.vdd
     span = kit.range_v if args.range is None else parse_range(args.range)
-    from . import output as folders, seed
-    seed.check_inputs(kit, args.bits, vdd, span, args.jobs)
+    from . import seed
     output = args.output or default_sizes(kit)
-    folders.folder(os.path.dirname(output) or ".", "--output")
-    folders.folder(args.work, "--work")
     return seed.run(kit, bits=args.bits, vdd=vdd, span=span, output=output,
                     work=args.work, jobs=args.jobs, command=args.command_line)
 

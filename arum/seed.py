@@ -5,6 +5,7 @@ import time
 from dataclasses import dataclass, field, replace
 
 from . import bins, devices, spice
+from . import output as output_folder
 from . import sizes as sizes_file
 from .errors import ArumError, UsageError
 from .netlist import cell_netlist
@@ -491,6 +492,8 @@ def place(kit, seeder, searches, rows, work, out, started):
 def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=None):
     out = out or sys.stdout
     check_inputs(kit, bits, vdd, span, jobs)
+    output_folder.folder(os.path.dirname(output) or ".", "--output")
+    output_folder.folder(work, "--work")
     started = time.monotonic()
     low, high = span
     points = targets(bits, low, high)
@@ -507,7 +510,6 @@ def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=Non
     searches, rows = plan(seeder, points)
     finals = place(kit, seeder, searches, rows, work, out, started)
 
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     sizes_file.write(output, finals, command)
     printed = table(rows, lsb)
     print(printed, file=out)

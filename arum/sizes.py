@@ -158,27 +158,23 @@ def row_problems(kit, item):
                             f"{role} = {device} is not a device of kit {kit.name}, whose {role}s are {listed}")
             continue
         flavour = own[0]
-        before = len(problems)
-        least_l = max(kit.l_min, flavour.l_min)
-        if not kit.w_min - 1e-9 <= w <= kit.w_max + 1e-9:
-            problems.append(f"{w_name} = {w:g} is outside the kit's W of {kit.w_min:g} to {kit.w_max:g} um")
-        if not least_l - 1e-9 <= l <= kit.l_max + 1e-9:
-            problems.append(f"{l_name} = {l:g} is outside the L of {device}, {least_l:g} to {kit.l_max:g} um")
         if nf < 1:
             problems.append(f"{nf_name} = {nf} must be at least 1")
-        if len(problems) > before:
             continue
-        finger = w / nf
-        if not kit.w_min - 1e-9 <= finger <= kit.finger_w_max + 1e-9:
-            problems.append(f"{nf_name} = {nf} gives {finger:g} um a finger of {w_name} = {w:g}, outside "
-                            f"{kit.w_min:g} to {kit.finger_w_max:g} um")
-            continue
-        if not bins.on_grid(finger, kit.grid):
-            problems.append(f"{w_name} = {w:g} in {nf} fingers gives {finger:g} um a finger, off the kit's "
-                            f"{kit.grid * 1000:g} nm grid")
-        if not bins.on_grid(l, kit.grid):
-            problems.append(f"{l_name} = {l:g} is off the kit's {kit.grid * 1000:g} nm grid")
-        if len(problems) > before:
+        broken = dict(bins.bounds(kit, flavour, w, l, nf))
+        if "W" in broken:
+            problems.append(f"{w_name} = {w:g} is outside the kit's W of {broken['W']}")
+        if "L" in broken:
+            problems.append(f"{l_name} = {l:g} is outside the L of {device}, {broken['L']}")
+        if "finger" in broken and "W" not in broken:
+            problems.append(f"{nf_name} = {nf} gives {w / nf:g} um a finger of {w_name} = {w:g}, outside "
+                            f"{broken['finger']}")
+        if "finger grid" in broken and not {"W", "finger"} & set(broken):
+            problems.append(f"{w_name} = {w:g} in {nf} fingers gives {w / nf:g} um a finger, off the kit's "
+                            f"{broken['finger grid']}")
+        if "L grid" in broken and "L" not in broken:
+            problems.append(f"{l_name} = {l:g} is off the kit's {broken['L grid']}")
+        if broken:
             continue
         try:
             bins.check(kit, device, w, l, nf)
