@@ -4,7 +4,7 @@ SIZES = designs/sky130/sizes.csv
 SIZES_SG13G2 = designs/sg13g2/sizes.csv
 VENV = $(HOME)/.venvs/arum-ladder
 
-.PHONY: all netlist layout signoff test venv clean
+.PHONY: all netlist layout sizing signoff test venv clean
 
 all: netlist layout
 
@@ -14,6 +14,9 @@ netlist:
 
 layout: netlist
 	$(ARUM) layout --kit sky130 --sizes $(SIZES)
+
+sizing:
+	$(ARUM) size --kit sky130 --pass 0
 
 signoff: all
 	signoff run signoff/tiq_sky130.toml

@@ -69,6 +69,25 @@ def command_verify(args):
     return verify.run(kit, args.sizes or default_sizes(kit), args.work)
 
 
+def command_size(args):
+    from . import scan, size
+    kit = kits.get(args.kit)
+    if args.pass_number != 0:
+        raise UsageError(f"--pass {args.pass_number}: only pass 0 (family and window) is built in this release")
+    span = None
+    if args.fixed_range not in (None, True):
+        if args.range is not None:
+            raise UsageError("give the range once, as --fixed-range LOW:HIGH or as --range LOW:HIGH --fixed-range")
+        span = parse_range(args.fixed_range)
+    elif args.range is not None:
+        span = parse_range(args.range)
+    points = scan.parse_points(args.points, kit) if args.points else None
+    options = size.Options(kit=kit, family=args.family, span=span, fixed=args.fixed_range is not None,
+                           points=points, mc=args.mc, seed=args.seed, jobs=args.jobs, work=args.work,
+                           report=args.report, length_step=args.length_step, command=args.command_line)
+    return size.run(options)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="arum",
@@ -110,6 +129,38 @@ def build_parser():
                      help="draw only this cell index (repeatable)")
     lay.add_argument("--cells-only", action="store_true", help="draw the cells but not tiq_core, tiq_encoder or tiq_adc")
     lay.set_defaults(handler=command_layout)
+
+    sizer = commands.add_parser(
+        "size", help="pass 0 of the sizing: device family, input window, yield budget and footprint",
+        description="Pass 0 sweeps the width ratio of a shorted inverter for every nfet and pfet flavour pair "
+                    "and length of the kit at the nine process and temperature points, keeps the windows "
+                    "whose worst INL and DNL meet 0.85 and 0.35 LSB, times both end cells at ss, 125 C, and "
+                    "picks the window whose slower end cell is fastest with 0.53 V of range or more. It then "
+                    "measures the mismatch coefficient of every cell position, splits the 3% yield budget "
+                    "for the least gate area, and checks the column footprint against 2790 um2. It writes "
+                    "doc/sizing_KIT.rst and its drift plot. Passes 1 and 2 (the 31 cells) are not built yet.")
+    kit_argument(sizer)
+    sizer.add_argument("--pass", dest="pass_number", type=int, default=0, metavar="N",
+                       help="sizing pass; only 0 is built")
+    sizer.add_argument("--family", metavar="NFET:LN:PFET:LP",
+                       help="hold one family, such as nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35")
+    sizer.add_argument("--range", metavar="LOW:HIGH",
+                       help="windows must lie inside LOW:HIGH volts; with --fixed-range the window is LOW:HIGH")
+    sizer.add_argument("--fixed-range", nargs="?", const=True, metavar="LOW:HIGH",
+                       help="hold the window at LOW:HIGH (or at --range) instead of choosing it")
+    sizer.add_argument("--points", metavar="P:T,...",
+                       help="process and temperature points, such as tt:27,ss:125,ff:-40 (default: tt, ss "
+                            "and ff at -40, 27 and 125 C); tt:27 and ss:125 must be among them")
+    sizer.add_argument("--mc", type=int, default=40, help="fixed-seed mismatch runs at tt (default 40)")
+    sizer.add_argument("--seed", type=int, default=7, help="seed of the first mismatch run (default 7)")
+    sizer.add_argument("--length-step", type=float, default=0.05,
+                       help="step of the scanned lengths in um (default 0.05)")
+    sizer.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                       help="ngspice runs at once, one thread each")
+    sizer.add_argument("--work", default=os.path.join("runs", "size"),
+                       help="folder for the ngspice run folders (default runs/size)")
+    sizer.add_argument("--report", help="report to write (default doc/sizing_KIT.rst)")
+    sizer.set_defaults(handler=command_size)
 
     check = commands.add_parser("verify", help="bisected thresholds at tt, 27 C against sizes.csv",
                                 description="Bisect vin of every cell with .op runs until t crosses vdd/2 "

@@ -29,14 +29,29 @@ def transfers(folder):
             for process, temp in POINTS}
 
 
-def draw(results, output, title):
-    """Write the PNG and return its DNL and INL axes."""
+def load_pyplot():
     try:
         import matplotlib
         matplotlib.use("Agg")
         from matplotlib import pyplot
     except ImportError as error:
         raise PlotError(f"matplotlib cannot be loaded ({error}), so no plot is drawn") from None
+    return pyplot
+
+
+def save(pyplot, figure, output, title):
+    figure.tight_layout()
+    try:
+        figure.savefig(output, dpi=90, metadata={"Description": title})
+    except OSError as error:
+        raise PlotError(f"{output}: cannot write ({error.strerror})") from None
+    finally:
+        pyplot.close(figure)
+
+
+def draw(results, output, title):
+    """Write the PNG and return its DNL and INL axes."""
+    pyplot = load_pyplot()
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
     for (process, temp), result in results.items():
@@ -56,14 +71,31 @@ def draw(results, output, title):
     upper.set_title(title)
     lower.set_xlabel("code")
     upper.legend(ncol=3, fontsize="small")
-    figure.tight_layout()
-    try:
-        figure.savefig(output, dpi=90, metadata={"Description": title})
-    except OSError as error:
-        raise PlotError(f"{output}: cannot write ({error.strerror})") from None
-    finally:
-        pyplot.close(figure)
+    save(pyplot, figure, output, title)
     return upper, lower
+
+
+def drift(chosen, output, title):
+    """Each threshold's distance from its point's endpoint line, in that point's LSB, over the points."""
+    pyplot = load_pyplot()
+
+    figure, axis = pyplot.subplots(figsize=(8, 4.5))
+    plotted = {}
+    for point, values in chosen.thresholds.items():
+        count = len(values)
+        lsb = (values[-1] - values[0]) / (count - 1)
+        plotted[point] = [(v - values[0] - lsb * k) / lsb for k, v in enumerate(values)]
+        axis.plot(range(1, count + 1), plotted[point], STYLES.get(point.temp, "-"),
+                  color=COLOURS.get(point.process, "black"), marker=".", label=point.name)
+    axis.axhline(0.85, color="black", linewidth=0.8)
+    axis.axhline(-0.85, color="black", linewidth=0.8)
+    axis.set_xlabel("cell")
+    axis.set_ylabel("distance from the endpoint line (LSB)")
+    axis.set_title(title)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(ncol=3, fontsize="small")
+    save(pyplot, figure, output, title)
+    return plotted
 
 
 def command_dc(args):

@@ -14,6 +14,8 @@ TOLERANCE_LSB = 0.1
 ROUNDS = 24
 SWEEP_STEP_V = 0.00025
 STEP_LIMIT = 1.5
+# the seed keeps the stronger device to 20 um and lengthens the weaker one past it
+SEED_W_MAX = 20.0
 
 
 class SeedError(ArumError):
@@ -137,14 +139,15 @@ class Seeder:
         self.nfet = nfet
         self.pfet = pfet
         self.lsb = lsb
-        self.x_max = math.log(kit.w_max / kit.w_min)
+        self.w_max = min(kit.w_max, SEED_W_MAX)
+        self.x_max = math.log(self.w_max / kit.w_min)
 
     def clamp(self, value, low, high):
         return min(max(value, low), high)
 
     def width(self, value):
         """The nearest width whose fingers are each on the grid."""
-        value = self.clamp(value, self.kit.w_min, self.kit.w_max)
+        value = self.clamp(value, self.kit.w_min, self.w_max)
         count = sizes_file.fingers(value, self.kit.finger_w_max)
         return round(count * self.kit.snap(value / count), 6)
 
@@ -163,7 +166,7 @@ class Seeder:
             else:
                 width = count * (finger - grid)
             width = round(width, 6)
-            if not self.kit.w_min - 1e-9 <= width <= self.kit.w_max + 1e-9:
+            if not self.kit.w_min - 1e-9 <= width <= self.w_max + 1e-9:
                 return None
         return width
 
@@ -182,8 +185,8 @@ class Seeder:
             return -self.x_max, self.x_max
         role, held = fixed
         if role == "p":
-            return math.log(held / self.kit.w_max), math.log(held / self.kit.w_min)
-        return math.log(self.kit.w_min / held), math.log(self.kit.w_max / held)
+            return math.log(held / self.w_max), math.log(held / self.kit.w_min)
+        return math.log(self.kit.w_min / held), math.log(self.w_max / held)
 
     def square_law(self, ln, lp, wn, wp):
         n, p = self.nfet.at(ln), self.pfet.at(lp)

@@ -18,7 +18,7 @@ def kit_bin(device, model):
     (NFET, 1.0, 0.14, 1, "L 0.14 um nf 1 (1 um a finger) has no model bin"),
     ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.34, 1, "L 0.34 um nf 1 (1 um a finger) has no model bin"),
     (NFET, 4.01, 0.15, 1, "finger width 4.01 um outside 0.42 to 4 um"),
-    (NFET, 20.01, 0.15, 23, "W outside 0.42 to 20 um"),
+    (NFET, 80.01, 0.15, 23, "W outside 0.42 to 80 um"),
     (NFET, 1.0, 8.01, 1, "L outside 0.15 to 8 um"),
 ])
 def test_sky130_size_one_step_past_fails(device, w, l, nf, message):
@@ -32,7 +32,7 @@ def test_sky130_size_one_step_past_fails(device, w, l, nf, message):
     (NFET, 1.0, 0.15, 1, "nshort_model.32"),
     ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.35, 1, "plowvt_model.28"),
     (NFET, 4.0, 0.15, 1, "nshort_model.24"),
-    (NFET, 20.0, 0.15, 5, "nshort_model.24"),
+    (NFET, 80.0, 0.15, 20, "nshort_model.24"),
     (NFET, 1.0, 8.0, 1, "nshort_model.25"),
 ])
 def test_sky130_size_at_the_limit_passes(device, w, l, nf, model):

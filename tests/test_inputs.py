@@ -10,8 +10,8 @@ SKY130_SIZES = os.path.join(ROOT, "designs", "sky130", "sizes.csv")
 SG13G2_SIZES = os.path.join(ROOT, "designs", "sg13g2", "sizes.csv")
 
 CASES_BAD = [
-    ("negative_width", "negative_width.csv, line 7 (cell 5): wn_um = -0.8 is outside the kit's W of 0.42 to 20 um"),
-    ("narrow_width", "narrow_width.csv, line 19 (cell 17): wp_um = 0.3 is outside the kit's W of 0.42 to 20 um"),
+    ("negative_width", "negative_width.csv, line 7 (cell 5): wn_um = -0.8 is outside the kit's W of 0.42 to 80 um"),
+    ("narrow_width", "narrow_width.csv, line 19 (cell 17): wp_um = 0.3 is outside the kit's W of 0.42 to 80 um"),
     ("foreign_device", "foreign_device.csv, line 11 (cell 9): nfet = sg13_lv_nmos is not a device of kit sky130"),
     ("row_17_missing", "row_17_missing.csv: no row for cell 17"),
 ]

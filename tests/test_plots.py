@@ -90,3 +90,17 @@ def test_exit_code_of_a_bad_point(tmp_path, case, status, message):
     assert done.stderr.startswith("arum.plots dc: ") and message in done.stderr and "ss_temp_125" in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "dc.png").exists()
+
+
+def test_drift_plots_each_threshold_against_its_own_endpoint_line(tmp_path):
+    from arum import scan, window
+
+    tt, ss = scan.Point("tt", 27), scan.Point("ss", 125)
+    family = scan.Family("sky130_fd_pr__nfet_01v8_lvt", 0.5, "sky130_fd_pr__pfet_01v8_lvt", 0.35)
+    straight = tuple(0.8 + 0.02 * k for k in range(31))
+    bowed = tuple(0.7 + 0.018 * k + (0.009 if k == 15 else 0.0) for k in range(31))
+    chosen = window.Window(family, 0.8, 0.6, (), (), {tt: straight, ss: bowed}, 0.5, 0.5, ss, ss, 0.0)
+    plotted = plots.drift(chosen, str(tmp_path / "drift.png"), "test")
+    assert max(abs(v) for v in plotted[tt]) < 1e-9
+    assert plotted[ss][15] == pytest.approx(0.5)
+    assert [k for k, v in enumerate(plotted[ss]) if abs(v) > 1e-9] == [15]

@@ -24,7 +24,7 @@ KIT = Kit(
     vdd=1.8,
     range_v=(0.55, 1.15),
     w_min=0.42,
-    w_max=20.0,
+    w_max=80.0,
     l_min=0.15,
     l_max=8.0,
     # the kit's device generator draws L and each finger's W on a 10 nm grid

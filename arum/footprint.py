@@ -1,0 +1,44 @@
+from dataclasses import dataclass
+
+from .layout import Layout, column
+from .layout.geometry import microns
+
+BUDGET_UM2 = 2790.0
+
+
+@dataclass(frozen=True)
+class Footprint:
+    widths_um: dict
+    height_um: float
+
+    def area(self, cell):
+        return self.widths_um[cell] * self.height_um
+
+    @property
+    def total_um2(self):
+        return sum(self.widths_um.values()) * self.height_um
+
+
+def columns(kit, cells, work):
+    """Column widths at the common height, as arum layout would draw the cells; Magic draws the devices."""
+    layout = Layout(kit, cells, work)
+    layout.probe()
+    widths = {}
+    for cell in cells:
+        drawn = column.build(cell.name, *layout.geometry(cell), layout.height)
+        widths[cell.cell] = microns(drawn.width)
+    return Footprint(widths, microns(layout.height))
+
+
+def over_budget(footprint, budget=BUDGET_UM2):
+    """Cells, largest first, whose columns alone hold the excess over the budget."""
+    excess = footprint.total_um2 - budget
+    if excess <= 0:
+        return []
+    named = []
+    for cell in sorted(footprint.widths_um, key=lambda k: (-footprint.widths_um[k], k)):
+        named.append(cell)
+        excess -= footprint.area(cell)
+        if excess <= 0:
+            break
+    return named

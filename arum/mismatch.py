@@ -1,0 +1,90 @@
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import bins, spice
+from .errors import UsageError
+from .scan import read_nodes
+
+SCALES = (1.0, 4.0)
+
+
+@dataclass(frozen=True)
+class Coefficient:
+    """Threshold sigma of one cell position at two sizes, and the Pelgrom coefficient taken from them."""
+    cell: int
+    areas: tuple
+    sigmas: tuple
+
+    @property
+    def products(self):
+        return tuple(s * math.sqrt(a) for s, a in zip(self.sigmas, self.areas))
+
+    @property
+    def value(self):
+        # the larger size is nearer the sized cells, whose gate area is several times the least
+        return self.products[-1]
+
+
+def deck(kit, cells_by_scale, seed, name):
+    """One .op run at the mismatch corner of tt: the first inverter of every cell, shorted."""
+    section = kit.mismatch_sections["tt"]
+    unit = kit.geometry_unit
+    lines = [f"* arum size mismatch run, seed {seed}",
+             f".lib {kit.model_path()} {section}",
+             ".temp 27",
+             f"vdd vdd 0 {kit.vdd:g}"]
+    index = 0
+    for cells in cells_by_scale:
+        for item in cells:
+            index += 1
+            for role, device, width, length, count, rail in (
+                    ("n", item.nfet, item.wn_um, item.ln_um, item.fingers_n, "0"),
+                    ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
+                finger = kit.snap(width / count)
+                # one instance a finger, since each finger draws its own mismatch
+                for k in range(1, count + 1):
+                    lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
+                                 f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
+    lines += [f".options klu seed={seed}", ".control", "op"]
+    nodes = list(range(1, index + 1))
+    for start in range(0, len(nodes), 64):
+        lines.append("print " + " ".join(f"v(s{k})" for k in nodes[start:start + 64]))
+    lines += [".endc", ".end", ""]
+    return spice.Deck(name, "\n".join(lines)), index
+
+
+def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
+    """Sigma of every cell at every scale from runs fixed-seed operating points."""
+    if not isinstance(runs, int) or runs < 2:
+        raise UsageError(f"--mc {runs}: at least 2 mismatch runs are needed for a sigma")
+    if "tt" not in kit.mismatch_sections:
+        raise UsageError(f"kit {kit.name} has no mismatch models at tt")
+    for cells in cells_by_scale:
+        for item in cells:
+            bins.check_cell(kit, item)
+
+    def one(number):
+        text, count = deck(kit, cells_by_scale, seed + number, f"mc_{number:03d}")
+        result = spice.run(kit, text, os.path.join(work, text.name))
+        with open(result.log) as handle:
+            values = read_nodes(handle.read(), count, text.name)
+        if progress:
+            progress(text.name)
+        return values
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, runs))) as pool:
+        table = np.array(list(pool.map(one, range(runs))))
+
+    sigmas = []
+    position = 0
+    for cells in cells_by_scale:
+        width = len(cells)
+        sigmas.append(table[:, position:position + width].std(axis=0, ddof=1))
+        position += width
+    return [Coefficient(item.cell, tuple(cells[k].gate_area_um2 for cells in cells_by_scale),
+                        tuple(float(s[k]) for s in sigmas))
+            for k, item in enumerate(cells_by_scale[0])]
