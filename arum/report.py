@@ -43,6 +43,9 @@ def write(path, options, outcome, points):
     lines += [f"The run was ``{options.command}`` on {options.jobs} cores. It took "
               f"{outcome.seconds / 60:.1f} minutes and {outcome.runs} ngspice runs for {len(outcome.families)} "
               f"families and {outcome.windows} windows, of which {met} met the INL and DNL limits.", ""]
+    if outcome.unswitched:
+        lines += [f"{len(outcome.unswitched)} passing windows were left out of the pick, because an end cell did "
+                  f"not switch in the delay bench ({outcome.unswitched[0][1]}).", ""]
     if outcome.held_misses:
         lines += ["The window was held by ``--fixed-range`` and misses the INL or DNL limit, so the command "
                   "exited with 1.", ""]

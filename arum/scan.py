@@ -286,7 +286,7 @@ class Failure:
 
 
 class Runner:
-    """Scan decks with a failed deck run again a family a deck, then a segment a deck."""
+    """Scan decks, a failed one run again in halves down to the stretch that ngspice cannot solve."""
 
     def __init__(self, kit, work, planned):
         self.kit = kit

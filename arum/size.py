@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from . import output as output_folder
 from . import scan, window
-from .errors import ArumError, UsageError
+from .errors import UsageError
 
 YIELD_BUDGET = 0.03
 DELAY_POINT = scan.Point("ss", 125)
@@ -46,6 +46,7 @@ class Outcome:
     delays: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     held_misses: list = field(default_factory=list)
+    unswitched: list = field(default_factory=list)
 
 
 def check(options):
@@ -114,6 +115,21 @@ def end_cells(kit, chosen_windows):
     return candidates, keys
 
 
+def timed_windows(windows, delays, keys):
+    """Windows with both end-cell delays, and those with an end cell that never switched."""
+    timed = []
+    unswitched = []
+    for item in windows:
+        first = delays[keys[(id(item), 1)]]
+        last = delays[keys[(id(item), len(item.xs))]]
+        failed = [d for d in (first, last) if d.status != "ok"]
+        if failed:
+            unswitched.append((item, failed[0].status))
+        else:
+            timed.append(window.Timed(item, first.ns, last.ns))
+    return timed, unswitched
+
+
 def run(options, out=None):
     from . import budget, celldelay, footprint, mismatch, report
 
@@ -152,9 +168,10 @@ def run(options, out=None):
     if options.fixed:
         # a held window goes on whatever its figures, and the command exits 1 at the end if it misses
         outcome.passing = every
-        outcome.held_misses = [item for item in every if item not in meeting]
+        met = {id(item) for item in meeting}
+        outcome.held_misses = [item for item in every if id(item) not in met]
         for item in every:
-            state = "meets" if item in meeting else "misses"
+            state = "meets" if id(item) in met else "misses"
             say(f"window held by --fixed-range: {item.family.label} um, {item.label}, worst DNL {item.dnl:.3f} LSB "
                 f"at {item.dnl_point.name}, worst INL {item.inl:.3f} LSB at {item.inl_point.name}; it {state} "
                 f"the limits of {window.DNL_MAX} and {window.INL_MAX} LSB", out)
@@ -170,15 +187,15 @@ def run(options, out=None):
 
     # end-cell delay
     candidates, keys = end_cells(kit, outcome.passing)
-    decks = -(-len(candidates) // 32)
+    decks = -(-len(candidates) // celldelay.BATCH)
     say(f"end cells: {len(candidates)} at ss, 125 C in {decks} ngspice runs", out)
     delays = celldelay.run(kit, list(candidates.values()), os.path.join(work, "delay"), jobs=options.jobs)
     outcome.runs += decks
     outcome.delays = {key: delays[item.key] for key, item in candidates.items()}
-    for item in outcome.passing:
-        first = outcome.delays[keys[(id(item), 1)]]
-        last = outcome.delays[keys[(id(item), len(item.xs))]]
-        outcome.timed.append(window.Timed(item, first.ns, last.ns))
+    outcome.timed, outcome.unswitched = timed_windows(outcome.passing, outcome.delays, keys)
+    if outcome.unswitched:
+        say(f"end cells: {len(outcome.unswitched)} windows left out, because an end cell did not switch "
+            f"({outcome.unswitched[0][1]})", out)
     least = 0.0 if options.fixed else window.LEAST_RANGE
     outcome.chosen = window.pick(outcome.timed, PLACEMENT, least_range=least)
     if outcome.chosen is None:
@@ -230,7 +247,3 @@ def run(options, out=None):
         say("arum size: the window held by --fixed-range misses the INL or DNL limit", out)
         return 1
     return 0
-
-
-class SizeError(ArumError):
-    pass

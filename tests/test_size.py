@@ -151,3 +151,17 @@ def test_seed_sigmas_predict_the_missing_codes_of_the_signed_off_monte_carlo(tmp
     sigmas = [c.sigmas[0] for c in found]
     expected = budget.total(sigmas, 0.02)
     assert 3.0 < expected < 6.5, expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_window_whose_end_cell_never_switches_is_left_out_of_the_pick(reverse):
+    from arum.celldelay import Delay
+
+    good, stuck = fake_window(0.83, 1.43), fake_window(0.84, 1.44)
+    windows = [stuck, good] if reverse else [good, stuck]
+    candidates, keys = size.end_cells(KIT, windows)
+    delays = {key: Delay(item.key, 1.2, "ok") for key, item in candidates.items()}
+    delays[keys[(id(stuck), 31)]] = Delay("c", 20.0, "no crossing in 20 ns")
+    timed, unswitched = size.timed_windows(windows, delays, keys)
+    assert [t.window for t in timed] == [good]
+    assert unswitched == [(stuck, "no crossing in 20 ns")]
