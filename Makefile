@@ -16,7 +16,7 @@ layout: netlist
 	$(ARUM) layout --kit sky130 --sizes $(SIZES)
 
 sizing:
-	$(ARUM) size --kit sky130 --pass 0
+	$(ARUM) size --kit sky130
 
 signoff: all
 	signoff run signoff/tiq_sky130.toml

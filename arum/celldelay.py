@@ -145,7 +145,8 @@ def check(kit, candidates, vdd, corner):
             raise UsageError(f"candidate {key}: {error}") from None
 
 
-def deck(kit, candidates, name, corner="ss", temp=125, vdd=None, load_f=LOAD_F, with_junctions=True):
+def deck(kit, candidates, name, corner="ss", temp=125, vdd=None, load_f=LOAD_F, with_junctions=True,
+         stop_ns=STOP_NS):
     vdd = kit.vdd if vdd is None else vdd
     candidates = list(candidates)
     check(kit, candidates, vdd, corner)
@@ -153,6 +154,8 @@ def deck(kit, candidates, name, corner="ss", temp=125, vdd=None, load_f=LOAD_F, 
         raise UsageError(f"cell delay: temperature {temp} C is not a finite number")
     if not (math.isfinite(load_f) and load_f >= 0):
         raise UsageError(f"cell delay: load {load_f} F is not a capacitance")
+    if not (math.isfinite(stop_ns) and stop_ns > HOLD_NS + EDGE_NS):
+        raise UsageError(f"cell delay: a stop time of {stop_ns} ns leaves no time after the input edge")
 
     rows = []
     for index, item in enumerate(candidates, start=1):
@@ -170,13 +173,13 @@ def deck(kit, candidates, name, corner="ss", temp=125, vdd=None, load_f=LOAD_F, 
                   candidates=rows, library=LIBRARY, models=spice.library(kit, corner), stdcells=library,
                   vdd=f"{vdd:.9g}", half=f"{vdd / 2:.9g}", load=f"{load_f:.6g}",
                   hold=f"{HOLD_NS:g}n", hold_end=f"{HOLD_NS + EDGE_NS:g}n",
-                  middle=f"{HOLD_NS + EDGE_NS / 2:g}n", stop=f"{STOP_NS:g}n",
+                  middle=f"{HOLD_NS + EDGE_NS / 2:g}n", stop=f"{stop_ns:g}n",
                   step=f"{STEP_NS:g}n", max_step=f"{MAX_STEP_NS:g}n")
     needs = tuple(f"{what}_{row['index']}" for row in rows for what in ("first", "reach", "cross"))
     return spice.Deck(name, text, needs)
 
 
-def delays(candidates, result, vdd):
+def delays(candidates, result, vdd, stop_ns=STOP_NS):
     """Delay of every candidate of one deck, or the stop time and the reason there is none."""
     found = {}
     for index, item in enumerate(candidates, start=1):
@@ -193,13 +196,13 @@ def delays(candidates, result, vdd):
         elif item.edge == "fall" and first <= vdd / 2:
             status = "t starts below vdd/2"
         else:
-            status = f"no crossing in {STOP_NS:g} ns"
-        found[item.key] = Delay(item.key, STOP_NS, status)
+            status = f"no crossing in {stop_ns:g} ns"
+        found[item.key] = Delay(item.key, stop_ns, status)
     return found
 
 
 def run(kit, candidates, work, jobs=1, batch=BATCH, corner="ss", temp=125, load_f=LOAD_F,
-        with_junctions=True):
+        with_junctions=True, stop_ns=STOP_NS, runner=None):
     """Delay of every candidate by key, up to batch candidates a deck and at most jobs decks at once."""
     candidates = list(candidates)
     check(kit, candidates, kit.vdd, corner)
@@ -210,11 +213,14 @@ def run(kit, candidates, work, jobs=1, batch=BATCH, corner="ss", temp=125, load_
 
     groups = [candidates[start:start + batch] for start in range(0, len(candidates), batch)]
     decks = [deck(kit, group, f"celldelay_{number:02d}", corner, temp, load_f=load_f,
-                  with_junctions=with_junctions)
+                  with_junctions=with_junctions, stop_ns=stop_ns)
              for number, group in enumerate(groups, start=1)]
-    results = spice.run_all(kit, decks, work, jobs=jobs)
+    if runner is None:
+        results = spice.run_all(kit, decks, work, jobs=jobs)
+    else:
+        results = runner(decks, work)
 
     found = {}
     for group, result in zip(groups, results):
-        found.update(delays(group, result, kit.vdd))
+        found.update(delays(group, result, kit.vdd, stop_ns))
     return {item.key: found[item.key] for item in candidates}

@@ -72,8 +72,6 @@ def command_verify(args):
 def command_size(args):
     from . import scan, size
     kit = kits.get(args.kit)
-    if args.pass_number != 0:
-        raise UsageError(f"--pass {args.pass_number}: only pass 0 (family and window) is built in this release")
     span = None
     if args.fixed_range not in (None, True):
         if args.range is not None:
@@ -82,10 +80,33 @@ def command_size(args):
     elif args.range is not None:
         span = parse_range(args.range)
     points = scan.parse_points(args.points, kit) if args.points else None
+    if args.width_only:
+        if args.family:
+            raise UsageError("--width-only holds the plain devices at their least length, so it takes no --family")
+        args.family = size.width_only_family(kit)
     options = size.Options(kit=kit, family=args.family, span=span, fixed=args.fixed_range is not None,
                            points=points, mc=args.mc, seed=args.seed, jobs=args.jobs, work=args.work,
-                           report=args.report, length_step=args.length_step, command=args.command_line)
+                           report=args.report, length_step=args.length_step, command=args.command_line,
+                           last_pass=args.pass_number, trials=args.trials, output=args.output,
+                           hold_lengths=args.width_only)
+    if args.cell:
+        if args.family or span or args.points or args.pass_number != 2:
+            raise UsageError("--cell sizes cells again against the others of the sizes file, which fixes the "
+                             "family, the window and the points; give none of --family, --range, --fixed-range, "
+                             "--points or --pass with it")
+        numbers = parse_cells(args.cell)
+        return size.resize(options, args.sizes or default_sizes(kit), numbers)
     return size.run(options)
+
+
+def parse_cells(text):
+    try:
+        numbers = [int(item) for item in text.split(",")]
+    except ValueError:
+        raise UsageError(f"--cell {text!r}: give cell numbers separated by commas, such as 16 or 15,16") from None
+    if len(set(numbers)) != len(numbers):
+        raise UsageError(f"--cell {text!r}: a cell is repeated")
+    return numbers
 
 
 def build_parser():
@@ -131,17 +152,29 @@ def build_parser():
     lay.set_defaults(handler=command_layout)
 
     sizer = commands.add_parser(
-        "size", help="pass 0 of the sizing: device family, input window, yield budget and footprint",
+        "size", help="size the 31 cells: device family and window, then every cell over the nine points",
         description="Pass 0 sweeps the width ratio of a shorted inverter for every nfet and pfet flavour pair "
                     "and length of the kit at the nine process and temperature points, keeps the windows "
                     "whose worst INL and DNL meet 0.85 and 0.35 LSB, times both end cells at ss, 125 C, and "
                     "picks the window whose slower end cell is fastest with 0.53 V of range or more. It then "
                     "measures the mismatch coefficient of every cell position, splits the 3% yield budget "
-                    "for the least gate area, and checks the column footprint against 2790 um2. It writes "
-                    "doc/sizing_KIT.rst and its drift plot. Passes 1 and 2 (the 31 cells) are not built yet.")
+                    "for the least gate area, and checks the column footprint against 2790 um2. Pass 1 sizes "
+                    "cells 1 and 31 and pass 2 the cells between, each by a seeded Optuna study of --trials "
+                    "trials over the total width and both lengths, for the least gate area that meets "
+                    "placement, corner tracking, mismatch, delay and footprint. It writes the sizes file, "
+                    "doc/sizing_KIT.rst and its plots, and exits 1 when a cell has no feasible trial.")
     kit_argument(sizer)
-    sizer.add_argument("--pass", dest="pass_number", type=int, default=0, metavar="N",
-                       help="sizing pass; only 0 is built")
+    sizer.add_argument("--pass", dest="pass_number", type=int, default=2, metavar="N",
+                       help="last pass to run: 0 stops after the family and window, 2 sizes every cell "
+                            "(default 2)")
+    sizer.add_argument("--trials", type=int, default=64, help="trials of each cell's study (default 64)")
+    sizer.add_argument("--output", help="sizes file to write (default designs/KIT/sizes.csv, or the --sizes "
+                                        "file with --cell)")
+    sizer.add_argument("--cell", metavar="K[,K...]",
+                       help="size these inner cells again against the other cells of the sizes file")
+    sizer.add_argument("--sizes", help="sizes file that --cell reads (default designs/KIT/sizes.csv)")
+    sizer.add_argument("--width-only", action="store_true",
+                       help="the classic TIQ reference: plain devices at their least length, widths only")
     sizer.add_argument("--family", metavar="NFET:LN:PFET:LP",
                        help="hold one family, such as nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35")
     sizer.add_argument("--range", metavar="LOW:HIGH",

@@ -42,3 +42,18 @@ def over_budget(footprint, budget=BUDGET_UM2):
         if excess <= 0:
             break
     return named
+
+
+def candidates(kit, cells, work):
+    """(column width, own height need) in um of each cell, one Magic run for them all."""
+    from dataclasses import replace
+
+    numbered = [replace(cell, cell=index) for index, cell in enumerate(cells, start=1)]
+    layout = Layout(kit, numbered, work)
+    layout.probe()
+    found = []
+    for cell in numbered:
+        need = column.snap(column.height_need(*layout.geometry(cell)))
+        drawn = column.build(cell.name, *layout.geometry(cell), need)
+        found.append((microns(drawn.width), microns(need)))
+    return found

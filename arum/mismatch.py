@@ -88,3 +88,46 @@ def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
     return [Coefficient(item.cell, tuple(cells[k].gate_area_um2 for cells in cells_by_scale),
                         tuple(float(s[k]) for s in sigmas))
             for k, item in enumerate(cells_by_scale[0])]
+
+
+def copies_deck(kit, cells, copies, seed, name):
+    """Copies of the shorted first inverter of every cell at the mismatch corner of tt, one instance a finger."""
+    section = kit.mismatch_sections["tt"]
+    unit = kit.geometry_unit
+    lines = [f"* arum size mismatch copies, seed {seed}, {len(cells)} cells of {copies} copies",
+             f".lib {kit.model_path()} {section}",
+             ".temp 27",
+             f"vdd vdd 0 {kit.vdd:g}"]
+    index = 0
+    for item in cells:
+        for _ in range(copies):
+            index += 1
+            for role, device, width, length, count, rail in (
+                    ("n", item.nfet, item.wn_um, item.ln_um, item.fingers_n, "0"),
+                    ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
+                finger = kit.snap(width / count)
+                for k in range(1, count + 1):
+                    lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
+                                 f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
+    lines += [f".options klu seed={seed}", ".control", "op"]
+    for start in range(1, index + 1, 64):
+        lines.append("print " + " ".join(f"v(s{k})" for k in range(start, min(start + 64, index + 1))))
+    lines += [".endc", ".end", ""]
+    return spice.Deck(name, "\n".join(lines)), index
+
+
+def instances(cell, copies):
+    return copies * (cell.fingers_n + cell.fingers_p)
+
+
+def copy_sigmas(kit, cells, copies, seed, folder, name, call=None):
+    """Threshold sigma of each cell over its copies in one fixed-seed run."""
+    if not isinstance(copies, int) or copies < 2:
+        raise UsageError(f"--mc {copies}: at least 2 mismatch copies are needed for a sigma")
+    for item in cells:
+        bins.check_cell(kit, item)
+    text, count = copies_deck(kit, cells, copies, seed, name)
+    result = (call or spice.run)(kit, text, folder)
+    with open(result.log) as handle:
+        values = np.array(read_nodes(handle.read(), count, name)).reshape(len(cells), copies)
+    return [float(row.std(ddof=1)) for row in values]

@@ -128,3 +128,27 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def cells(rows, inl, output, title):
+    """Gate area of every cell above, its threshold error at every point below."""
+    pyplot = load_pyplot()
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 6.5), sharex=True)
+    numbers = [row.cell.cell for row in rows]
+    areas = [row.cell.gate_area_um2 for row in rows]
+    upper.bar(numbers, areas, color="grey")
+    upper.set_ylabel("gate area (um2)")
+    upper.set_title(title)
+    upper.grid(True, linewidth=0.3)
+    for point, values in inl.items():
+        lower.plot(numbers, values, STYLES.get(point.temp, "-"), color=COLOURS.get(point.process, "black"),
+                   marker=".", label=point.name)
+    lower.axhline(0.85, color="black", linewidth=0.8)
+    lower.axhline(-0.85, color="black", linewidth=0.8)
+    lower.set_xlabel("cell")
+    lower.set_ylabel("threshold error (LSB)")
+    lower.grid(True, linewidth=0.3)
+    lower.legend(ncol=3, fontsize="small")
+    save(pyplot, figure, output, title)
+    return areas

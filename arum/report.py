@@ -136,7 +136,106 @@ def write(path, options, outcome, points):
                       + ".", ""]
     from . import plots
     plots.drift(chosen, drift_path(path), f"threshold drift of {chosen.family.label} um, {chosen.label}")
+    if outcome.rows:
+        lines += cells_section(options, outcome, points, path)
     return save(path, lines)
+
+
+def predicted_figures(rows, points):
+    """INL of every cell and DNL of every inner code at every point, from the predicted thresholds."""
+    count = len(rows)
+    inl, dnl = {}, {}
+    for point in points:
+        values = [row.vth[point] for row in rows]
+        lsb = (values[-1] - values[0]) / (count - 1)
+        inl[point] = [(v - values[0] - lsb * k) / lsb for k, v in enumerate(values)]
+        dnl[point] = [(values[k + 1] - values[k]) / lsb - 1 for k in range(count - 1)]
+    return inl, dnl
+
+
+def cells_section(options, outcome, points, path):
+    from . import plots, strap
+    from .optimizer import worst
+    from .passes import DELAY_LIMIT_NS, INL_LSB, PLACEMENT_LSB, STEP_LSB
+    from .sizes import gray_order
+
+    kit = options.kit
+    rows = outcome.rows
+    count = len(rows)
+    ordered = (PLACEMENT,) + tuple(p for p in points if p != PLACEMENT)
+    inl, dnl = predicted_figures(rows, ordered)
+    worst_inl = worst({p: max(abs(v) for v in inl[p]) for p in ordered}, ordered)
+    worst_dnl = worst({p: max(abs(v) for v in dnl[p]) for p in ordered}, ordered)
+    gate = sum(r.cell.gate_area_um2 for r in rows)
+    feasible = sum(1 for r in rows if r.status == "feasible")
+    trials = sum(len(item.trials) for item in outcome.sized.values())
+    current = sum(r.idd_mid_ua for r in rows) * 1e-6
+    order = gray_order(len(bin(count)) - 2)
+    widths = [outcome.built.widths_um[k] for k in order]
+    currents = [rows[k - 1].idd_mid_ua * 1e-6 for k in order]
+    need = strap.least_width_um(currents, widths, kit)
+    drawn = max(5.0, (outcome.built.height_um - 1.6) / 2)
+    drop = strap.drop_v(currents, widths, drawn, strap.parallel_sheet(kit))
+
+    lines = ["Passes 1 and 2", "--------------", "",
+             f"Cells 1 and 31 were sized first, and their thresholds fixed the endpoint line of each point. Cells "
+             f"2 to 30 were then sized against those lines and against the cell below as built, and cell 30 also "
+             f"against cell 31. Each cell's study ran {options.trials} trials of Optuna's TPE sampler (seeded "
+             f"with {options.seed} plus the cell number, multivariate, with the constraints told) over the total "
+             f"width and the two lengths, in batches of up to 32. The width ratio of each trial was solved at "
+             f"tt, 27 C by up to three secant steps of DC sweeps of the whole cell. A trial is feasible when its "
+             f"threshold at tt, 27 C lies within {PLACEMENT_LSB} LSB of its target, every other point lies within "
+             f"{INL_LSB} LSB of the line and every step within {STEP_LSB} LSB of that point's LSB, its mismatch "
+             f"sigma (from {options.mc} copies at tt, 27 C, seed {options.seed}) is within its share of the yield "
+             f"budget, its slower edge at {DELAY_POINT.name} is at most {DELAY_LIMIT_NS} ns, and the columns "
+             f"fit {footprints.BUDGET_UM2:g} um2. Only trials within the placement and delay limits went on to "
+             "the other points and to the mismatch runs. The delay limit is the end-cell item of the timing "
+             "budget for every cell, because no encoder delay table exists yet.", "",
+             f"Passes 1 and 2 took {outcome.pass_seconds / 60:.1f} minutes and {outcome.pass_runs} ngspice and "
+             f"Magic runs for {trials} trials. {feasible} of {count} cells have a feasible trial.", "",
+             grid(("figure", "value"), [
+                 ("gate area, both inverters of 31 cells", f"{gate:.1f} um2"),
+                 ("columns at the common height", f"{outcome.built.total_um2:.1f} um2 "
+                  f"({outcome.built.height_um:.2f} um high)"),
+                 ("worst INL, predicted", f"{worst_inl[1]:.3f} LSB at {worst_inl[0].name}"),
+                 ("worst DNL, predicted", f"{worst_dnl[1]:.3f} LSB at {worst_dnl[0].name}"),
+                 ("static current at mid-scale, ff, 125 C", f"{current * 1e3:.3f} mA"),
+                 ("row length", f"{sum(widths):.1f} um"),
+                 ("strap width for 1 mV between columns", f"{need:.2f} um"),
+                 ("strap width drawn", f"{drawn:.2f} um, {drop * 1e3:.3f} mV between columns")]), "",
+             "Each strap is met4 and met5 in parallel, fed at both ends, and every column draws its own "
+             "current at its centre. The drawn width is what the common height leaves.", ""]
+
+    table = []
+    for row in rows:
+        k = row.cell.cell
+        item = outcome.sized.get(k)
+        line_worst = worst({p: abs(inl[p][k - 1]) for p in ordered}, ordered)
+        steps = {p: abs(dnl[p][k - 2]) for p in ordered} if k > 1 else None
+        step_worst = worst(steps, ordered) if steps else None
+        feasible_trials = sum(1 for t in item.trials if t.violations is not None and t.violations.feasible) \
+            if item else 0
+        table.append((k, f"{row.cell.wn_um:g}/{row.cell.ln_um:g} x{row.cell.fingers_n}",
+                      f"{row.cell.wp_um:g}/{row.cell.lp_um:g} x{row.cell.fingers_p}",
+                      f"{row.cell.gate_area_um2:.2f}", f"{row.vth[PLACEMENT]:.4f}",
+                      f"{line_worst[1]:.3f} ({line_worst[0].tag})",
+                      f"{step_worst[1]:.3f} ({step_worst[0].tag})" if step_worst else "",
+                      f"{row.sigma_mv:.2f}/{row.sigma_limit_mv:.2f}", f"{row.delay_ns:.3f}",
+                      f"{row.idd_mid_ua:.1f}", f"{row.footprint_um2:.1f}",
+                      f"{feasible_trials}/{len(item.trials)}" if item else "kept", row.status))
+    lines += ["The cells as sized. INL is the distance from the endpoint line and DNL the step from the cell "
+              "below less one LSB, both worst over the points with the point's tag, in LSB.", "",
+              grid(("cell", "nfet W/L x fingers", "pfet W/L x fingers", "gate (um2)", "tt, 27 C (V)",
+                    "INL", "DNL", "sigma/limit (mV)", "delay (ns)", "idd (uA)", "column (um2)",
+                    "feasible trials", "status"), table), "",
+              f".. image:: {os.path.basename(cells_path(path))}", "",
+              "The figure shows each cell's gate area and its predicted threshold error (INL) at every point.", ""]
+    plots.cells(rows, inl, cells_path(path), f"sized cells, {options.trials} trials a cell")
+    return lines
+
+
+def cells_path(path):
+    return os.path.splitext(path)[0] + "_cells.png"
 
 
 def drift_path(path):

@@ -1,7 +1,7 @@
 import os
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import output as output_folder
 from . import scan, window
@@ -10,6 +10,7 @@ from .errors import UsageError
 YIELD_BUDGET = 0.03
 DELAY_POINT = scan.Point("ss", 125)
 PLACEMENT = scan.Point("tt", 27)
+CURRENT_POINT = scan.Point("ff", 125)
 
 
 @dataclass
@@ -26,6 +27,10 @@ class Options:
     report: str = None
     length_step: float = scan.LENGTH_STEP
     command: str = "arum size"
+    last_pass: int = 2
+    trials: int = 64
+    output: str = None
+    hold_lengths: bool = False
 
 
 @dataclass
@@ -47,6 +52,14 @@ class Outcome:
     failures: list = field(default_factory=list)
     held_misses: list = field(default_factory=list)
     unswitched: list = field(default_factory=list)
+    sized: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+    currents: list = field(default_factory=list)
+    built: object = None
+    built_conflict: list = field(default_factory=list)
+    pass_seconds: float = 0.0
+    pass_runs: int = 0
+    rows: list = field(default_factory=list)
 
 
 def check(options):
@@ -54,6 +67,11 @@ def check(options):
     if kit.name != "sky130":
         raise UsageError(f"arum size is built for sky130 in this release; kit {kit.name} has no cell delay "
                          "bench yet")
+    if isinstance(options.trials, bool) or not isinstance(options.trials, int) or options.trials < 1:
+        raise UsageError(f"--trials {options.trials}: at least one trial a cell is needed")
+    if options.last_pass not in (0, 2):
+        raise UsageError(f"--pass {options.last_pass}: give 0 to stop after the family and window, or 2 to "
+                         "size every cell")
     if not isinstance(options.mc, int) or options.mc < 2:
         raise UsageError(f"--mc {options.mc}: at least 2 mismatch runs are needed for a sigma")
     if options.jobs < 1:
@@ -77,6 +95,12 @@ def check(options):
             raise UsageError(f"--points must hold {needed.process}:{needed.temp:g}, where the window is "
                              "placed and the end cells are timed")
     return points
+
+
+def width_only_family(kit):
+    """NFET:LN:PFET:LP of the kit's first nfet and pfet, each at its least length."""
+    nfet, pfet = kit.nfets[0], kit.pfets[0]
+    return (f"{nfet.short}:{max(kit.l_min, nfet.l_min):g}:{pfet.short}:{max(kit.l_min, pfet.l_min):g}")
 
 
 def say(text, out):
@@ -235,9 +259,12 @@ def run(options, out=None):
     # footprint
     outcome.footprint = footprint.columns(kit, outcome.predicted, os.path.join(work, "footprint"))
     outcome.conflict = footprint.over_budget(outcome.footprint)
+    say(f"footprint: {outcome.footprint.total_um2:.1f} um2 against {footprint.BUDGET_UM2:g} um2", out)
+    status = 0
+    if options.last_pass == 2 and not outcome.conflict:
+        status = cells_pass(options, outcome, points, work, out)
     outcome.seconds = time.monotonic() - started
     report.write(report_path, options, outcome, points)
-    say(f"footprint: {outcome.footprint.total_um2:.1f} um2 against {footprint.BUDGET_UM2:g} um2", out)
     say(f"arum size: {report_path}, {outcome.runs} ngspice runs, {outcome.seconds:.0f} s", out)
     if outcome.conflict:
         say("arum size: the yield split and the footprint budget cannot both hold; largest columns: "
@@ -246,4 +273,130 @@ def run(options, out=None):
     if outcome.chosen.window in outcome.held_misses:
         say("arum size: the window held by --fixed-range misses the INL or DNL limit", out)
         return 1
-    return 0
+    return status
+
+
+def plan_of(outcome, points):
+    from .passes import Plan
+
+    chosen = outcome.chosen.window
+    count = len(chosen.xs)
+    return Plan(family=chosen.family, points=(PLACEMENT,) + tuple(p for p in points if p != PLACEMENT),
+                low=chosen.low, high=chosen.high,
+                thresholds={p: [float(v) for v in chosen.thresholds[p]] for p in points},
+                xs=[float(x) for x in chosen.xs],
+                totals=[item.wn_um + item.wp_um for item in outcome.predicted],
+                sigma_limits=[float(s) for s in outcome.split.sigmas],
+                widths=[outcome.footprint.widths_um[k] for k in range(1, count + 1)],
+                height=outcome.footprint.height_um)
+
+
+def cells_pass(options, outcome, points, work, out):
+    """Passes 1 and 2 on the window of pass 0, then the static current, the footprint and the sizes file."""
+    from . import passes
+
+    kit = options.kit
+    started = time.monotonic()
+    plan = plan_of(outcome, points)
+    say(f"passes 1 and 2: {plan.count} cells of {options.trials} trials, {options.mc} mismatch copies", out)
+    outcome.sized, slots = passes.run(kit, plan, options.trials, options.seed, options.mc, options.jobs,
+                                      os.path.join(work, "cells"), say=lambda text: say(text, out),
+                                      hold_lengths=options.hold_lengths)
+    return finish(options, outcome, plan, slots, work, out, started)
+
+
+def finish(options, outcome, plan, slots, work, out, started, kept=None):
+    """Static current, built footprint and the sizes file; kept holds the rows of cells not sized here."""
+    from . import cellsweep, footprint, sizes
+
+    kit = options.kit
+    count = plan.count
+    kept = kept or {}
+    rows = {}
+    for k in range(1, count + 1):
+        if k in kept:
+            rows[k] = kept[k]
+            continue
+        item = outcome.sized[k]
+        trial = item.chosen
+        cell = replace(trial.cell, target_v=round(item.goal.target, 6),
+                       vth_tt_v=round(trial.thresholds[PLACEMENT].volts, 6))
+        rows[k] = sizes.Sized(cell=cell, vth={p: round(t.volts, 6) for p, t in trial.thresholds.items()},
+                              sigma_mv=trial.sigma_v * 1000, sigma_limit_mv=item.goal.sigma_limit * 1000,
+                              delay_ns=trial.delay_ns, delay_limit_ns=item.goal.delay_limit,
+                              idd_mid_ua=0.0, footprint_um2=1.0,
+                              status="feasible" if item.feasible else trial.violations.first)
+    cells = [rows[k].cell for k in range(1, count + 1)]
+
+    # endpoint lines, mid-scale current and the columns as drawn
+    first, last = rows[1].vth, rows[count].vth
+    outcome.lines = {p: (first[p], (last[p] - first[p]) / (count - 1)) for p in plan.points}
+    a, b = outcome.lines[PLACEMENT]
+    vin = a + b * (count // 2 + 0.5)
+    outcome.currents = slots.call(cellsweep.currents, kit, cells, CURRENT_POINT, vin,
+                                  os.path.join(work, "cells", "current"))
+    outcome.built = slots.call(footprint.columns, kit, cells, os.path.join(work, "cells", "footprint"))
+    outcome.built_conflict = footprint.over_budget(outcome.built)
+    outcome.pass_runs = slots.runs
+    outcome.runs += slots.runs
+    outcome.pass_seconds = time.monotonic() - started
+    outcome.rows = [replace(rows[k], idd_mid_ua=max(0.0, outcome.currents[k - 1] * 1e6),
+                            footprint_um2=outcome.built.area(k)) for k in range(1, count + 1)]
+
+    output = options.output or os.path.join("designs", kit.folder, "sizes.csv")
+    sizes.write(output, cells, options.command, sized=outcome.rows, kit=kit)
+    say(f"passes 1 and 2: {output}, {slots.runs} ngspice and Magic runs, {outcome.pass_seconds:.0f} s", out)
+    missed = sorted(k for k, item in outcome.sized.items() if not item.feasible)
+    for k in missed:
+        trial = outcome.sized[k].chosen
+        say(f"arum size: cell {k} has no feasible trial; its best misses {trial.violations.first} "
+            f"({describe(trial.violations)})", out)
+    if outcome.built_conflict:
+        say(f"arum size: the columns hold {outcome.built.total_um2:.1f} um2, over {footprint.BUDGET_UM2:g} um2",
+            out)
+    return 1 if missed or outcome.built_conflict else 0
+
+
+def resize(options, source, numbers, out=None):
+    """Pass 2 of the given inner cells against the other cells of a sizes file, which stay as they are."""
+    from . import footprint, passes, sizes
+
+    out = out or sys.stdout
+    kit = options.kit
+    check(options)
+    rows = sizes.read_sized(source, kit)
+    count = len(rows)
+    bad = [k for k in numbers if not 2 <= k <= count - 1]
+    if bad:
+        raise UsageError(f"--cell {bad[0]}: only inner cells, 2 to {count - 1}, can be sized again against the "
+                         "others of the file")
+    work = output_folder.folder(os.path.join(options.work, kit.folder), "--work")
+    started = time.monotonic()
+    outcome = Outcome()
+    slots = passes.Slots(kit, options.jobs)
+    drawn = slots.call(footprint.columns, kit, [r.cell for r in rows], os.path.join(work, "resize_footprint"))
+    points = (PLACEMENT,) + tuple(p for p in scan.nine_points(kit) if p != PLACEMENT)
+    first = rows[0].cell
+    plan = passes.Plan(family=scan.Family(first.nfet, first.ln_um, first.pfet, first.lp_um), points=points,
+                       low=rows[0].vth[PLACEMENT], high=rows[-1].vth[PLACEMENT],
+                       thresholds={p: [r.vth[p] for r in rows] for p in points},
+                       xs=[passes.ratio_x(r.cell) for r in rows],
+                       totals=[r.cell.wn_um + r.cell.wp_um for r in rows],
+                       sigma_limits=[r.sigma_limit_mv / 1000 for r in rows],
+                       widths=[drawn.widths_um[k] for k in range(1, count + 1)], height=drawn.height_um,
+                       lengths=[(r.cell.ln_um, r.cell.lp_um) for r in rows])
+    fixed = {r.cell.cell: dict(r.vth) for r in rows}
+    say(f"arum size: cells {', '.join(str(k) for k in numbers)} of {source}, {options.trials} trials each", out)
+    outcome.sized, used = passes.run(kit, plan, options.trials, options.seed, options.mc, options.jobs,
+                                     os.path.join(work, "cells"), say=lambda text: say(text, out),
+                                     cells=sorted(numbers), fixed=fixed, slots=slots)
+    kept = {r.cell.cell: r for r in rows if r.cell.cell not in numbers}
+    options.output = options.output or source
+    return finish(options, outcome, plan, used, work, out, started, kept=kept)
+
+
+def describe(violations):
+    from .optimizer import ORDER
+
+    return ", ".join(f"{name} {violations[name]:+.3g}" if violations[name] is not None else f"{name} not run"
+                     for name in ORDER)

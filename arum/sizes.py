@@ -55,23 +55,140 @@ def gray_order(bits):
     return order
 
 
-def write(path, cells, command):
+SIZED_FLOATS = ("sigma_mv", "sigma_limit_mv", "delay_ns", "delay_limit_ns", "idd_mid_ua", "footprint_um2")
+POSITIVE = {"sigma_mv", "sigma_limit_mv", "delay_ns", "delay_limit_ns", "footprint_um2"}
+STATUS = ("feasible", "placement", "tracking", "mismatch", "delay", "footprint")
+
+
+@dataclass(frozen=True)
+class Sized:
+    cell: CellSize
+    vth: dict
+    sigma_mv: float
+    sigma_limit_mv: float
+    delay_ns: float
+    delay_limit_ns: float
+    idd_mid_ua: float
+    footprint_um2: float
+    status: str
+
+
+def corner_points(kit):
+    """Points of the kit other than tt at 27 C, each with its threshold column."""
+    from . import scan
+
+    points = []
+    for corner in kit.corners:
+        for temp in kit.temps:
+            if (corner.process, temp) != ("tt", 27):
+                point = scan.Point(corner.process, temp)
+                points.append((point, f"vth_{point.tag}_v"))
+    return points
+
+
+def sized_columns(kit):
+    return [name for _, name in corner_points(kit)] + list(SIZED_FLOATS) + ["status"]
+
+
+def sized_problem(name, value):
+    if name == "status":
+        if value not in STATUS:
+            return f"status = {value!r} is not one of {', '.join(STATUS)}"
+        return None
+    if not math.isfinite(value):
+        return f"{name} = {value!r} is not a finite number"
+    if name in POSITIVE and not value > 0:
+        return f"{name} = {value:g} must be above 0"
+    if name == "idd_mid_ua" and value < 0:
+        return f"idd_mid_ua = {value:g} must be at least 0"
+    return None
+
+
+def sized_values(path, kit, entry):
+    values = {}
+    for point, name in corner_points(kit):
+        if point not in entry.vth:
+            raise SizesError(f"{path}: cell {entry.cell.cell} has no threshold at {point.name}")
+        values[name] = entry.vth[point]
+    for name in SIZED_FLOATS + ("status",):
+        values[name] = getattr(entry, name)
+    for name, value in values.items():
+        problem = sized_problem(name, value)
+        if problem:
+            raise SizesError(f"{path}: cell {entry.cell.cell}: {problem}")
+    return values
+
+
+def write(path, cells, command, sized=None, kit=None):
+    columns = list(COLUMNS)
+    if sized is not None:
+        if kit is None:
+            raise SizesError(f"{path}: the sized columns need the kit")
+        if [entry.cell.cell for entry in sized] != [item.cell for item in cells]:
+            raise SizesError(f"{path}: the sized cells do not match the cells of the rows")
+        columns += sized_columns(kit)
+
     buffer = io.StringIO()
     buffer.write(f"# written by: {command}\n")
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for item in cells:
+    writer.writerow(columns)
+    for index, item in enumerate(cells):
+        values = {name: getattr(item, name) for name in COLUMNS}
+        if sized is not None:
+            values.update(sized_values(path, kit, sized[index]))
         row = []
-        for name in COLUMNS:
-            value = getattr(item, name)
-            row.append(f"{value:.6g}" if isinstance(value, float) else value)
+        for name in columns:
+            value = values[name]
+            if isinstance(value, float):
+                # thresholds are kept to 1 uV, but a seed file keeps vth_tt_v at 6 significant digits as before
+                exact = name.startswith("vth_") and (sized is not None or name != "vth_tt_v")
+                value = f"{value:.6f}" if exact else f"{value:.6g}"
+            row.append(value)
         writer.writerow(row)
     with open(path, "w") as handle:
         handle.write(buffer.getvalue())
 
 
-def read(path, kit=None):
-    """Cells of a sizes file; with a kit, every row is also held to the kit's devices and bounds."""
+def expected_header(candidates):
+    """The accepted headers, one sized column list per distinct list among the candidate kits."""
+    lists = {}
+    for kit in candidates:
+        lists.setdefault(",".join(sized_columns(kit)), []).append(kit.name)
+    shown = " or ".join(f"{columns} (kit {' and '.join(owners)})" for columns, owners in lists.items())
+    return f"{','.join(COLUMNS)}, alone or followed by {shown}"
+
+
+def header_problem(extra, wanted):
+    missing = [name for name in wanted if name not in extra]
+    unknown = [name for name in extra if name not in wanted]
+    repeated = sorted({name for name in extra if extra.count(name) > 1})
+    if missing:
+        return "no sized column " + ", ".join(missing)
+    if unknown:
+        return "column " + ", ".join(unknown) + " is not a sized column"
+    if repeated:
+        return "sized column " + ", ".join(repeated) + " is repeated"
+    return "the sized columns are not in the kit's order"
+
+
+def sized_header(path, names, kit):
+    """The sized columns that follow the base columns, or [] for a base file."""
+    from . import kits
+
+    candidates = [kit] if kit is not None else [kits.get(name) for name in kits.names()]
+    if names[:len(COLUMNS)] != COLUMNS:
+        raise SizesError(f"{path}: header must be {expected_header(candidates)}")
+    extra = names[len(COLUMNS):]
+    if not extra:
+        return []
+    for candidate in candidates:
+        if extra == sized_columns(candidate):
+            return extra
+    problem = header_problem(extra, sized_columns(candidates[0]))
+    raise SizesError(f"{path}: {problem}; the header must be {expected_header(candidates)}")
+
+
+def load(path, kit):
     try:
         with open(path) as handle:
             text = handle.read()
@@ -80,34 +197,42 @@ def read(path, kit=None):
     lines = text.splitlines()
     if not lines or not lines[0].startswith("# written by:"):
         raise SizesError(f"{path}: the first line must name the command that wrote it")
-    reader = csv.DictReader(lines[1:])
-    if reader.fieldnames is None or [n.strip() for n in reader.fieldnames] != COLUMNS:
-        raise SizesError(f"{path}: header must be {','.join(COLUMNS)}")
+    reader = csv.reader(lines[1:])
+    names = [name.strip() for name in next(reader, [])]
+    extra = sized_header(path, names, kit)
 
     cells = []
+    extras = []
     where = {}
-    for number, row in enumerate(reader, start=3):
-        if None in row or any(v is None or v.strip() == "" for v in row.values()):
+    for row in reader:
+        if not row:
+            continue
+        number = reader.line_num + 1
+        if len(row) != len(names) or any(value.strip() == "" for value in row):
             raise SizesError(f"{path}, line {number}: wrong number of fields")
+        raw = {name: value.strip() for name, value in zip(names, row)}
         values = {}
-        for name in COLUMNS:
-            raw = row[name].strip()
+        for name in names:
             try:
                 if name in INTEGER:
-                    values[name] = int(raw)
-                elif name in TEXT:
-                    values[name] = raw
+                    values[name] = int(raw[name])
+                elif name in TEXT or name == "status":
+                    values[name] = raw[name]
                 else:
-                    values[name] = float(raw)
+                    values[name] = float(raw[name])
                     if not math.isfinite(values[name]):
                         raise ValueError
             except ValueError:
-                raise SizesError(f"{path}, line {number}: {name} = {raw!r} is not a valid value") from None
-        item = CellSize(**values)
+                raise SizesError(f"{path}, line {number}: {name} = {raw[name]!r} is not a valid value") from None
+            problem = sized_problem(name, values[name]) if name in extra else None
+            if problem:
+                raise SizesError(f"{path}, line {number}: {problem}")
+        item = CellSize(**{name: values[name] for name in COLUMNS})
         if item.cell in where:
             raise SizesError(f"{path}, line {number}: cell {item.cell} again, first on line {where[item.cell]}")
         where[item.cell] = number
         cells.append(item)
+        extras.append({name: values[name] for name in extra})
     if not cells:
         raise SizesError(f"{path}: no cells")
     check_numbering(path, cells, where)
@@ -116,7 +241,29 @@ def read(path, kit=None):
             problems = row_problems(kit, item)
             if problems:
                 raise SizesError(f"{path}, line {where[item.cell]} (cell {item.cell}): " + "; ".join(problems))
-    return cells
+    return cells, extras if extra else None
+
+
+def read(path, kit=None):
+    """Cells of a sizes file; with a kit, every row is also held to the kit's devices and bounds."""
+    return load(path, kit)[0]
+
+
+def read_sized(path, kit):
+    """Cells of a sizes file written by arum size, with their corner thresholds and constraints."""
+    from . import scan
+
+    cells, extras = load(path, kit)
+    if extras is None:
+        raise SizesError(f"{path}: holds no sized columns, as a seed file does, so it was not written by "
+                         "passes 1 and 2 of arum size")
+    result = []
+    for item, values in zip(cells, extras):
+        vth = {scan.Point("tt", 27): item.vth_tt_v}
+        for point, name in corner_points(kit):
+            vth[point] = values[name]
+        result.append(Sized(cell=item, vth=vth, **{name: values[name] for name in SIZED_FLOATS + ("status",)}))
+    return result
 
 
 def check_numbering(path, cells, where):

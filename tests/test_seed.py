@@ -10,7 +10,7 @@ from arum import bins, cli, devices, kits, seed, sizes
 from device_case import sky130_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIZES = os.path.join(ROOT, "designs", "sky130", "sizes.csv")
+SIZES = os.path.join(ROOT, "tests", "cases", "sizes_seed_sky130.csv")
 SKY130 = kits.get("sky130")
 
 # stated device parameters, close to the sky130 tt extraction: (Vt, k') by L
@@ -256,7 +256,7 @@ def test_a_few_cells_with_ngspice(tmp_path):
         assert cell.ln_um == cell.lp_um == 0.15
 
 
-def test_committed_sizes_have_31_placed_cells():
+def test_seed_sizes_have_31_placed_cells():
     cells = sizes.read(SIZES)
     with open(SIZES) as handle:
         assert handle.readline().startswith("# written by: arum seed --kit sky130 --bits 5 --vdd 1.8 "

@@ -24,7 +24,15 @@ def size_command(tmp_path, *extra):
     (["--fixed-range=-0.1:1.0"], "both ends must lie between the rails"),
     (["--range", "1.2:0.6"], "the low end must be below the high end"),
     (["--fixed-range"], "--fixed-range needs a range"),
-    (["--pass", "1"], "--pass 1: only pass 0"),
+    (["--pass", "1"], "--pass 1: give 0 to stop after the family and window"),
+    (["--trials", "0"], "--trials 0: at least one trial a cell"),
+    (["--cell", "16", "--sizes", SEED_SIZES], "holds no sized columns"),
+    (["--cell", "31", "--sizes", os.path.join(CASES, "sized", "three_cells_sky130.csv")], "--cell 31: only inner cells"),
+    (["--cell", "x"], "--cell 'x': give cell numbers"),
+    (["--cell", "2", "--sizes", os.path.join(CASES, "sized", "garbled_threshold_sky130.csv")],
+     "vth_ss_125_v = 'abc' is not a valid value"),
+    (["--cell", "16", "--family", FAMILY], "--cell sizes cells again against the others"),
+    (["--width-only", "--family", FAMILY], "--width-only holds the plain devices"),
     (["--points", "tt:27,ff:-40"], "must hold ss:125"),
     (["--length-step", "0.015"], "on the 10 nm grid"),
 ])
@@ -49,7 +57,7 @@ def test_sg13g2_has_no_delay_bench_yet(tmp_path, capsys):
 
 def test_short_scan_of_one_family_at_three_points(tmp_path, capsys):
     code = cli.main(size_command(tmp_path, "--family", FAMILY, "--points", "tt:27,ss:125,ff:-40",
-                                 "--mc", "3", "--jobs", "4"))
+                                 "--mc", "3", "--jobs", "4", "--pass", "0"))
     printed = capsys.readouterr().out
     assert code == 0, printed
     assert "chosen: nfet_01v8_lvt 0.5 / pfet_01v8_lvt 0.35 um" in printed
@@ -133,7 +141,7 @@ def test_mismatch_needs_two_runs(tmp_path):
 
 def test_a_held_window_that_misses_the_limits_exits_1(tmp_path, capsys):
     code = cli.main(size_command(tmp_path, "--family", FAMILY, "--fixed-range", "0.77:1.32",
-                                 "--points", "tt:27,ss:125,ff:-40", "--mc", "3", "--jobs", "4"))
+                                 "--points", "tt:27,ss:125,ff:-40", "--mc", "3", "--jobs", "4", "--pass", "0"))
     printed = capsys.readouterr().out
     assert code == 1, printed
     assert "window held by --fixed-range: nfet_01v8_lvt 0.5 / pfet_01v8_lvt 0.35 um, 0.77 V to 1.32 V" in printed
@@ -165,3 +173,48 @@ def test_a_window_whose_end_cell_never_switches_is_left_out_of_the_pick(reverse)
     timed, unswitched = size.timed_windows(windows, delays, keys)
     assert [t.window for t in timed] == [good]
     assert unswitched == [(stuck, "no crossing in 20 ns")]
+
+
+DESIGN_SIZES = os.path.join(os.path.dirname(CASES), "..", "designs", "sky130", "sizes.csv")
+
+
+def resize_cell_16(folder):
+    output = folder / "sizes.csv"
+    code = cli.main(["size", "--kit", "sky130", "--cell", "16", "--trials", "20", "--jobs", "4",
+                     "--sizes", DESIGN_SIZES, "--output", str(output), "--work", str(folder / "runs")])
+    return code, output
+
+
+@pytest.fixture(scope="module")
+def resized(tmp_path_factory):
+    return resize_cell_16(tmp_path_factory.mktemp("first"))
+
+
+def test_one_cell_sized_again_with_20_trials_finds_a_feasible_trial(resized, capsys):
+    code, output = resized
+    assert code == 0
+    rows = {r.cell.cell: r for r in sizes.read_sized(str(output), KIT)}
+    design = {r.cell.cell: r for r in sizes.read_sized(DESIGN_SIZES, KIT)}
+    assert rows[16].status == "feasible"
+    assert abs(rows[16].vth[size.PLACEMENT] - design[16].vth[size.PLACEMENT]) < 0.05 * 0.0184
+    assert all(rows[k].cell == design[k].cell for k in design if k != 16)
+
+
+def test_the_same_seed_gives_the_same_sizes(resized, tmp_path):
+    _, first = resized
+    code, second = resize_cell_16(tmp_path)
+    assert code == 0
+    assert open(first).read().splitlines()[1:] == open(second).read().splitlines()[1:]
+
+
+def test_committed_sizes_are_one_family_placed_on_the_tt_line():
+    rows = sizes.read_sized(DESIGN_SIZES, KIT)
+    with open(DESIGN_SIZES) as handle:
+        assert handle.readline().startswith("# written by: arum size --kit sky130")
+    assert len(rows) == 31
+    assert len({(r.cell.nfet, r.cell.pfet) for r in rows}) == 1
+    first, last = rows[0].vth[size.PLACEMENT], rows[-1].vth[size.PLACEMENT]
+    lsb = (last - first) / 30
+    for k, row in enumerate(rows):
+        assert abs(row.vth[size.PLACEMENT] - (first + k * lsb)) <= 0.05 * lsb
+        assert row.cell.wn_um / row.cell.fingers_n <= 4.0 and row.cell.wp_um / row.cell.fingers_p <= 4.0

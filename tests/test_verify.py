@@ -6,7 +6,7 @@ import pytest
 from arum import cli, kits, sizes, verify
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIZES = os.path.join(ROOT, "designs", "sky130", "sizes.csv")
+SIZES = os.path.join(ROOT, "tests", "cases", "sizes_seed_sky130.csv")
 SKY130 = kits.get("sky130")
 
 

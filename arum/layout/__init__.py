@@ -67,6 +67,14 @@ class Layout:
             if line.startswith("arum device "):
                 _, _, index, name = line.split()
                 names[int(index)] = name
+        # the generator names a cell by a short hash of its parameters, and Magic keeps the first cell
+        # of a name, so two devices of one name would share a drawing
+        seen = {}
+        for index, name in sorted(names.items()):
+            if name in seen:
+                raise LayoutError(f"the generator gave the one name {name} to {unique[seen[name]]} and "
+                                  f"{unique[index]}, so the second cannot be drawn in this Magic run")
+            seen[name] = index
         for index, device in enumerate(unique):
             if index not in names:
                 raise LayoutError(f"the generator gave no cell for {device}")
@@ -150,6 +158,25 @@ class Layout:
             raise failures[0]
 
 
+def check_straps(kit, sizes_path, layout, order, drawn):
+    """Straps at least as wide as the sized mid-scale current needs for 1 mV between columns."""
+    from .. import strap
+
+    try:
+        rows = {r.cell.cell: r for r in sizes_file.read_sized(sizes_path, kit)}
+    except sizes_file.SizesError:
+        say("arum layout: the sizes file holds no static currents, so the strap width is not checked")
+        return
+    widths = [microns(layout.columns[k].width) for k in order]
+    currents = [rows[k].idd_mid_ua * 1e-6 for k in order]
+    need = strap.least_width_um(currents, widths, kit)
+    say(f"arum layout: {sum(currents) * 1e3:.3f} mA at mid-scale along {sum(widths):.1f} um needs straps "
+        f"{need:.2f} um wide for 1 mV between columns")
+    if microns(drawn.strap) < need:
+        raise LayoutError(f"tiq_core: straps of {microns(drawn.strap):.2f} um are narrower than the "
+                          f"{need:.2f} um that the sized current needs")
+
+
 def area_um2(drawn):
     return microns(drawn.width) * microns(drawn.height)
 
@@ -183,6 +210,7 @@ def run(kit, sizes_path, output_dir, cells=None, core=True, rows=None):
     say(f"arum layout: tiq_core {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um, "
         f"straps {microns(drawn.strap):.2f} um wide")
     say(f"tiq_core area {area_um2(drawn):.1f} um2")
+    check_straps(kit, sizes_path, layout, order, drawn)
 
     bits = sizes_file.bits_of(cells_all)
     coder = layout.draw_encoder(drawn, bits)

@@ -59,8 +59,8 @@ The flow from the seed sizes to the sign-off of both kits is
 | `arum netlist --kit ihp-sg13g2` | `build/sg13g2/netlist/` with the 31 cells and `tiq_core.spice` |
 | `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/` |
 | `arum verify --kit KIT [--sizes FILE]` | the threshold of every cell at tt, 27 °C, bisected with `.op` runs to 0.05 mV and compared with `vth_tt_v` of the sizes file |
-| `arum size --kit sky130 --pass 0` | the device family and input window for all 31 cells, each cell's sigma limit from the yield budget, and the column footprint, in `doc/sizing_sky130.rst` with its drift plot |
-| `arum cal`, `arum views` | not built yet (the calibration sweep, and the xschem symbol, LEF, behavioural Verilog and datasheet); passes 1 and 2 of `arum size`, which size the 31 cells, are not built yet either |
+| `arum size --kit sky130` | the device family and input window for all 31 cells, each cell's sigma limit, and the 31 cells sized over the nine points, in `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` with its plots |
+| `arum cal`, `arum views` | not built yet (the calibration sweep, and the xschem symbol, LEF, behavioural Verilog and datasheet) |
 
 Every command takes `--help`. The sizes file defaults to `designs/KIT/sizes.csv`, and `--output` writes elsewhere than the default. A netlist folder is written beside its place and moved in only when every file is written.
 
@@ -84,9 +84,11 @@ A row that fails the check stops the command with one line that names the file, 
 
 ## Sizing
 
-`arum size --kit sky130 --pass 0` chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds sixteen families, so the full scan is 180 ngspice runs of one thread each, sharing `--jobs` cores.
+`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds sixteen families, so the full scan is 180 ngspice runs of one thread each, sharing `--jobs` cores.
 
 The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps) are interpolated from the sweep. Windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB over the nine points go on to the end-cell delay bench at ss, 125 °C (`arum/templates/spice/cell_delay.spice.j2`, 1 LSB of overdrive, `and2b_1` and 5 fF on `t`). The window whose slower end cell is fastest wins, among those with at least 0.53 V of range at tt, 27 °C. On the chosen family, `--mc` fixed-seed runs at tt give the mismatch coefficient of each cell position at two sizes, and the 3% yield budget is split for the least summed gate area. The columns of the predicted sizes, as `arum layout` draws them, are summed against 2790 µm².
+
+Pass 1 sizes cells 1 and 31, whose thresholds fix the endpoint line of every point, and pass 2 sizes cells 2 to 30 against those lines, against the cell below as built, and cell 30 also against cell 31. Each cell is a seeded Optuna study (`TPESampler`, multivariate, with constraints) of `--trials` trials over the total width and both lengths (-20% to +60% of the family's, never under the flavour's least L), for the least gate area. The width ratio of each trial is solved at tt, 27 °C by secant steps of DC sweeps of the whole cell. A trial is feasible when it lies within 0.05 LSB of its target at tt, 27 °C, within 0.85 LSB of the line and 0.35 LSB of a step from its neighbours at every point, within its sigma share from `--mc` mismatch copies, within 1.25 ns at ss, 125 °C on its slower edge at its own overdrive, and when the columns fit 2790 µm². The pass writes `designs/KIT/sizes.csv` with the predicted threshold at every point, sigma, delay, static current at mid-scale and column area of every cell, and the sizing report with its cell table and plots.
 
 | option | use |
 |---|---|
@@ -94,9 +96,14 @@ The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps)
 | `--range LOW:HIGH` | windows must lie inside LOW to HIGH |
 | `--fixed-range LOW:HIGH` | hold the window; a held window that misses the INL or DNL limit gives exit 1 |
 | `--points tt:27,ss:125,ff:-40` | fewer points, for a short scan; tt:27 and ss:125 must be among them |
-| `--mc N`, `--seed S` | mismatch runs (default 40, seeds 7 onwards) |
+| `--mc N`, `--seed S` | mismatch runs and copies (default 40) and the seed (default 7) |
+| `--pass 0` | stop after the family, window, yield split and footprint |
+| `--trials N` | trials of each cell's study (default 64) |
+| `--width-only` | the classic TIQ reference: plain devices at their least length, widths only |
+| `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given |
+| `--output FILE` | sizes file to write |
 
-The command exits with 1 when no window passes or when the yield split and the footprint budget cannot both hold, and names the largest columns. `make sizing` runs the full scan, which took 19.7 minutes and 725 ngspice runs on 8 cores. Passes 1 and 2, which size the 31 cells on the chosen family, are not built yet.
+The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). `make sizing` runs the whole command.
 
 ## Sign-off
 
