@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import time
@@ -95,6 +96,12 @@ def check(options):
             raise UsageError(f"--points must hold {needed.process}:{needed.temp:g}, where the window is "
                              "placed and the end cells are timed")
     return points
+
+
+def fitting(kit, x, scale):
+    """The scale, at most the one that keeps the stronger device inside the kit's widest W."""
+    widest = kit.w_max / (kit.w_min * math.exp(abs(x)))
+    return max(1.0, min(scale, widest * 0.999))
 
 
 def width_only_family(kit):
@@ -234,7 +241,8 @@ def run(options, out=None):
 
     # mismatch coefficients at two sizes
     count = len(chosen.xs)
-    by_scale = [[scan.cell_size(kit, chosen.family, chosen.xs[k], scale=scale, cell=k + 1)
+    by_scale = [[scan.cell_size(kit, chosen.family, chosen.xs[k], scale=fitting(kit, chosen.xs[k], scale),
+                                cell=k + 1)
                  for k in range(count)] for scale in mismatch.SCALES]
     say(f"mismatch: {options.mc} runs at tt, 27 C, seeds {options.seed} to {options.seed + options.mc - 1}", out)
     outcome.coefficients = mismatch.run(kit, by_scale, options.mc, os.path.join(work, "mismatch"),
@@ -248,7 +256,7 @@ def run(options, out=None):
     outcome.split = budget.split([c.value for c in outcome.coefficients], lsb, YIELD_BUDGET,
                                  least_areas=outcome.least_areas)
     for k, (least_area, area) in enumerate(zip(outcome.least_areas, outcome.split.areas)):
-        scale = max(1.0, area / least_area)
+        scale = fitting(kit, chosen.xs[k], max(1.0, area / least_area))
         outcome.predicted.append(scan.cell_size(kit, chosen.family, chosen.xs[k], scale=scale, cell=k + 1,
                                                 target=chosen.low + chosen.span * k / (count - 1)))
     say(f"yield split: {outcome.split.total * 100:.2f}% summed swap probability, "

@@ -31,12 +31,12 @@ The plan was examined before design work from the requirements and the plan alon
      - A candidate that switches outside the sweep returns NaN, which stops the Optuna sampler, and a ``pfet_01v8_lvt`` below L = 0.35 µm has no model bin, which voids a whole batch netlist.
      - serious
      - Every size is checked against the kit's model bins before it enters a deck, and the ngspice runner raises a named error for a missing or garbled measure instead of a zero or NaN.
-     - ``tests/test_spice.py`` (out-of-bin size, garbled line, missing measure, crashing deck). The batch case with a no-crossing candidate is not built yet (``arum size``).
+     - ``tests/test_spice.py`` (out-of-bin size, garbled line, missing measure, crashing deck). ``tests/test_passes.py::test_batch_with_a_cell_that_never_crosses_and_one_out_of_bin`` runs a batch of passes 1 and 2 in which one trial never crosses (a finite placement violation taken at the sweep end) and one has no model bin (a failed trial), and the batch goes on.
    * - R5
      - When no trial of cell 1 meets delay, the least-violating trial is picked on violations in mixed units, and an inner grid on the nominal line loses code 1 or gives -0.64 LSB of DNL.
      - serious
      - Inner cells are placed on the line through the end cells as built, and infeasible trials are ranked by violations in the fixed order placement, corner tracking, mismatch, delay, footprint.
-     - Not built yet (``arum size``, ``arum:optimizer:order``).
+     - ``tests/test_optimizer.py`` (least area and least violation on unequal inputs in both orders, the fixed order deciding among infeasible trials, a cell in which every trial misses delay), and the endpoint lines of the sized block in Sizing on SKY130.
    * - R6
      - Flavoured devices drawn with the plain generators fail LVS, and LVTN and HVTP implants of abutted columns of different flavours break width and spacing rules.
      - serious
@@ -71,7 +71,7 @@ The plan was examined before design work from the requirements and the plan alon
      - Pass 1 of the sizing asks for 0.53 V of range with cell 31 capped at 1.15 V, while cell 1 meets its delay only near 0.63 V, which leaves 0.52 V. A smaller LSB also slows cell 1 further.
      - serious
      - Cell 31 may go above 1.15 V, up to the highest threshold that meets its delay and mismatch limits, and both end cells are solved together with the LSB they give at ss, 125 °C as overdrive.
-     - Not built yet (``arum size``).
+     - Pass 0 placed the window where the slower end cell is fastest, 0.63 V to 1.18 V, and pass 1 sized each end cell to its end of that window with its delay at 1 LSB of overdrive at ss, 125 °C. Cell 1 takes 1.23 ns and cell 31 0.72 ns in Sizing on SKY130, and the sign-off run gives 0.5545 V of range at tt, 27 °C.
    * - R13
      - The plan puts sizes on a 5 nm grid, but the kit's device generator draws L and the width of each finger on a 10 nm grid. A seeded nfet of 0.435 µm was drawn 0.44 µm, 1.15% off, past the 1% that LVS allows.
      - serious
@@ -91,7 +91,7 @@ The plan was examined before design work from the requirements and the plan alon
      - Cells of two device families side by side drift apart over the corners. The seeded block changes length or flavour at codes 6, 14 and 25 and gives 1.58 LSB of DNL and 4.57 LSB of INL at ss, -40 °C after extraction.
      - serious
      - Every cell uses one family (one nfet flavour and length, one pfet flavour and length), chosen by simulation. Pass 0 of ``arum size`` scans 320 families (two nfet and three pfet flavours, lengths from each flavour's least L to 0.5 µm in 50 nm steps) at the nine points and keeps the windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB.
-     - The run ``arum size --kit sky130 --pass 0`` in Sizing on SKY130: 393 of 3411 windows pass, in 16 families, every one of them with ``pfet_01v8_lvt``. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. The ``dc`` rows of ``signoff run`` on a block sized in one family wait for passes 1 and 2.
+     - The run ``arum size --kit sky130 --pass 0`` in Sizing on SKY130: 393 of 3411 windows pass, in 16 families, every one of them with ``pfet_01v8_lvt``. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. On the block sized in one family by passes 1 and 2, the ``dc`` rows of ``signoff run`` give at most 0.463 LSB of DNL and no missing code at the nine points, and INL of 1.063 LSB at ff, 125 °C (row R30).
    * - R16
      - In the ``nfet_01v8_lvt``/``pfet_01v8_lvt`` family a window that starts near 0.53 V gives cell 1 a width ratio near 75, and it takes 5.8 ns at ss, 125 °C with 1 LSB of overdrive.
      - serious
@@ -101,7 +101,7 @@ The plan was examined before design work from the requirements and the plan alon
      - A uniform 4 mV sigma limit with a cap on each cell's footprint makes the end cells infeasible by construction, and a mismatch-first ranking breaks the core area row.
      - serious
      - The mismatch coefficient of each cell position is measured from 40 fixed-seed runs at two sizes, and the 3% yield budget (the summed swap probability of the 30 neighbour pairs) is split to minimise the summed gate area. The footprint of the predicted sizes is taken from the cell template and checked against 2790 µm², with no cap on one cell.
-     - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. The ``mc_no_missing`` and ``core_area`` rows on the sized block wait for passes 1 and 2.
+     - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. On the sized block the ``mc_no_missing`` row gives 36 of 40 runs without a missing code, exactly at the limit, and the ``core_area`` row 1632.1 µm².
    * - R21
      - A length band of -20% around 0.35 µm reaches 0.28 µm, under the least L of ``pfet_01v8_lvt``, so about a quarter of the trials would have no model bin.
      - moderate
@@ -152,3 +152,8 @@ The plan was examined before design work from the requirements and the plan alon
      - moderate
      - Each study starts from the pass 0 size and from the same with 1.5 times the area. The yield is scored on the signed-off block by the 40 Monte Carlo runs of ``signoff run``, not by the sizing's own sigmas.
      - The ``mc_no_missing`` row of ``signoff run`` on the sized block.
+   * - R30
+     - The RC extraction puts the diffusion and contact resistance of each device's source and drain in series with it, 640 Ω at the 0.62 µm pfet of cell 1 and 225 Ω at the 0.57 µm nfet of cell 31, about inversely with the width. The sized cells draw up to 0.3 mA each, so an operating point of the extracted ``tiq_core`` at tt, 27 °C with ``vin`` at 0.85 V puts 8.9 mV across one such resistor. The extracted thresholds sit 0 mV to 13 mV above those of the sizing's decks at ff, 125 °C and up to 9 mV at tt, 27 °C, most in cells 11 to 16, which raises the worst INL from 0.77 LSB in the sizing to 1.06 LSB at ff, 125 °C, over the INL row. The straps are not the cause: the drop along them is 0.5 mV in the same operating point.
+     - serious
+     - None yet. The sizing decks must carry the series resistance of each terminal as the extraction draws it, so that passes 1 and 2 place the cells where the extracted block puts them. The INL row stays on ``signoff/pending`` with its figure.
+     - The sign-off run of the sized block, INL 1.063 LSB at ff, 125 °C, and an operating point of the RC extraction of ``tiq_core`` outside CI. No test yet.

@@ -9,7 +9,7 @@ from arum import kits, layout, netlist, sizes
 
 KIT = kits.get("sky130")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIZES = os.path.join(ROOT, "designs", "sky130", "sizes.csv")
+SIZES = os.path.join(ROOT, "tests", "cases", "sizes_seed_sky130.csv")
 BUILD = os.path.join(ROOT, "build", "test_fingers")
 RC = "tests/cases/span/span_rc.toml"
 C_ONLY = "tests/cases/span/span_c.toml"

@@ -32,7 +32,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The runs so 
 | DRC, LVS and PEX | pass | pass on `tiq_core`, `tiq_encoder` and `tiq_adc` | met |
 | SG13G2, every row (stretch) | as for SKY130 | not measured, because there is no `tiq_adc` netlist for SG13G2 yet | open |
 
-The committed sizes are the seed's. They place each cell at tt, 27 °C and do not hold neighbouring cells together over corners or mismatch, which is the job of `arum size`. Its pass 0 has chosen `nfet_01v8_lvt` at 0.3 µm with `pfet_01v8_lvt` at 0.35 µm and the window 0.63 V to 1.18 V (Sizing on SKY130, `doc/sizing_sky130.rst`). The passes that size the 31 cells on that family are not built yet.
+The committed sizes come from `arum size --kit sky130`. All 31 cells use `nfet_01v8_lvt` with `pfet_01v8_lvt` at lengths of 0.26 µm to 0.55 µm, placed on the window 0.63 V to 1.18 V at tt, 27 °C, with 196.5 µm² of gate in 1632.1 µm² of columns (Sizing on SKY130, `doc/sizing_sky130.rst`). After RC extraction the block meets the DNL, missing-code and Monte Carlo rows, and misses INL at ff, 125 °C by 0.063 LSB (see `signoff/pending`).
 
 ## Set-up
 
