@@ -105,8 +105,9 @@ def test_missing_simulator_exits_3(arguments, tmp_path, monkeypatch, capsys):
 
 
 def test_verify_beyond_the_limit_exits_1(tmp_path, monkeypatch, capsys):
+    # the bisection ends within 0.025 mV of the true threshold, so the shift must pass 0.5 mV by more
     def shifted(kit, vdd, cells, runs, work):
-        thresholds = {cell.cell: cell.vth_tt_v + (0.51e-3 if cell.cell == 4 else 0.0) for cell in cells}
+        thresholds = {cell.cell: cell.vth_tt_v + (0.53e-3 if cell.cell == 4 else 0.0) for cell in cells}
         return [{cell: (vdd if vin >= thresholds[cell] else 0.0) for cell, vin in inputs.items()}
                 for _, inputs in runs]
     monkeypatch.setattr(verify, "operating_points", shifted)
