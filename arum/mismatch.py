@@ -29,32 +29,34 @@ class Coefficient:
         return self.products[-1]
 
 
-def deck(kit, cells_by_scale, seed, name):
-    """One .op run at the mismatch corner of tt: the first inverter of every cell, shorted."""
+def shorted_deck(kit, cells, seed, title, name):
+    """One .op run at the mismatch corner of tt: the first inverter of every cell given, shorted."""
     section = kit.mismatch_sections["tt"]
     unit = kit.geometry_unit
-    lines = [f"* arum size mismatch run, seed {seed}",
+    lines = [f"* {title}",
              f".lib {kit.model_path()} {section}",
              ".temp 27",
              f"vdd vdd 0 {kit.vdd:g}"]
-    index = 0
-    for cells in cells_by_scale:
-        for item in cells:
-            index += 1
-            for role, device, width, length, count, rail in (
-                    ("n", item.nfet, item.wn_um, item.ln_um, item.fingers_n, "0"),
-                    ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
-                finger = kit.snap(width / count)
-                # one instance a finger, since each finger draws its own mismatch
-                for k in range(1, count + 1):
-                    lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
-                                 f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
+    for index, item in enumerate(cells, start=1):
+        for role, device, width, length, count, rail in (
+                ("n", item.nfet, item.wn_um, item.ln_um, item.fingers_n, "0"),
+                ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
+            finger = kit.snap(width / count)
+            # one instance a finger, since each finger draws its own mismatch
+            for k in range(1, count + 1):
+                lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
+                             f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
+    count = len(cells)
     lines += [f".options klu seed={seed}", ".control", "op"]
-    nodes = list(range(1, index + 1))
-    for start in range(0, len(nodes), 64):
-        lines.append("print " + " ".join(f"v(s{k})" for k in nodes[start:start + 64]))
+    for start in range(1, count + 1, 64):
+        lines.append("print " + " ".join(f"v(s{k})" for k in range(start, min(start + 64, count + 1))))
     lines += [".endc", ".end", ""]
-    return spice.Deck(name, "\n".join(lines)), index
+    return spice.Deck(name, "\n".join(lines)), count
+
+
+def deck(kit, cells_by_scale, seed, name):
+    every = [item for cells in cells_by_scale for item in cells]
+    return shorted_deck(kit, every, seed, f"arum size mismatch run, seed {seed}", name)
 
 
 def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
@@ -91,29 +93,10 @@ def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
 
 
 def copies_deck(kit, cells, copies, seed, name):
-    """Copies of the shorted first inverter of every cell at the mismatch corner of tt, one instance a finger."""
-    section = kit.mismatch_sections["tt"]
-    unit = kit.geometry_unit
-    lines = [f"* arum size mismatch copies, seed {seed}, {len(cells)} cells of {copies} copies",
-             f".lib {kit.model_path()} {section}",
-             ".temp 27",
-             f"vdd vdd 0 {kit.vdd:g}"]
-    index = 0
-    for item in cells:
-        for _ in range(copies):
-            index += 1
-            for role, device, width, length, count, rail in (
-                    ("n", item.nfet, item.wn_um, item.ln_um, item.fingers_n, "0"),
-                    ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
-                finger = kit.snap(width / count)
-                for k in range(1, count + 1):
-                    lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
-                                 f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
-    lines += [f".options klu seed={seed}", ".control", "op"]
-    for start in range(1, index + 1, 64):
-        lines.append("print " + " ".join(f"v(s{k})" for k in range(start, min(start + 64, index + 1))))
-    lines += [".endc", ".end", ""]
-    return spice.Deck(name, "\n".join(lines)), index
+    """Copies of the shorted first inverter of every cell, each copy drawing its own mismatch."""
+    every = [item for item in cells for _ in range(copies)]
+    return shorted_deck(kit, every, seed, f"arum size mismatch copies, seed {seed}, {len(cells)} cells of "
+                                          f"{copies} copies", name)
 
 
 def instances(cell, copies):

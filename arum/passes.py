@@ -76,7 +76,6 @@ class Goal:
     above: dict = None
     reference: dict = None
     anchor: bool = False
-    anchored: bool = False
     hold_lengths: bool = False
 
 
@@ -464,7 +463,6 @@ def search(kit, slots, goal, trial_count, seed, copies, folder, progress=None):
             first = next((t for t in batch if t.number == 0), None)
             if first is not None and all(p in first.thresholds for p in goal.points):
                 goal.reference = {p: t.volts for p, t in first.thresholds.items()}
-                goal.anchored = True
                 for trial in batch:
                     trial.violations = judge(goal, trial)
         for item, trial in zip(asked, batch):
