@@ -21,7 +21,7 @@ The plan was examined before design work from the requirements and the plan alon
      - A bottom threshold held at 0.55 V cannot settle at ss, 125 °C (1.9 ns for the cell alone at 0.563 V). Holding every cell to 1 LSB of overdrive also rejects cells 2 to 4.
      - serious
      - Cell 1 takes the lowest threshold that meets its delay, each cell's delay is taken at its own overdrive in the step bench, and ``--fixed-range`` keeps the 0.55 V to 1.15 V comparison.
-     - Not built yet (``arum size`` and the step bench).
+     - Passes 1 and 2 take each cell's delay at its own overdrive (32 - k LSB rising, k LSB falling) at ss, 125 °C, and ``doc/sizing_references.rst`` keeps the 0.55 V to 1.15 V comparison, in which cell 1 takes 3.66 ns. The step bench is not built yet.
    * - R3
      - The 1 mV placement window is about 0.01 wide in the logarithm of the width ratio, so a random draw of four sizes rarely lands in it, and most Monte Carlo time goes to trials that already missed.
      - serious
@@ -51,7 +51,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The fault patches change source files, but signoff judges built files, so without a rebuild no fault is caught. A met2 strap from ``t15`` to ``t16`` would cross 22 columns.
      - moderate
      - Every fault entry carries ``build = "make netlist layout"`` with relative paths, and the short joins ``t15`` and ``t17`` in adjacent columns 8 and 9. The Makefile runs the package from the tree it stands in.
-     - The ``thermometer_short`` and ``poly_spacing_cut`` entries of ``signoff run``. The ``mid_pfet_half`` entry is not planted yet, because half of the seeded 0.53 µm pfet of cell 16 is under the kit's least width.
+     - The ``thermometer_short`` and ``poly_spacing_cut`` entries of ``signoff run``. The ``mid_pfet_half`` entry halves the sized pfet of cell 16 from two 2.28 µm fingers to one, and ``spec:dnl`` catches it with 1.11 LSB to 1.57 LSB at all nine points.
    * - R9
      - The core draws 2 mA to 4 mA at mid-scale by hand estimate, against the 1 mA stretch row.
      - moderate
