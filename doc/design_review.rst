@@ -21,7 +21,7 @@ The plan was examined before design work from the requirements and the plan alon
      - A bottom threshold held at 0.55 V cannot settle at ss, 125 °C (1.9 ns for the cell alone at 0.563 V). Holding every cell to 1 LSB of overdrive also rejects cells 2 to 4.
      - serious
      - Cell 1 takes the lowest threshold that meets its delay, each cell's delay is taken at its own overdrive in the step bench, and ``--fixed-range`` keeps the 0.55 V to 1.15 V comparison.
-     - Passes 1 and 2 take each cell's delay at its own overdrive (32 - k LSB rising, k LSB falling) at ss, 125 °C, and ``doc/sizing_references.rst`` keeps the 0.55 V to 1.15 V comparison, in which cell 1 takes 3.66 ns. The step bench is not built yet.
+     - Passes 1 and 2 take each cell's delay at its own overdrive (32 - k LSB rising, k LSB falling) at ss, 125 °C, and Sizing references keeps the 0.55 V to 1.15 V comparison, in which cell 1 takes 3.66 ns. The step bench is not built yet.
    * - R3
      - The 1 mV placement window is about 0.01 wide in the logarithm of the width ratio, so a random draw of four sizes rarely lands in it, and most Monte Carlo time goes to trials that already missed.
      - serious
