@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import settle
 from .errors import ArumError
 
 BITS = 5
@@ -213,9 +214,16 @@ def command_dc(args):
     return 0
 
 
+def command_step(args):
+    path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), settle.WAVE_FILE)
+    rising, falling = settle.settling(settle.read_wave(path))
+    print(text(settle.figures(rising, falling)))
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="python3 -m arum.measure",
-                                     description="Transfer figures of a decoded DC sweep by code density.")
+                                     description="Figures of the DC ramp and the full-scale step.")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     commands.required = True
     dc = commands.add_parser("dc", help="figures of the DC ramp")
@@ -223,6 +231,9 @@ def build_parser():
     dc.add_argument("--step", type=float, help="the bench's step in volts, checked against the sweep")
     dc.add_argument("--span", help="LOW:HIGH, the bench's sweep in volts, checked against the sweep")
     dc.set_defaults(handler=command_dc)
+    step = commands.add_parser("step", help="settling times of the full-scale step")
+    step.add_argument("--wave", help=f"step waveform (default $SIGNOFF_DIR/{settle.WAVE_FILE})")
+    step.set_defaults(handler=command_step)
     return parser
 
 
