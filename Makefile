@@ -3,8 +3,9 @@ ARUM = PYTHONPATH=$(CURDIR) python3 -m arum
 SIZES = designs/sky130/sizes.csv
 SIZES_SG13G2 = designs/sg13g2/sizes.csv
 VENV = $(HOME)/.venvs/arum-ladder
+ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
 
-.PHONY: all netlist layout sizing signoff test venv clean
+.PHONY: all netlist layout sizing signoff encoder-delay test venv clean
 
 all: netlist layout
 
@@ -21,6 +22,10 @@ sizing:
 signoff: all
 	signoff run signoff/tiq_sky130.toml
 	signoff run signoff/tiq_sg13g2.toml
+
+# the bench's post script writes the table from the waveform of this run
+encoder-delay: all
+	ENCODER_TABLE=$(ENCODER_TABLE) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
 
 test:
 	python3 -m pytest -q
