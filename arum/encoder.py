@@ -3,13 +3,31 @@ from dataclasses import dataclass
 LIBRARY = "sky130_fd_sc_hd"
 
 PORTS = {
-    "and2b_1": ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
-    "nor4_1": ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "inv_2": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "inv_4": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "nand2_1": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
-    "or4_1": ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X"),
-    "or2_1": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
-    "buf_2": ("A", "VGND", "VNB", "VPB", "VPWR", "X"),
+    "nand2_2": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "nand2b_1": ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "nand2b_2": ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "nand3_1": ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "nand4_1": ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    "nor2_1": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "xor2_1": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
+    "xor3_1": ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"),
+}
+
+LOGIC = {
+    "inv_2": lambda n: not n["A"],
+    "inv_4": lambda n: not n["A"],
+    "nand2_1": lambda n: not (n["A"] and n["B"]),
+    "nand2_2": lambda n: not (n["A"] and n["B"]),
+    "nand2b_1": lambda n: not ((not n["A_N"]) and n["B"]),
+    "nand2b_2": lambda n: not ((not n["A_N"]) and n["B"]),
+    "nand3_1": lambda n: not (n["A"] and n["B"] and n["C"]),
+    "nand4_1": lambda n: not (n["A"] and n["B"] and n["C"] and n["D"]),
+    "nor2_1": lambda n: not (n["A"] or n["B"]),
+    "xor2_1": lambda n: n["A"] != n["B"],
+    "xor3_1": lambda n: (n["A"] != n["B"]) != n["C"],
 }
 
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
@@ -47,80 +65,74 @@ def terms(bits):
     return groups
 
 
-def or_tree(level, inputs, output):
-    if len(inputs) == 1:
-        return [], inputs[0]
-    if len(inputs) == 2:
-        return [gate(f"or{level}", "or2_1", A=inputs[0], B=inputs[1], X=output)], output
-    if len(inputs) == 4:
-        return [gate(f"or{level}", "or4_1", A=inputs[0], B=inputs[1], C=inputs[2], D=inputs[3],
-                     X=output)], output
-    if len(inputs) == 8:
-        low, high = f"q{level}_1", f"q{level}_2"
-        return [gate(f"nor{level}_1", "nor4_1", A=inputs[0], B=inputs[1], C=inputs[2], D=inputs[3], Y=low),
-                gate(f"nor{level}_2", "nor4_1", A=inputs[4], B=inputs[5], C=inputs[6], D=inputs[7], Y=high),
-                gate(f"nand{level}", "nand2_1", A=low, B=high, Y=output)], output
-    raise ValueError(f"no OR tree for {len(inputs)} terms")
-
-
 def gates(bits=5):
     if bits != 5:
         raise ValueError("the encoder is drawn for 5 bits only")
-    top = 2 ** (bits - 1)
     result = []
 
-    # and-not terms and their or trees
-    raw = {}
-    for level, pairs in enumerate(terms(bits)):
-        outputs = []
+    # one nand2b a term, so every thermometer bit reaches exactly one gate input
+    groups = terms(bits)
+    for level, pairs in enumerate(groups):
         for index, (high, low) in enumerate(pairs, start=1):
-            net = f"p{level}_{index}" if len(pairs) > 1 else f"r{level}"
-            result.append(gate(f"and{level}_{index}", "and2b_1", A_N=f"t{low}", B=f"t{high}", X=net))
-            outputs.append(net)
-        tree, raw[level] = or_tree(level, outputs, f"r{level}")
-        result += tree
-    raw[bits - 1] = f"t{top}"
+            net = f"x{level}_{index}" if len(pairs) > 1 else f"x{level}"
+            result.append(gate(f"term{level}_{index}", "nand2b_1", A_N=f"t{low}", B=f"t{high}", Y=net))
+    result.append(gate("inv4", "inv_2", A=f"t{2 ** (bits - 1)}", Y="n4"))
 
-    # every gray bit regenerated once
-    gray = {level: f"g{level}" for level in range(bits - 1)}
-    gray[bits - 1] = f"d{bits - 1}"
-    for level in range(bits):
-        result.append(gate(f"buf{level}", "buf_2", A=raw[level], X=gray[level]))
-
-    # binary, with d1 from a balanced pair so that t24 passes three xor2
+    # gray bits; the end terms of g0 (t1 and t31) enter its last gate directly
     result += [
-        gate("xor34", "xor2_1", A=gray[3], B=gray[4], X="d3"),
-        gate("xor2", "xor2_1", A=gray[2], B="d3", X="d2"),
-        gate("xor12", "xor2_1", A=gray[1], B=gray[2], X="n12"),
-        gate("xor1", "xor2_1", A="n12", B="d3", X="d1"),
-        gate("xor0", "xor2_1", A=gray[0], B="d1", X="d0"),
+        gate("gray2", "nand2_1", A="x2_1", B="x2_2", Y="g2"),
+        gate("gray1", "nand4_1", A="x1_2", B="x1_3", C="x1_4", D="x1_1", Y="g1"),
+        gate("low0", "nand3_1", A="x0_2", B="x0_3", C="x0_4", Y="a0"),
+        gate("high0", "nand3_1", A="x0_5", B="x0_6", C="x0_7", Y="b0"),
+        gate("inner0", "nor2_1", A="a0", B="b0", Y="y0"),
+        gate("gray0", "nand3_1", A="y0", B="x0_8", C="x0_1", Y="g0"),
+    ]
+
+    # binary; the outputs drive no other gate, and the latest gray bit takes the fastest pin
+    result += [
+        gate("out4", "inv_2", A="n4", Y="d4"),
+        gate("out3", "xor2_1", A="x3", B="n4", X="d3"),
+        gate("par3", "xor2_1", A="x3", B="n4", X="q3"),
+        gate("out2", "xor3_1", A="n4", B="x3", C="g2", X="d2"),
+        gate("par2", "xor3_1", A="n4", B="x3", C="g2", X="q2"),
+        gate("out1", "xor3_1", A="q3", B="g2", C="g1", X="d1"),
+        gate("out0", "xor3_1", A="q2", B="g1", C="g0", X="d0"),
     ]
     return result
 
 
-def code(thermometer):
-    """Binary code that the gate list gives for a thermometer word {k: 0 or 1}, for tests and models."""
+# net of each gray bit, and whether it is held inverted
+GRAY = {0: ("g0", False), 1: ("g1", False), 2: ("g2", False), 3: ("x3", True), 4: ("n4", True)}
+
+
+def output_pin(item):
+    return "X" if "X" in PORTS[item.cell] else "Y"
+
+
+def evaluate(thermometer, gate_list=None):
+    """Logic value of every net of the gate list for a thermometer word {k: 0 or 1}."""
     nets = {f"t{k}": bool(v) for k, v in thermometer.items()}
-    logic = {
-        "and2b_1": lambda n: (not n["A_N"]) and n["B"],
-        "nor4_1": lambda n: not (n["A"] or n["B"] or n["C"] or n["D"]),
-        "nand2_1": lambda n: not (n["A"] and n["B"]),
-        "or4_1": lambda n: n["A"] or n["B"] or n["C"] or n["D"],
-        "or2_1": lambda n: n["A"] or n["B"],
-        "buf_2": lambda n: n["A"],
-        "xor2_1": lambda n: n["A"] != n["B"],
-    }
-    pending = list(gates())
+    pending = list(gates() if gate_list is None else gate_list)
     while pending:
         waiting = []
         for item in pending:
-            inputs = {pin: net for pin, net in item.pins if pin not in ("X", "Y")}
+            inputs = {pin: net for pin, net in item.pins if pin != output_pin(item)}
             if all(net in nets for net in inputs.values()):
-                output = item.net("X") if "X" in dict(item.pins) else item.net("Y")
-                nets[output] = logic[item.cell]({pin: nets[net] for pin, net in inputs.items()})
+                nets[item.net(output_pin(item))] = LOGIC[item.cell]({pin: nets[net] for pin, net in inputs.items()})
             else:
                 waiting.append(item)
         if len(waiting) == len(pending):
             raise ValueError("the gate list has a loop or an undriven input")
         pending = waiting
+    return nets
+
+
+def code(thermometer, gate_list=None):
+    """Binary code that the gate list gives for a thermometer word {k: 0 or 1}, for tests and models."""
+    nets = evaluate(thermometer, gate_list)
     return sum(int(nets[f"d{bit}"]) << bit for bit in range(5))
+
+
+def gray(thermometer, gate_list=None):
+    nets = evaluate(thermometer, gate_list)
+    return [nets[net] != inverted for net, inverted in (GRAY[level] for level in range(5))]

@@ -5,16 +5,14 @@ from .geometry import Label, LayoutError, Placement, Rect, Shape, box, bounding,
 
 U = units
 
-# the and2b of each Gray term sits over its own two columns, and the other gates fill the room over
+# the nand2b of each Gray term sits over its own two columns, and the other gates fill the room over
 # the wide columns between them, so that the row stays inside the core's width
-ORDER = ("and0_1", "nor0_1", "xor0",
-         "and0_2", "and0_3", "and0_4", "and0_5", "and0_6", "nor0_2", "nand0", "buf0",
-         "and0_7", "xor12", "xor1",
-         "and0_8", "xor2", "xor34",
-         "and1_1", "and1_2", "and1_3", "or1", "buf1", "and1_4",
-         "and2_1", "and2_2", "or2", "buf2",
-         "and3_1", "buf3", "buf4")
+ORDER = ("term0_1", "term0_2", "term0_3", "low0", "term0_4", "term0_5", "term0_6", "high0", "inner0", "par2",
+         "term0_7", "term0_8", "gray0", "out0",
+         "term1_1", "term1_2", "gray1", "term1_3", "out1", "term1_4", "out2",
+         "term2_1", "gray2", "term2_2", "par3", "out3", "term3_1", "inv4", "out4")
 
+TERM = "nand2b_1"
 TAP_PITCH = U(10.0)
 ROW_Y = U(0.5)
 TRACK_BASE = stdcells.HEIGHT + U(0.7)
@@ -104,12 +102,12 @@ def place(kit, gates, targets):
 
 
 def targets(gates, t_x):
-    """Left edge at which each and2b has its two inputs centred over its two core columns."""
-    access = stdcells.ACCESS["and2b_1"]
+    """Left edge at which each term gate has its two inputs centred over its two core columns."""
+    access = stdcells.ACCESS[TERM]
     middle = (access["A_N"].x_line + access["B"].x_line) // 2
     result = {}
     for item in gates:
-        if item.cell == "and2b_1":
+        if item.cell == TERM:
             columns = [t_x[int(item.net(pin)[1:])] for pin in ("A_N", "B")]
             result[item.name] = sum(columns) // 2 - middle
     return result

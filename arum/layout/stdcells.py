@@ -30,17 +30,17 @@ def access(x, y, x_line=None):
 
 
 # one access point a pin, on the kit's own pin labels, so that no two met2 lines of a cell
-# share an x; nor4 D shares its column with Y and is moved one track right on met1
+# share an x; nor2 Y shares its column with B and is moved one track right on met1
 ACCESS = {
-    "and2b_1": {"A_N": access(46, 238), "B": access(322, 374), "X": access(506, 374)},
-    "nor4_1": {"A": access(414, 170), "B": access(322, 374), "C": access(230, 306),
-               "D": access(46, 170, 138), "Y": access(47, 442)},
+    "inv_2": {"A": access(46, 238), "Y": access(138, 238)},
     "nand2_1": {"A": access(229, 238), "B": access(45, 238), "Y": access(137, 170)},
-    "or4_1": {"A": access(323, 238), "B": access(231, 442), "C": access(139, 306),
-              "D": access(47, 238), "X": access(507, 374)},
-    "or2_1": {"A": access(230, 238), "B": access(46, 238), "X": access(414, 374)},
-    "buf_2": {"A": access(46, 238), "X": access(229, 374)},
+    "nand2b_1": {"A_N": access(47, 238), "B": access(139, 238), "Y": access(414, 238)},
+    "nand3_1": {"A": access(323, 238), "B": access(231, 238), "C": access(47, 238), "Y": access(139, 102)},
+    "nand4_1": {"A": access(414, 238), "B": access(231, 102), "C": access(139, 238), "D": access(47, 238),
+                "Y": access(323, 102)},
+    "nor2_1": {"A": access(230, 238), "B": access(46, 238), "Y": access(47, 442, 138)},
     "xor2_1": {"A": access(230, 238), "B": access(138, 306), "X": access(598, 306)},
+    "xor3_1": {"A": access(1518, 238), "B": access(1426, 306), "C": access(414, 238), "X": access(46, 374)},
 }
 
 
