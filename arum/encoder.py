@@ -75,12 +75,14 @@ def gates(bits=5):
     for level, pairs in enumerate(groups):
         for index, (high, low) in enumerate(pairs, start=1):
             net = f"x{level}_{index}" if len(pairs) > 1 else f"x{level}"
-            result.append(gate(f"term{level}_{index}", "nand2b_1", A_N=f"t{low}", B=f"t{high}", Y=net))
-    result.append(gate("inv4", "inv_2", A=f"t{2 ** (bits - 1)}", Y="n4"))
+            # the single g3 term fans out to four xor inputs across the row
+            cell = "nand2b_1" if len(pairs) > 1 else "nand2b_2"
+            result.append(gate(f"term{level}_{index}", cell, A_N=f"t{low}", B=f"t{high}", Y=net))
+    result.append(gate("inv4", "inv_4", A=f"t{2 ** (bits - 1)}", Y="n4"))
 
     # gray bits; the end terms of g0 (t1 and t31) enter its last gate directly
     result += [
-        gate("gray2", "nand2_1", A="x2_1", B="x2_2", Y="g2"),
+        gate("gray2", "nand2_2", A="x2_1", B="x2_2", Y="g2"),
         gate("gray1", "nand4_1", A="x1_2", B="x1_3", C="x1_4", D="x1_1", Y="g1"),
         gate("low0", "nand3_1", A="x0_2", B="x0_3", C="x0_4", Y="a0"),
         gate("high0", "nand3_1", A="x0_5", B="x0_6", C="x0_7", Y="b0"),
@@ -88,15 +90,14 @@ def gates(bits=5):
         gate("gray0", "nand3_1", A="y0", B="x0_8", C="x0_1", Y="g0"),
     ]
 
-    # binary; the outputs drive no other gate, and the latest gray bit takes the fastest pin
+    # binary; the latest gray bit takes the fastest pin
     result += [
         gate("out4", "inv_2", A="n4", Y="d4"),
         gate("out3", "xor2_1", A="x3", B="n4", X="d3"),
         gate("par3", "xor2_1", A="x3", B="n4", X="q3"),
         gate("out2", "xor3_1", A="n4", B="x3", C="g2", X="d2"),
-        gate("par2", "xor3_1", A="n4", B="x3", C="g2", X="q2"),
         gate("out1", "xor3_1", A="q3", B="g2", C="g1", X="d1"),
-        gate("out0", "xor3_1", A="q2", B="g1", C="g0", X="d0"),
+        gate("out0", "xor3_1", A="d2", B="g1", C="g0", X="d0"),
     ]
     return result
 
