@@ -94,10 +94,10 @@ def gates(bits=5):
     result += [
         gate("out4", "inv_2", A="n4", Y="d4"),
         gate("out3", "xor2_1", A="x3", B="n4", X="d3"),
-        gate("out2", "xor3_1", A="n4", B="x3", C="g2", X="d2"),
         gate("par3", "xor2_1", A="x3", B="n4", X="q3"),
+        gate("out2", "xor3_1", A="n4", B="x3", C="g2", X="d2"),
         gate("out1", "xor3_1", A="q3", B="g2", C="g1", X="d1"),
-        gate("out0", "xor3_1", A="g1", B="d2", C="g0", X="d0"),
+        gate("out0", "xor3_1", A="d2", B="g1", C="g0", X="d0"),
     ]
     return result
 

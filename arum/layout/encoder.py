@@ -7,10 +7,10 @@ U = units
 
 # the nand2b of each Gray term sits over its own two columns, and the other gates fill the room over
 # the wide columns between them, so that the row stays inside the core's width
-ORDER = ("term0_1", "term0_2", "term0_3", "low0", "term0_4", "term0_5", "term0_6", "high0", "inner0", "out4",
+ORDER = ("term0_1", "term0_2", "term0_3", "low0", "term0_4", "term0_5", "term0_6", "high0", "inner0",
          "term0_7", "term0_8", "gray0", "out0",
-         "term1_1", "term1_2", "gray1", "term1_3", "out1", "term1_4", "par3", "out3",
-         "term2_1", "gray2", "term2_2", "out2", "term3_1", "inv4")
+         "term1_1", "term1_2", "gray1", "term1_3", "out1", "term1_4", "out2",
+         "term2_1", "gray2", "term2_2", "par3", "out3", "term3_1", "inv4", "out4")
 
 TERM = "nand2b_1"
 TAP_PITCH = U(10.0)
