@@ -82,17 +82,71 @@ def test_encoder_gives_every_code_and_reads_each_bit_once():
     assert reads == Counter({f"t{k}": 1 for k in range(1, 32)})
 
 
-def test_encoder_path_from_t24_passes_three_xor():
+def ideal_gray(count):
+    return [bool(((count ^ (count >> 1)) >> bit) & 1) for bit in range(5)]
+
+
+def test_encoder_gray_bits_follow_the_code():
+    from arum import encoder
+    for count in range(32):
+        assert encoder.gray({k: int(k <= count) for k in range(1, 32)}) == ideal_gray(count)
+
+
+def test_one_bubble_disturbs_one_gray_bit():
+    from arum import encoder
+    for count in range(32):
+        for flipped in range(1, 32):
+            word = {k: int(k <= count) for k in range(1, 32)}
+            word[flipped] ^= 1
+            changed = [a != b for a, b in zip(encoder.gray(word), ideal_gray(count))]
+            assert sum(changed) <= 1, (count, flipped)
+
+
+def test_gray_bit_nets_depend_on_their_own_terms_only():
     from arum import encoder
     gates = encoder.gates()
-    drivers = {item.net("X") if "X" in dict(item.pins) else item.net("Y"): item for item in gates}
+    drivers = {item.net(encoder.output_pin(item)): item for item in gates}
 
-    def depth(net, cell):
+    def sources(net):
         if net not in drivers:
-            return 0
+            return {net}
         item = drivers[net]
-        inputs = [n for p, n in item.pins if p not in ("X", "Y")]
-        return (item.cell == cell) + max(depth(n, cell) for n in inputs)
+        return set().union(*(sources(n) for p, n in item.pins if p != encoder.output_pin(item)))
 
-    assert depth("d0", "xor2_1") == 3
-    assert depth("d1", "xor2_1") == 2
+    for level, pairs in enumerate(encoder.terms(5)):
+        expected = {f"t{k}" for pair in pairs for k in pair}
+        assert sources(encoder.GRAY[level][0]) == expected
+    assert sources(encoder.GRAY[4][0]) == {"t16"}
+
+
+def test_encoder_paths_hold_no_or_gate_and_no_buffer():
+    from arum import encoder
+    kinds = {item.cell.rsplit("_", 1)[0] for item in encoder.gates()}
+    assert not {kind for kind in kinds if kind.startswith(("or", "buf", "and"))}, kinds
+
+
+def gates_on_path(start, end):
+    """Most gates on any path from one net to another."""
+    from arum import encoder
+    gates = encoder.gates()
+    drivers = {item.net(encoder.output_pin(item)): item for item in gates}
+
+    def depth(net):
+        if net == start:
+            return 0
+        if net not in drivers:
+            return None
+        item = drivers[net]
+        found = [depth(n) for p, n in item.pins if p != encoder.output_pin(item)]
+        found = [value for value in found if value is not None]
+        return 1 + max(found) if found else None
+
+    return depth(end)
+
+
+def test_end_thermometer_bits_reach_d0_through_three_gates():
+    # t1 falling and t31 rising are the last events of a full-scale step
+    assert gates_on_path("t1", "d0") == 3
+    assert gates_on_path("t31", "d0") == 3
+    assert gates_on_path("t15", "d0") == 5
+    assert gates_on_path("t1", "d1") is None
