@@ -4,6 +4,7 @@ SIZES = designs/sky130/sizes.csv
 SIZES_SG13G2 = designs/sg13g2/sizes.csv
 VENV = $(HOME)/.venvs/arum-ladder
 ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
+ENCODER_PLOT ?= doc/encoder_delay_sky130.png
 
 .PHONY: all netlist layout sizing signoff encoder-delay test venv clean
 
@@ -23,9 +24,9 @@ signoff: all
 	signoff run signoff/tiq_sky130.toml
 	signoff run signoff/tiq_sg13g2.toml
 
-# the bench's post script writes the table from the waveform of this run
+# the bench's post script writes the table and the plot from the waveform of this run
 encoder-delay: all
-	ENCODER_TABLE=$(ENCODER_TABLE) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
+	ENCODER_TABLE=$(ENCODER_TABLE) ENCODER_PLOT=$(ENCODER_PLOT) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
 
 test:
 	python3 -m pytest -q

@@ -14,6 +14,7 @@ from .errors import ArumError, UsageError
 BITS = 5
 WAVEFORM_FILE = "encoder_delay.txt"
 TABLE_VARIABLE = "ENCODER_TABLE"
+PLOT_VARIABLE = "ENCODER_PLOT"
 BUDGET_NS = 0.60
 BUDGET_CORNER = ("ss", 1.8, 125.0)
 # an output must end within this share of vdd from a rail
@@ -301,6 +302,58 @@ def run_of(folder):
     }
 
 
+def corner_named(folder):
+    """The corner on the first line of the run's deck, or None for a waveform outside a run folder."""
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        return None
+    match = CORNER.match((read_text(deck).splitlines() or [""])[0])
+    return match.group(1).strip() if match else None
+
+
+# plot
+
+def draw(events, output, title):
+    """Write the PNG of every event's delay against the budget and return its axis."""
+    from .plots import load_pyplot, save
+
+    pyplot = load_pyplot()
+    slowest = worst(events)
+    count = max(event.input for event in events)
+
+    figure, axis = pyplot.subplots(figsize=(10, 5))
+    # the two edges of an input sit a little apart, so equal delays do not hide each other
+    shift = {True: -0.15, False: 0.15}
+    for rising, marker, colour in ((True, "^", "tab:blue"), (False, "v", "tab:orange")):
+        chosen = sorted((event for event in events if event.rising == rising), key=lambda event: event.input)
+        axis.plot([event.input + shift[rising] for event in chosen], [event.delay_ns for event in chosen],
+                  linestyle="none", marker=marker, markersize=7, color=colour,
+                  label="rising input" if rising else "falling input")
+    axis.axhline(BUDGET_NS, color="tab:red", linestyle="--", linewidth=1.2, label=f"budget {BUDGET_NS:.2f} ns")
+    axis.plot([slowest.input + shift[slowest.rising]], [slowest.delay_ns], linestyle="none", marker="o",
+              markersize=15, markerfacecolor="none", markeredgecolor="black", markeredgewidth=1.5,
+              label=f"worst, {slowest.described} at {slowest.delay_ns:.3f} ns")
+
+    top = max(slowest.delay_ns, BUDGET_NS)
+    axis.set_xlim(0.3, count + 0.7)
+    axis.set_ylim(0, top * 1.3)
+    axis.set_xticks(range(1, count + 1))
+    axis.tick_params(axis="x", labelsize="small")
+    axis.set_xlabel("thermometer input k (t_k)")
+    axis.set_ylabel("delay to the last output crossing (ns)")
+    axis.set_title(title)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper center", ncol=4, fontsize="small")
+    save(pyplot, figure, output, title)
+    return axis
+
+
+def plot_title(corner, waveform_path):
+    if corner:
+        return f"tiq_encoder delay at {corner}"
+    return f"tiq_encoder delay, corner not recorded ({os.path.basename(waveform_path)})"
+
+
 # table
 
 def entry(event, slowest):
@@ -308,7 +361,7 @@ def entry(event, slowest):
     return (f"**{figure}**" if event is slowest else figure), f"d{event.last_bit}"
 
 
-def table(events, bits, run, waveform_path, config, bench, command):
+def table(events, bits, run, waveform_path, config, bench, command, figure=None):
     slowest = worst(events)
     count = 2 ** bits - 1
     over = [event for event in events if event.delay_ns > BUDGET_NS]
@@ -336,6 +389,16 @@ def table(events, bits, run, waveform_path, config, bench, command):
         f"The slowest event is {slowest.described} (code {slowest.before} to {slowest.after}), at "
         f"{slowest.delay_ns:.3f} ns with d{slowest.last_bit} the last output to settle. {judged}",
         "",
+    ]
+    if figure:
+        lines += [
+            f".. image:: {figure}",
+            "",
+            "The figure shows the delay of every input on both edges, with the budget as the dashed line and "
+            "the slowest event circled.",
+            "",
+        ]
+    lines += [
         "Run",
         "---",
         "",
@@ -390,6 +453,7 @@ def build_parser():
     parser.add_argument("--waveform", help=f"wrdata of the encoder_delay bench (default $SIGNOFF_DIR/{WAVEFORM_FILE})")
     parser.add_argument("--bits", type=int, default=BITS, help=f"output bits of the encoder (default {BITS})")
     parser.add_argument("--table", help=f"reStructuredText table to write (default ${TABLE_VARIABLE} where set)")
+    parser.add_argument("--plot", help=f"PNG of the delays to write (default ${PLOT_VARIABLE} where set)")
     parser.add_argument("--config", help="signoff configuration of the run, named in the table")
     parser.add_argument("--bench", help="bench of the run, named in the table")
     return parser
@@ -403,15 +467,26 @@ def run(args):
     if table_path and not (args.config and args.bench):
         raise UsageError("a table names its run, so --config and --bench are needed with it")
 
+    plot_path = args.plot or os.environ.get(PLOT_VARIABLE) or None
+    if plot_path and not plot_path.lower().endswith(".png"):
+        raise UsageError(f"{plot_path}: the plot is written as PNG, so its name must end in .png")
+
     waveform = read_waveform(path, args.bits)
     events = measure(waveform)
-    values = figures(events)
+    report = text(figures(events))
+    folder = os.path.dirname(os.path.abspath(path))
+    run_found = run_of(folder) if table_path else None
+
+    # the plot goes first, so a table never names a PNG that failed to write
+    if plot_path:
+        draw(events, plot_path, plot_title(run_found["corner"] if run_found else corner_named(folder), path))
     if table_path:
-        folder = os.path.dirname(os.path.abspath(path))
-        run_found = run_of(folder)
+        figure = None
+        if plot_path:
+            figure = os.path.relpath(os.path.abspath(plot_path), os.path.dirname(os.path.abspath(table_path)))
         command = f"python3 -m arum.encoder_timing --config {args.config} --bench {args.bench}"
-        write(table_path, table(events, args.bits, run_found, path, args.config, args.bench, command))
-    print(text(values))
+        write(table_path, table(events, args.bits, run_found, path, args.config, args.bench, command, figure))
+    print(report)
     return 0
 
 
