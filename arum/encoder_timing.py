@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import hashlib
-import math
 import os
 import re
 import sys
@@ -10,6 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import ArumError, UsageError
+from .measure import text as figure_lines
 
 BITS = 5
 WAVEFORM_FILE = "encoder_delay.txt"
@@ -240,18 +240,6 @@ def figures(events):
     return values
 
 
-def text(values):
-    lines = []
-    for name, value in values.items():
-        if isinstance(value, (int, np.integer)):
-            lines.append(f"{name} = {int(value)}")
-        else:
-            if not math.isfinite(value):
-                raise TimingError(f"{name} is not finite")
-            lines.append(f"{name} = {value:.6g}")
-    return "\n".join(lines)
-
-
 # run folder
 
 def read_text(path):
@@ -473,7 +461,7 @@ def run(args):
 
     waveform = read_waveform(path, args.bits)
     events = measure(waveform)
-    report = text(figures(events))
+    report = figure_lines(figures(events))
     folder = os.path.dirname(os.path.abspath(path))
     run_found = run_of(folder) if table_path else None
 
