@@ -9,7 +9,8 @@ BITS = 5
 FULL = 2 ** BITS - 1
 WAVE_FILE = "step_wave.txt"
 OUTPUTS = tuple(f"v(d{bit})" for bit in range(BITS))
-COLUMNS = ("time", "v(vin)", *OUTPUTS, "v(vdd)")
+THERMOMETER = tuple(f"v(xdut.t{k})" for k in range(1, FULL + 1))
+COLUMNS = ("time", "v(vin)", *OUTPUTS, "v(vdd)", *THERMOMETER)
 BAND = 0.1
 HOLD = 6e-9
 LEVEL_TOLERANCE = 0.01
@@ -32,6 +33,7 @@ class Wave:
     vin: np.ndarray
     outputs: np.ndarray
     vdd: np.ndarray
+    thermometer: np.ndarray
     source: str = "waveform"
 
 
@@ -41,6 +43,8 @@ class Edge:
     time: float
     settle: float
     last_bit: int
+    thermometer: float
+    last_thermometer: int
 
 
 def wave_from(columns, source="waveform"):
@@ -55,8 +59,9 @@ def wave_from(columns, source="waveform"):
         index = int(np.argmax(steps <= 0))
         raise WaveError(f"{source}: time does not rise after {time[index]:.6g} s")
     outputs = np.array([columns[name] for name in OUTPUTS], dtype=float)
+    thermometer = np.array([columns[name] for name in THERMOMETER], dtype=float)
     return Wave(time, np.asarray(columns["v(vin)"], dtype=float), outputs,
-                np.asarray(columns["v(vdd)"], dtype=float), source)
+                np.asarray(columns["v(vdd)"], dtype=float), thermometer, source)
 
 
 def read_wave(path):
@@ -129,12 +134,48 @@ def decode(wave, index):
     return int(sum(int(bit) << position for position, bit in enumerate(bits)))
 
 
+def thermometer_edge(wave, name, start, first, last, high):
+    """Last crossing of vdd/2 by any thermometer bit after the input edge at start, and that bit."""
+    # word at the end of the hold
+    values = wave.thermometer[:, last]
+    rail = wave.vdd[last] if high else 0.0
+    off = np.flatnonzero(np.abs(values - rail) > BAND * wave.vdd[last])
+    if off.size:
+        bit = off[0]
+        more = f" (and {off.size - 1} more bits)" if off.size > 1 else ""
+        raise SettleError(f"{wave.source}: t{bit + 1} is at {values[bit]:.6g} V at the end of the hold "
+                          f"after the {name} edge, outside {BAND:.0%} of its rail{more}")
+
+    # last crossing of each bit
+    window = slice(max(first - 1, 0), last + 1)
+    time = wave.time[window]
+    signed = wave.thermometer[:, window] - wave.vdd[window] / 2
+    above = signed > 0
+    moments = {}
+    for bit in range(FULL):
+        changes = np.flatnonzero(above[bit, 1:] != above[bit, :-1])
+        if changes.size == 0:
+            continue
+        moment = crossing(time, signed[bit], 0.0, changes[-1])
+        if moment > start:
+            moments[bit + 1] = moment
+
+    if not moments:
+        raise SettleError(f"{wave.source}: no thermometer bit crosses vdd/2 after the {name} edge, "
+                          f"so the step switched no comparator")
+    last_bit = max(moments, key=moments.get)
+    return moments[last_bit] - start, last_bit
+
+
 def settle_edge(wave, name, start, stop, final_code):
     """Settling of every output after the input edge at start, up to the hold's last sample at stop."""
     first = int(np.searchsorted(wave.time, start, side="left"))
     last = int(np.searchsorted(wave.time, stop, side="right")) - 1
     if last <= first:
         raise WaveError(f"{wave.source}: too few time points after the {name} edge")
+
+    # a wrong thermometer word is reported ahead of the code that it gives
+    switching, last_thermometer = thermometer_edge(wave, name, start, first, last, final_code == FULL)
 
     code = decode(wave, last)
     if code != final_code:
@@ -166,7 +207,7 @@ def settle_edge(wave, name, start, stop, final_code):
         raise SettleError(f"{wave.source}: every output is inside its band from the {name} edge on, "
                           f"so the step moved no output")
     last_bit = max(times, key=times.get)
-    return Edge(name, start, times[last_bit] - start, last_bit)
+    return Edge(name, start, times[last_bit] - start, last_bit, switching, last_thermometer)
 
 
 def settling(wave):
@@ -183,4 +224,8 @@ def figures(rising, falling):
         "settle_ns": max(rising.settle, falling.settle) * 1e9,
         "last_bit_rise": rising.last_bit,
         "last_bit_fall": falling.last_bit,
+        "thermometer_rise_ns": rising.thermometer * 1e9,
+        "thermometer_fall_ns": falling.thermometer * 1e9,
+        "last_thermometer_rise": rising.last_thermometer,
+        "last_thermometer_fall": falling.last_thermometer,
     }

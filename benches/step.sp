@@ -1,4 +1,4 @@
-* full-scale step of tiq_adc, settling of d0 to d4
+* full-scale step of tiq_adc, settling of d0 to d4 and switching of t1 to t31
 .param vlow = 0.3 vhigh = 1.5
 xdut vin d0 d1 d2 d3 d4 vddq vdd 0 tiq_adc
 vvdd vdd 0 {vdd}
@@ -51,7 +51,7 @@ else
     set wr_singlescale
     set wr_vecnames
     set numdgt=9
-    wrdata step_wave.txt v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd)
+    wrdata step_wave.txt v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(vdd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16) v(xdut.t17) v(xdut.t18) v(xdut.t19) v(xdut.t20) v(xdut.t21) v(xdut.t22) v(xdut.t23) v(xdut.t24) v(xdut.t25) v(xdut.t26) v(xdut.t27) v(xdut.t28) v(xdut.t29) v(xdut.t30) v(xdut.t31)
   end
 end
 .endc

@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from arum import measure, settle
@@ -14,6 +15,10 @@ LIMIT_NS = 2.0
 # every case steps vin at 1.00 ns and back at 7.02 ns with 20 ps edges, so the 50% points are
 # 1.01 ns and 7.03 ns; a ramped output takes 0.1 ns from rail to rail and leaves its 10% band
 # 0.09 ns after the ramp starts
+
+# unless a case says otherwise, tk is at vdd (31 - k) / 30 at 1.10 ns and 7.10 ns, between its
+# rails at 1.02 ns and 1.20 ns on the rise and at 7.04 ns and 7.20 ns on the fall, so t31 is
+# last on the rise, at vdd/2 at 1.15 ns, and t1 last on the fall, at vdd/2 at 7.15 ns
 
 
 def case(name):
@@ -31,7 +36,9 @@ def figures_of(capsys, name):
     assert status == 0, err
     assert err == ""
     values = dict(line.split(" = ") for line in out.splitlines())
-    assert list(values) == ["settle_rise_ns", "settle_fall_ns", "settle_ns", "last_bit_rise", "last_bit_fall"]
+    assert list(values) == ["settle_rise_ns", "settle_fall_ns", "settle_ns", "last_bit_rise", "last_bit_fall",
+                            "thermometer_rise_ns", "thermometer_fall_ns",
+                            "last_thermometer_rise", "last_thermometer_fall"]
     return values
 
 
@@ -89,6 +96,56 @@ def test_rising_hold_ends_where_vin_starts_to_fall(capsys):
     assert falling.settle * 1e9 == pytest.approx(7.0318 - 7.03, abs=1e-9)
 
 
+# thermometer
+
+def test_late_thermometer_bit_by_hand(capsys):
+    # vdd is 1.62 V, so the bits are judged at 0.81 V
+    # rise: t31 goes from 0 V at 1.20 ns to 1.08 V at 1.50 ns
+    # fall: t1 goes from 1.62 V at 8.00 ns to 0.54 V at 9.00 ns
+    rise = 1.20 + (1.50 - 1.20) * 0.81 / 1.08 - 1.01
+    fall = 8.00 + (9.00 - 8.00) * (1.62 - 0.81) / (1.62 - 0.54) - 7.03
+    assert rise == pytest.approx(0.415, abs=1e-9)
+    assert fall == pytest.approx(1.72, abs=1e-9)
+
+    values = figures_of(capsys, "ladder_ends_late.txt")
+    assert float(values["thermometer_rise_ns"]) == pytest.approx(rise, abs=1e-9)
+    assert float(values["thermometer_fall_ns"]) == pytest.approx(fall, abs=1e-9)
+    assert values["last_thermometer_rise"] == "31" and values["last_thermometer_fall"] == "1"
+
+    # d0 follows 50 ps after each of them, so it is the last output on both edges
+    assert float(values["settle_rise_ns"]) == pytest.approx(1.54 - 1.01, abs=1e-9)
+    assert float(values["settle_fall_ns"]) == pytest.approx(8.89 - 7.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, rise, fall, bits", [
+    ("good.txt", 1.15 - 1.01, 7.15 - 7.03, ("31", "1")),
+    # t7 ramps from 1.10 ns to 1.30 ns, t24 from 7.20 ns to 7.40 ns
+    ("thermometer_order.txt", 1.20 - 1.01, 7.30 - 7.03, ("7", "24")),
+])
+def test_last_thermometer_bit_on_each_edge(capsys, name, rise, fall, bits):
+    values = figures_of(capsys, name)
+    assert float(values["thermometer_rise_ns"]) == pytest.approx(rise, abs=1e-9)
+    assert float(values["thermometer_fall_ns"]) == pytest.approx(fall, abs=1e-9)
+    assert (values["last_thermometer_rise"], values["last_thermometer_fall"]) == bits
+
+
+def test_thermometer_bit_counts_at_its_last_crossing():
+    # t12 is back at vdd at 7.40 ns and falls to 0 V at 13.04 ns, crossing vdd/2 on the way up
+    # at 7.35 ns and on the way down at 7.40 + 5.64 / 2 = 10.22 ns
+    wave = settle.read_wave(case("thermometer_order.txt"))
+    wave.thermometer[11, np.isclose(wave.time, 7.40e-9, rtol=0, atol=1e-15)] = 1.8
+    falling = settle.settling(wave)[1]
+    assert falling.last_thermometer == 12
+    assert falling.thermometer * 1e9 == pytest.approx(10.22 - 7.03, abs=1e-9)
+
+
+def test_thermometer_still_before_the_edge_gives_no_figure():
+    wave = settle.read_wave(case("good.txt"))
+    wave.thermometer[:, :] = wave.vdd
+    with pytest.raises(settle.SettleError, match="no thermometer bit crosses vdd/2 after the rising edge"):
+        settle.settle_edge(wave, "rising", 1.01e-9, 7.03e-9, settle.FULL)
+
+
 # limit
 
 @pytest.mark.parametrize("name, edge, bit, figure", [
@@ -130,8 +187,13 @@ def test_later_edge_is_reported(capsys, name, rise, fall, later, bits):
     ("wrong_code_fall.txt", 1, "the outputs settle to code 16 after the falling edge, not 0"),
     ("empty.txt", 2, "the waveform file is empty"),
     ("garbled_line.txt", 2, ", line 7: '1.200000000x-09 1.250000000e+00"),
-    ("short_line.txt", 2, ", line 7: 7 fields, expected 8"),
+    ("short_line.txt", 2, ", line 7: 38 fields, expected 39"),
     ("missing_column.txt", 2, "has no column v(d3)"),
+    ("missing_thermometer.txt", 2, "has no column v(xdut.t17)"),
+    ("thermometer_stuck_rise.txt", 1, "t20 is at 1.2 V at the end of the hold after the rising edge, "
+                                      "outside 10% of its rail"),
+    ("thermometer_stuck_fall.txt", 1, "t5 is at 0.4 V at the end of the hold after the falling edge, "
+                                      "outside 10% of its rail"),
     ("one_edge.txt", 2, "vin crosses its 50% level of 0.93 V once, the step bench rises once and falls once"),
     ("short.txt", 2, "the waveform ends 2.97 ns after vin falls, short of the 6 ns hold"),
 ])
@@ -171,7 +233,9 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout == ("settle_rise_ns = 0.38\nsettle_fall_ns = 0.36\nsettle_ns = 0.38\n"
-                           "last_bit_rise = 0\nlast_bit_fall = 0\n")
+                           "last_bit_rise = 0\nlast_bit_fall = 0\n"
+                           "thermometer_rise_ns = 0.14\nthermometer_fall_ns = 0.12\n"
+                           "last_thermometer_rise = 31\nlast_thermometer_fall = 1\n")
 
 
 @pytest.mark.parametrize("name, code", [("garbled_line.txt", 2), ("wrong_code_rise.txt", 1)])
