@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
+The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. Row R19 comes from the second round of the design review of the architecture and is answered by the rebuilt encoder, and row R43 was found by the step bench on the extracted block. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was examined before design work from the requirements and the plan alon
      - A bottom threshold held at 0.55 V cannot settle at ss, 125 °C (1.9 ns for the cell alone at 0.563 V). Holding every cell to 1 LSB of overdrive also rejects cells 2 to 4.
      - serious
      - Cell 1 takes the lowest threshold that meets its delay, each cell's delay is taken at its own overdrive in the step bench, and ``--fixed-range`` keeps the 0.55 V to 1.15 V comparison.
-     - Passes 1 and 2 take each cell's delay at its own overdrive (32 - k LSB rising, k LSB falling) at ss, 125 °C, and Sizing references keeps the 0.55 V to 1.15 V comparison, in which cell 1 takes 3.66 ns. The step bench is not built yet.
+     - Passes 1 and 2 take each cell's delay at its own overdrive (32 - k LSB rising, k LSB falling) at ss, 125 °C, and Sizing references keeps the 0.55 V to 1.15 V comparison, in which cell 1 takes 3.66 ns. The step bench (``benches/step.sp``) runs on the RC extraction of ``tiq_adc`` at ss, 125 °C in ``signoff run`` and gives 2.869 ns for the falling step, over the settle row. Cell 1 reaches vdd/2 1.889 ns after the input edge in the extracted block (Full-scale step on SKY130), so the row stays on ``signoff/pending`` until cell 1 is sized again (row R43).
    * - R3
      - The 1 mV placement window is about 0.01 wide in the logarithm of the width ratio, so a random draw of four sizes rarely lands in it, and most Monte Carlo time goes to trials that already missed.
      - serious
@@ -61,7 +61,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The d0 expression of the plan is still a serial chain, so on the rising step ``t24`` passes an ``and2b``, a ``buf_2`` and four ``xor2``. At 0.16 ns a gate that path takes 2.06 ns with a 0.9 ns cell, over the 2 ns settle row.
      - serious
      - d1 is formed as (g1 xor g2) xor (g3 xor g4), and each cell's delay limit is the settle budget less the simulated encoder delay from its own thermometer input.
-     - ``tests/test_netlist.py`` counts three ``xor2`` from ``t24`` to ``d0``. The delay limit of each cell is not built yet (step bench, ``arum size``).
+     - The encoder was rebuilt for row R19, and no Gray bit now passes more than two XOR gates to ``d0``. ``tests/test_netlist.py`` counts the gates from t1, t31 and t15 to ``d0``, and Encoder delay gives 1.474 ns for the slowest event on the RC extraction. The delay limit of each cell from its own encoder path is not built yet (``arum size``, row R27).
    * - R11
      - The crossing list never runs fast transistors with high R and C, which is the worst case for the supply straps (highest current and highest strap resistance).
      - moderate
@@ -102,6 +102,11 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - The mismatch coefficient of each cell position is measured from 40 fixed-seed runs at two sizes, and the 3% yield budget (the summed swap probability of the 30 neighbour pairs) is split to minimise the summed gate area. The footprint of the predicted sizes is taken from the cell template and checked against 2790 µm², with no cap on one cell.
      - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. On the sized block the ``mc_no_missing`` row gives 36 of 40 runs without a missing code, exactly at the limit, and the ``core_area`` row 1632.1 µm².
+   * - R19
+     - The first encoder took 2.522 ns from t6 rising to ``d0`` on its RC extraction at ss, 125 °C (``and2b_1``, ``or4_1``, ``buf_2`` and three ``xor2_1``), and more than 1.3 ns from every input, against 0.60 ns in the timing budget. With end cells of 1.1 ns to 1.5 ns the settle row misses by about 1 ns.
+     - serious
+     - The encoder was restructured in four recorded attempts: ``nand2b_1`` terms, NAND trees with the terms of t1 and t31 at the last gate of g0, ``xor3_1`` for the binary bits, no OR gate or Gray-bit buffer in any path, and stronger cells on the g2, g3 and g4 nets. The best, kept, takes 1.474 ns at its slowest event (t24 falling) and 0.692 ns from t1 falling. The 0.60 ns item is out of reach with these cells, because the parity of five Gray bits needs two XOR levels for some of them and each ``xor3_1`` stage takes 0.4 ns to 0.6 ns on the extraction. It stays on ``signoff/pending`` as ``arum:encoder:delay`` with its best figure.
+     - ``make encoder-delay`` (Encoder delay, every input on both edges, before and after), the attempts table of Thermometer-to-binary encoder, ``tests/test_netlist.py`` (every code, one bubble on at most one Gray bit, gate counts to ``d0``), DRC and LVS of ``tiq_encoder`` and ``tiq_adc`` in ``signoff run``, and the ``settle`` row of ``signoff run`` (2.869 ns at ss, 125 °C).
    * - R21
      - A length band of -20% around 0.35 µm reaches 0.28 µm, under the least L of ``pfet_01v8_lvt``, so about a quarter of the trials would have no model bin.
      - moderate
@@ -157,3 +162,8 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - None yet. The sizing decks must carry the series resistance of each terminal as the extraction draws it, so that passes 1 and 2 place the cells where the extracted block puts them. The INL row stays on ``signoff/pending`` with its figure.
      - The sign-off run of the sized block, INL 1.063 LSB at ff, 125 °C, and an operating point of the RC extraction of ``tiq_core`` outside CI. No test yet.
+   * - R43
+     - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block cell 1 reaches vdd/2 1.889 ns after the falling step, against 1.460 ns in that bench at the step's own levels, and cell 31 1.187 ns against 0.818 ns on the rising step. The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay limit of the sizing is judged 0.4 ns too fast at the end cells.
+     - serious
+     - None in this change. The cell delay bench must carry the contact resistance of review row R33 of the Design review of the architecture (third round), the cell's own encoder input and the extracted load of its ``t`` line, and its figure must be compared with the block at one point. It is listed in the ``arum:size:sky130`` row of ``signoff/pending``.
+     - Full-scale step on SKY130 compares the cell bench, the encoder table and the block. The ``thermometer_fall_ns`` and ``thermometer_rise_ns`` figures of the step bench in ``signoff run`` give the block's side.
