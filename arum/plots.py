@@ -2,12 +2,19 @@ import argparse
 import os
 import sys
 
-from . import measure
+import numpy as np
+
+from . import measure, settle
+from .encoder_timing import corner_named
 from .errors import ArumError
 
 POINTS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
 STYLES = {-40: ":", 27: "-", 125: "--"}
+OUTPUT_COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
+CONTRAST_BITS = (1, 16, 31)
+CONTRAST_SHADES = ("0.45", "0.7")
+LEAD_NS = 0.5
 
 
 class PlotError(ArumError):
@@ -98,6 +105,87 @@ def drift(chosen, output, title):
     return plotted
 
 
+def step_title(wave_path):
+    corner = corner_named(os.path.dirname(os.path.abspath(wave_path)))
+    if corner:
+        return f"tiq_adc full-scale step at {corner}"
+    return f"tiq_adc full-scale step, corner not recorded ({os.path.basename(wave_path)})"
+
+
+def step_panel(axis, wave, edge, stop, span):
+    """Draw one edge of the step from just before its 50% point to the end of its hold."""
+    # one sample ahead of the window, so a sparse waveform still reaches the left end of the axis
+    first = max(int(np.searchsorted(wave.time, edge.time - LEAD_NS * 1e-9)) - 1, 0)
+    shown = slice(first, int(np.searchsorted(wave.time, stop, side="right")))
+    time = (wave.time[shown] - edge.time) * 1e9
+    vdd = wave.vdd[shown]
+
+    rails = axis.plot(time, settle.BAND * vdd, ":", color="black", linewidth=0.8, label="10% and 90% of vdd")
+    axis.plot(time, (1 - settle.BAND) * vdd, ":", color="black", linewidth=0.8)
+
+    # the last bit is drawn over the others, so it stays visible where they overlap
+    others = [bit for bit in CONTRAST_BITS if bit != edge.last_thermometer][:2]
+    bits = [axis.plot(time, wave.thermometer[bit - 1, shown], "--", color=shade, linewidth=1.2,
+                      label=f"t{bit}")[0]
+            for bit, shade in zip(others, CONTRAST_SHADES)]
+    bits += axis.plot(time, wave.thermometer[edge.last_thermometer - 1, shown], "--", color="black",
+                      linewidth=1.6, label=f"t{edge.last_thermometer}, last to switch")
+    outputs = [axis.plot(time, wave.outputs[bit, shown], color=colour, linewidth=1.4, label=f"d{bit}")[0]
+               for bit, colour in enumerate(OUTPUT_COLOURS)]
+
+    # vin is read on its own axis, whose ticks give its two levels
+    levels = axis.twinx()
+    vin = levels.plot(time, wave.vin[shown], color="tab:brown", linewidth=2.2, alpha=0.6, label="vin")
+    levels.set_yticks([wave.vin.min(), wave.vin.max()])
+    levels.yaxis.set_major_formatter("{x:.3f}")
+    levels.tick_params(axis="y", colors="tab:brown")
+    levels.set_ylabel("vin (V)", color="tab:brown")
+
+    # the values sit above the rail at two heights on a white ground, so a nearby line cannot strike them out
+    top = wave.vdd.max()
+    marks = ((edge.thermometer, ":", "tab:gray", "thermometer", 1.09,
+              f"t{edge.last_thermometer} at vdd/2, {edge.thermometer * 1e9:.3f} ns"),
+             (edge.settle, "-", "black", "settle", 1.21,
+              f"settled, {edge.settle * 1e9:.3f} ns (d{edge.last_bit})"))
+    for moment, style, colour, name, height, label in marks:
+        axis.axvline(moment * 1e9, linestyle=style, color=colour, linewidth=1.2, gid=name)
+        late = moment * 1e9 > span / 2
+        axis.annotate(label, (moment * 1e9, height * top), xytext=(-4 if late else 4, 0),
+                      textcoords="offset points", ha="right" if late else "left", va="center", zorder=5,
+                      bbox={"facecolor": "white", "edgecolor": "none", "pad": 1.5})
+
+    axis.set_xlim(-LEAD_NS, span)
+    axis.set_ylim(-0.08 * top, 1.3 * top)
+    levels.set_ylim(axis.get_ylim())
+    axis.set_xlabel("time from the 50% point of vin (ns)")
+    axis.grid(True, linewidth=0.3)
+
+    # the legend fills by column, so this order puts the inputs in its first row and d0 to d4 in its second
+    upper = vin + bits + rails
+    entries = [line for pair in zip(upper, outputs) for line in pair]
+    axis.legend(entries, [line.get_label() for line in entries], loc="upper center",
+                bbox_to_anchor=(0.5, -0.14), ncol=5, fontsize="small", frameon=False,
+                columnspacing=1.5)
+
+
+def step(wave, output, title):
+    """Write the PNG of both edges of the step and return the edges as settle measures them, and the axes."""
+    rise, fall, hold_end = settle.input_edges(wave)
+    rising, falling = settle.settling(wave)
+    pyplot = load_pyplot()
+
+    span = max(hold_end - rise, wave.time[-1] - fall) * 1e9
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(12, 5.6), sharey=True)
+    step_panel(left, wave, rising, hold_end, span)
+    step_panel(right, wave, falling, wave.time[-1], span)
+    left.set_title(f"rising step, code 0 to {settle.FULL}")
+    right.set_title(f"falling step, code {settle.FULL} to 0")
+    left.set_ylabel("d0 to d4 and thermometer bits (V)")
+    figure.suptitle(title)
+    save(pyplot, figure, output, title)
+    return (rising, falling), (left, right)
+
+
 def command_dc(args):
     results = transfers(args.folder)
     title = args.title or f"dc ramp of tiq_adc after extraction, from {args.folder}"
@@ -108,9 +196,19 @@ def command_dc(args):
     return 0
 
 
+def command_step(args):
+    if not args.output.endswith(".png"):
+        raise PlotError(f"{args.output}: the plot is written as PNG, so the name must end in .png")
+    wave = settle.read_wave(args.wave)
+    (rising, falling), _ = step(wave, args.output, step_title(args.wave))
+    print(f"arum.plots: {args.output}, settled {rising.settle * 1e9:.3f} ns after the rising edge "
+          f"(d{rising.last_bit}) and {falling.settle * 1e9:.3f} ns after the falling edge (d{falling.last_bit})")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arum.plots",
-                                     description="Plots of sign-off sweeps.")
+                                     description="Plots of sign-off runs.")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     commands.required = True
     dc = commands.add_parser("dc", help="DNL and INL of every code at the nine corner points")
@@ -118,6 +216,10 @@ def main(argv=None):
     dc.add_argument("output", help="PNG to write")
     dc.add_argument("--title")
     dc.set_defaults(handler=command_dc)
+    step_command = commands.add_parser("step", help="both edges of the full-scale step with their settling times")
+    step_command.add_argument("wave", help=f"the step bench's {settle.WAVE_FILE}")
+    step_command.add_argument("output", help="PNG to write")
+    step_command.set_defaults(handler=command_step)
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)

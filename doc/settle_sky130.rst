@@ -3,6 +3,10 @@ Full-scale step on SKY130
 
 The settle row holds the time from a full-scale input step to a settled output code at ss, 125 °C after RC extraction. The step bench (``benches/step.sp``) finds T1 = 0.613 V, T31 = 1.246 V and an LSB of 21.1 mV at that corner, steps ``vin`` between 0.5919 V and 1.2671 V, and gives 2.120 ns on the rising step and 2.869 ns on the falling step, with ``d0`` the last bit on both edges. The row misses by 0.869 ns. The figures are from ``signoff sim signoff/tiq_sky130.toml step --corner ss`` on the committed sizes and the encoder of Thermometer-to-binary encoder.
 
+.. image:: step_sky130.png
+
+The figure shows both edges of that run with the settling time and the last thermometer crossing of each edge marked, and was drawn by ``python3 -m arum.plots step build/signoff/tiq_sky130.sim.step/spec/step/ss/step_wave.txt doc/step_sky130.png`` from the run of ``signoff sim signoff/tiq_sky130.toml step --corner ss``.
+
 On a full-scale step every cell switches, and cell k sees 32 - k LSB of overdrive on the rising step and k LSB on the falling step. The thermometer therefore fills from t1 to t31 on the rise and empties from t31 to t1 on the fall, and the last event is t31 rising or t1 falling. The settling time is close to the delay of that cell plus the encoder's delay from its input.
 
 Comparison

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from arum import plots
+from arum import plots, settle
 from conftest import CASES, ROOT
 
 STEP = 0.25e-3
@@ -104,3 +104,78 @@ def test_drift_plots_each_threshold_against_its_own_endpoint_line(tmp_path):
     assert max(abs(v) for v in plotted[tt]) < 1e-9
     assert plotted[ss][15] == pytest.approx(0.5)
     assert [k for k, v in enumerate(plotted[ss]) if abs(v) > 1e-9] == [15]
+
+
+# step
+
+def step_case(name):
+    return os.path.join(CASES, "step", name)
+
+
+def marked(axis, name):
+    line = next(line for line in axis.get_lines() if line.get_gid() == name)
+    return line.get_xdata()[0]
+
+
+def test_step_plot_is_a_png(tmp_path, capsys):
+    output = tmp_path / "step.png"
+    assert plots.main(["step", step_case("good.txt"), str(output)]) == 0
+    data = output.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) > 10000
+    assert capsys.readouterr().out == (f"arum.plots: {output}, settled 0.380 ns after the rising edge (d0) "
+                                       f"and 0.360 ns after the falling edge (d0)\n")
+
+
+@pytest.mark.parametrize("name", ["good.txt", "glitch.txt", "ladder_ends_late.txt", "thermometer_order.txt"])
+def test_step_lines_sit_at_the_measured_figures(tmp_path, name):
+    measured = settle.settling(settle.read_wave(step_case(name)))
+    edges, axes = plots.step(settle.read_wave(step_case(name)), str(tmp_path / "step.png"), "case")
+    assert edges == measured
+    for edge, axis in zip(measured, axes):
+        assert marked(axis, "settle") == pytest.approx(edge.settle * 1e9, abs=1e-9)
+        assert marked(axis, "thermometer") == pytest.approx(edge.thermometer * 1e9, abs=1e-9)
+        assert f"t{edge.last_thermometer}, last to switch" in [line.get_label() for line in axis.get_lines()]
+    assert axes[0].get_xlim() == axes[1].get_xlim()
+
+
+def test_step_lines_of_the_ramped_case_by_hand(tmp_path):
+    # d0 ramps last on both edges and leaves its band 0.38 ns and 0.36 ns after the 50% points
+    _, (left, right) = plots.step(settle.read_wave(step_case("good.txt")), str(tmp_path / "step.png"), "case")
+    assert marked(left, "settle") == pytest.approx(0.38, abs=1e-9)
+    assert marked(right, "settle") == pytest.approx(0.36, abs=1e-9)
+    assert marked(left, "thermometer") == pytest.approx(0.14, abs=1e-9)
+    assert marked(right, "thermometer") == pytest.approx(0.12, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, status, message", [
+    ("no_such_wave.txt", 2, "no waveform file"),
+    ("garbled_line.txt", 2, ", line 7: '1.200000000x-09 1.250000000e+00"),
+    ("empty.txt", 2, "the waveform file is empty"),
+    ("missing_thermometer.txt", 2, "has no column v(xdut.t17)"),
+    ("never_settles_rise.txt", 1, "d3 is at 1.5 V at the end of the hold after the rising edge"),
+])
+def test_step_bad_waveform_writes_no_plot(tmp_path, name, status, message):
+    output = tmp_path / "step.png"
+    done = subprocess.run([sys.executable, "-m", "arum.plots", "step", step_case(name), str(output)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == status and done.stdout == ""
+    assert done.stderr.startswith(f"arum.plots step: {step_case(name)}") and message in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("name", ["step.pdf", "step.png.txt", "step"])
+def test_step_output_must_be_png(tmp_path, capsys, name):
+    output = tmp_path / name
+    assert plots.main(["step", step_case("good.txt"), str(output)]) == 2
+    assert capsys.readouterr().err == (f"arum.plots step: {output}: the plot is written as PNG, "
+                                       f"so the name must end in .png\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_step_title_names_the_corner_of_the_run(tmp_path):
+    wave = tmp_path / settle.WAVE_FILE
+    shutil.copy(step_case("good.txt"), wave)
+    assert plots.step_title(str(wave)) == "tiq_adc full-scale step, corner not recorded (step_wave.txt)"
+    (tmp_path / "run.sp").write_text("* run at ss, 1.8 V, 125 C, res high, cap high\n.param MC_MM_SWITCH=0\n")
+    assert plots.step_title(str(wave)) == "tiq_adc full-scale step at ss, 1.8 V, 125 C, res high, cap high"
