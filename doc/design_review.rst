@@ -91,7 +91,7 @@ The plan was examined before design work from the requirements and the plan alon
      - Cells of two device families side by side drift apart over the corners. The seeded block changes length or flavour at codes 6, 14 and 25 and gives 1.58 LSB of DNL and 4.57 LSB of INL at ss, -40 °C after extraction.
      - serious
      - Every cell uses one family (one nfet flavour and length, one pfet flavour and length), chosen by simulation. Pass 0 of ``arum size`` scans 320 families (two nfet and three pfet flavours, lengths from each flavour's least L to 0.5 µm in 50 nm steps) at the nine points and keeps the windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB.
-     - The run ``arum size --kit sky130 --pass 0`` in Sizing on SKY130: 393 of 3411 windows pass, in 16 families, every one of them with ``pfet_01v8_lvt``. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. On the block sized in one family by passes 1 and 2, the ``dc`` rows of ``signoff run`` give at most 0.463 LSB of DNL and no missing code at the nine points, and INL of 1.063 LSB at ff, 125 °C (row R30).
+     - The run ``arum size --kit sky130 --pass 0`` in Sizing on SKY130: 393 of 3411 windows pass, in 16 families, every one of them with ``pfet_01v8_lvt``. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. On the block sized in one family by passes 1 and 2, the ``dc`` rows of ``signoff run`` give at most 0.463 LSB of DNL and no missing code at the nine points, and INL of 1.063 LSB at ff, 125 °C (row R30), 1.058 LSB with the rebuilt encoder.
    * - R16
      - In the ``nfet_01v8_lvt``/``pfet_01v8_lvt`` family a window that starts near 0.53 V gives cell 1 a width ratio near 75, and it takes 5.8 ns at ss, 125 °C with 1 LSB of overdrive.
      - serious
@@ -101,7 +101,7 @@ The plan was examined before design work from the requirements and the plan alon
      - A uniform 4 mV sigma limit with a cap on each cell's footprint makes the end cells infeasible by construction, and a mismatch-first ranking breaks the core area row.
      - serious
      - The mismatch coefficient of each cell position is measured from 40 fixed-seed runs at two sizes, and the 3% yield budget (the summed swap probability of the 30 neighbour pairs) is split to minimise the summed gate area. The footprint of the predicted sizes is taken from the cell template and checked against 2790 µm², with no cap on one cell.
-     - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. On the sized block the ``mc_no_missing`` row gives 36 of 40 runs without a missing code, exactly at the limit, and the ``core_area`` row 1632.1 µm².
+     - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. On the sized block the ``mc_no_missing`` row gave 36 of 40 runs without a missing code with the first encoder, exactly at the limit, and 38 of 40 with the rebuilt one (``.ci/run`` on commit c9776d7), and the ``core_area`` row 1632.1 µm².
    * - R19
      - The first encoder took 2.522 ns from t6 rising to ``d0`` on its RC extraction at ss, 125 °C (``and2b_1``, ``or4_1``, ``buf_2`` and three ``xor2_1``), and more than 1.3 ns from every input, against 0.60 ns in the timing budget. With end cells of 1.1 ns to 1.5 ns the settle row misses by about 1 ns.
      - serious
