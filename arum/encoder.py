@@ -5,7 +5,6 @@ LIBRARY = "sky130_fd_sc_hd"
 PORTS = {
     "inv_2": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "inv_4": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
-    "nand2_1": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "nand2_2": ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "nand2b_1": ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "nand2b_2": ("A_N", "B", "VGND", "VNB", "VPB", "VPWR", "Y"),
@@ -19,7 +18,6 @@ PORTS = {
 LOGIC = {
     "inv_2": lambda n: not n["A"],
     "inv_4": lambda n: not n["A"],
-    "nand2_1": lambda n: not (n["A"] and n["B"]),
     "nand2_2": lambda n: not (n["A"] and n["B"]),
     "nand2b_1": lambda n: not ((not n["A_N"]) and n["B"]),
     "nand2b_2": lambda n: not ((not n["A_N"]) and n["B"]),

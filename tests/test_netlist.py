@@ -1,3 +1,4 @@
+import os
 import re
 
 from arum import netlist, sizes
@@ -150,3 +151,24 @@ def test_end_thermometer_bits_reach_d0_through_three_gates():
     assert gates_on_path("t31", "d0") == 3
     assert gates_on_path("t15", "d0") == 5
     assert gates_on_path("t1", "d1") is None
+
+
+def test_encoder_cell_tables_match_the_gate_list_and_the_kit():
+    import re
+    from arum import encoder
+    from arum.layout import stdcells
+    used = {item.cell for item in encoder.gates()}
+    assert set(encoder.PORTS) == used
+    assert set(encoder.LOGIC) == used
+    assert set(stdcells.ACCESS) == used
+
+    # pin order of every cell as the kit's own netlist declares it
+    kit = kits.get("sky130")
+    library = os.path.join(kits.expand(kit.extra["stdcells"]), "spice", f"{encoder.LIBRARY}.spice")
+    declared = {}
+    with open(library) as handle:
+        for line in handle:
+            found = re.match(rf"\.subckt {encoder.LIBRARY}__(\S+) (.*)", line, re.IGNORECASE)
+            if found and found.group(1) in used:
+                declared[found.group(1)] = tuple(found.group(2).split())
+    assert declared == encoder.PORTS

@@ -34,7 +34,6 @@ def access(x, y, x_line=None):
 ACCESS = {
     "inv_2": {"A": access(46, 238), "Y": access(138, 238)},
     "inv_4": {"A": access(46, 238), "Y": access(414, 238)},
-    "nand2_1": {"A": access(229, 238), "B": access(45, 238), "Y": access(137, 170)},
     "nand2_2": {"A": access(323, 238), "B": access(139, 238), "Y": access(415, 238)},
     "nand2b_1": {"A_N": access(47, 238), "B": access(139, 238), "Y": access(414, 238)},
     "nand2b_2": {"A_N": access(139, 238), "B": access(507, 238), "Y": access(323, 238)},
