@@ -103,7 +103,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The mismatch coefficient of each cell position is measured from 40 fixed-seed runs at two sizes, and the 3% yield budget (the summed swap probability of the 30 neighbour pairs) is split to minimise the summed gate area. The footprint of the predicted sizes is taken from the cell template and checked against 2790 µm², with no cap on one cell.
      - The run of pass 0: sigma limits of 3.69 mV to 5.01 mV, 167.9 µm² of gate, and 1506.1 µm² of columns, so the two hold together. ``tests/test_budget.py`` has the swap probability against a hand calculation at one sigma, unequal coefficients in both orders and a case just past 3%. ``tests/test_size.py`` compares the footprint of the seed sizes with the signed-off core (1424.5 µm²), and the swap sum from the seed sizes' sigmas (4.10 a run) with the 4.95 missing codes a run of the 40 Monte Carlo runs of ``signoff run``. On the sized block the ``mc_no_missing`` row gave 36 of 40 runs without a missing code with the first encoder, exactly at the limit, and 38 of 40 with the rebuilt one (``.ci/run`` on commit c9776d7), and the ``core_area`` row 1632.1 µm².
    * - R19
-     - The first encoder took 2.522 ns from t6 rising to ``d0`` on its RC extraction at ss, 125 °C (``and2b_1``, ``or4_1``, ``buf_2`` and three ``xor2_1``), and more than 1.3 ns from every input, against 0.60 ns in the timing budget. With end cells of 1.1 ns to 1.5 ns the settle row misses by about 1 ns.
+     - The first encoder took 2.522 ns from t6 rising to ``d0`` on its RC extraction at ss, 125 °C (``and2b_1``, ``or4_1``, ``buf_2`` and three ``xor2_1``), and more than 1.3 ns from every input, against 0.60 ns in the timing budget. The plan gives 2.87 ns for the same path. The encoder delay bench of this project, with 10 fF on each output as the bench definition asks, gives 2.522 ns, and the same bench with 20 fF on each output, run once outside the project, reproduces the plan's figures within 2% on the rising events and 4% on t1 falling, so the plan's probe most likely carried twice the load. The bench's figure stands. With end cells of 1.1 ns to 1.5 ns the settle row misses by about 1 ns.
      - serious
      - The encoder was restructured in four recorded attempts: ``nand2b_1`` terms, NAND trees with the terms of t1 and t31 at the last gate of g0, ``xor3_1`` for the binary bits, no OR gate or Gray-bit buffer in any path, and stronger cells on the g2, g3 and g4 nets. The best, kept, takes 1.474 ns at its slowest event (t24 falling) and 0.692 ns from t1 falling. The 0.60 ns item is out of reach with these cells, because the parity of five Gray bits needs two XOR levels for some of them and each ``xor3_1`` stage takes 0.4 ns to 0.6 ns on the extraction. It stays on ``signoff/pending`` as ``arum:encoder:delay`` with its best figure.
      - ``make encoder-delay`` (Encoder delay, every input on both edges, before and after), the attempts table of Thermometer-to-binary encoder, ``tests/test_netlist.py`` (every code, one bubble on at most one Gray bit, gate counts to ``d0``), DRC and LVS of ``tiq_encoder`` and ``tiq_adc`` in ``signoff run``, and the ``settle`` row of ``signoff run`` (2.869 ns at ss, 125 °C).
