@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import runs
 from .errors import ArumError, UsageError
 from .measure import text as figure_lines
 
@@ -21,7 +22,6 @@ BUDGET_CORNER = ("ss", 1.8, 125.0)
 RAIL_SHARE = 0.1
 # an input has left its rail once it is this share of vdd away
 EDGE_SHARE = 0.01
-CORNER = re.compile(r"^\*\s*run at ((\w+), (\S+) V, (\S+) C.*)$", re.IGNORECASE)
 
 
 class TimingError(ArumError):
@@ -242,14 +242,6 @@ def figures(events):
 
 # run folder
 
-def read_text(path):
-    try:
-        with open(path, errors="replace") as handle:
-            return handle.read()
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
-
-
 def run_of(folder):
     """Corner, netlist and solver of the signoff run folder that holds the waveform."""
     deck = os.path.join(folder, "run.sp")
@@ -258,20 +250,20 @@ def run_of(folder):
     for path in (deck, netlist, log):
         if not os.path.isfile(path):
             raise WaveformError(f"{path}: missing, so the table cannot name the run")
-    match = CORNER.match((read_text(deck).splitlines() or [""])[0])
+    match = runs.CORNER.match(runs.first_line(deck, WaveformError))
     try:
         process, vdd, temp = match.group(2).lower(), float(match.group(3)), float(match.group(4))
     except (AttributeError, ValueError):
         raise WaveformError(f"{deck}: the first line does not name the corner as '* run at PROCESS, V, C'") from None
 
-    cells = read_text(netlist)
+    cells = runs.read_text(netlist, WaveformError)
     found = re.search(r"^\*\s*tiq_encoder, extracted by (\w+)", cells, re.MULTILINE)
     body = re.search(r"^\.subckt tiq_encoder\b.*?^\.ends", cells, re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not (found and body):
         raise WaveformError(f"{netlist}: holds no extracted tiq_encoder")
     count = {letter: len(re.findall(rf"^{letter}", body.group(0), re.MULTILINE | re.IGNORECASE)) for letter in "xrc"}
 
-    text = read_text(log)
+    text = runs.read_text(log, WaveformError)
     solver = re.search(r"^Using (.*) as Direct Linear Solver", text, re.MULTILINE)
     modes = re.search(r"^Note: (Compatibility modes selected: .*|No compatibility mode selected)", text, re.MULTILINE)
     return {
@@ -288,15 +280,6 @@ def run_of(folder):
         "modes": modes.group(1).strip().rstrip("!").lower() if modes else "an unrecorded mode",
         "solver": solver.group(1).strip() if solver else "an unrecorded",
     }
-
-
-def corner_named(folder):
-    """The corner on the first line of the run's deck, or None for a waveform outside a run folder."""
-    deck = os.path.join(folder, "run.sp")
-    if not os.path.isfile(deck):
-        return None
-    match = CORNER.match((read_text(deck).splitlines() or [""])[0])
-    return match.group(1).strip() if match else None
 
 
 # plot
@@ -467,7 +450,8 @@ def run(args):
 
     # the plot goes first, so a table never names a PNG that failed to write
     if plot_path:
-        draw(events, plot_path, plot_title(run_found["corner"] if run_found else corner_named(folder), path))
+        corner = run_found["corner"] if run_found else runs.corner_named(folder, WaveformError)
+        draw(events, plot_path, plot_title(corner, path))
     if table_path:
         figure = None
         if plot_path:

@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-from . import measure, settle
-from .encoder_timing import corner_named
+from . import measure, runs, settle
 from .errors import ArumError
 
 POINTS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
@@ -106,7 +105,7 @@ def drift(chosen, output, title):
 
 
 def step_title(wave_path):
-    corner = corner_named(os.path.dirname(os.path.abspath(wave_path)))
+    corner = runs.corner_named(os.path.dirname(os.path.abspath(wave_path)), PlotError)
     if corner:
         return f"tiq_adc full-scale step at {corner}"
     return f"tiq_adc full-scale step, corner not recorded ({os.path.basename(wave_path)})"

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from . import measure, sizes
+from . import measure, runs, sizes
 from .errors import ArumError
 
 HEADER = re.compile(r"^\*\s*run at (\w+), (\d+(?:\.\d*)?) V, (-?\d+(?:\.\d*)?) C", re.IGNORECASE)
@@ -17,14 +17,6 @@ class ReportError(ArumError):
         super().__init__(message, code=2)
 
 
-def read_text(path):
-    try:
-        with open(path, errors="replace") as handle:
-            return handle.read()
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read ({error.strerror})") from None
-
-
 def run_of(folder):
     """Corner and netlist of one signoff run folder, from the deck and the cells it ran."""
     deck = os.path.join(folder, "run.sp")
@@ -32,10 +24,10 @@ def run_of(folder):
     for path in (deck, cells):
         if not os.path.isfile(path):
             raise ReportError(f"{path}: missing, so the run folder cannot be identified")
-    match = HEADER.match((read_text(deck).splitlines() or [""])[0])
+    match = HEADER.match(runs.first_line(deck, ReportError))
     if not match:
         raise ReportError(f"{deck}: first line does not name the corner as '* run at PROCESS, V, C'")
-    text = read_text(cells)
+    text = runs.read_text(cells, ReportError)
     found = re.search(r"^\*\s*tiq_adc, extracted by (\w+)", text, re.MULTILINE)
     if found:
         netlist = f"extracted (RC) by {found.group(1)}"
@@ -48,7 +40,7 @@ def run_of(folder):
     log = os.path.join(folder, "run.log")
     if not os.path.isfile(log):
         raise ReportError(f"{log}: missing, so the ngspice mode and solver of the run are unknown")
-    text = read_text(log)
+    text = runs.read_text(log, ReportError)
     found = re.search(r"^Note: (Compatibility modes selected: .*|No compatibility mode selected)",
                       text, re.MULTILINE)
     if not found:
