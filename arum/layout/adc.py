@@ -8,10 +8,11 @@ U = units
 CHANNEL_BASE = U(0.6)
 OVERLAP = U(0.3)
 
-# encoder ground down the left side to the core's met3 vss rail
+# encoder ground down the left side to the core's vss strap
 GROUND_X = (-U(2.0), -U(1.0))
+GROUND_STACK = U(2.0)
 VIA = 52
-VIA2 = 56
+VIA_INSET = U(0.1)
 
 
 @dataclass
@@ -59,15 +60,19 @@ def build(name, core, encoder):
         ends = {core_x[k]: top - OVERLAP, encoder.t_lines[k]: encoder_y + OVERLAP}
         shapes += channel.draw(net, y, ends)
 
-    # encoder ground to the core's vss rail
+    # encoder ground down to the core's vss strap by its own via stack, so that the encoder's
+    # current does not run along the core's met3 rail
     rail = encoder.rails["vss"].moved(0, encoder_y)
     left, right = GROUND_X
     middle = (left + right) // 2
     paint("metal1", Rect(left, rail.y1, OVERLAP, rail.y2))
     paint("via1", box(middle, rail.cy, VIA, VIA))
     paint("metal2", Rect(left, 0, right, rail.y2))
-    paint("via2", box(middle, row.RAIL // 2, VIA2, VIA2))
-    paint("metal3", Rect(left, 0, OVERLAP, row.RAIL))
+    stack = Rect(left + VIA_INSET, VIA_INSET, right - VIA_INSET, GROUND_STACK - VIA_INSET)
+    paint("via2", stack)
+    paint("metal3", Rect(left, 0, right, GROUND_STACK))
+    paint("via3", stack)
+    paint("metal4", Rect(left, 0, OVERLAP, core.strap))
 
     # ports on paint of the top cell
     ports = ["vin"] + list(sorted(encoder.outputs)) + ["vddq", "vdd", "vss"]
@@ -76,7 +81,7 @@ def build(name, core, encoder):
         "vin": ("metal3", Rect(0, row.VIN_BUS[0], row.STRAP_PIN, row.VIN_BUS[1])),
         "vddq": ("metal4", Rect(0, top - core.strap, row.STRAP_PIN, top)),
         "vdd": ("metal1", Rect(0, encoder.rails["vdd"].y1, U(2.0), encoder.rails["vdd"].y2).moved(0, encoder_y)),
-        "vss": ("metal2", Rect(left, 0, right, U(2.0))),
+        "vss": ("metal4", Rect(0, 0, row.STRAP_PIN, core.strap)),
     }
     for net, rect in encoder.outputs.items():
         pins[net] = ("metal3", rect.moved(0, encoder_y))

@@ -1,0 +1,11 @@
+* the same straps with the resistor lines in reverse order
+.subckt tiq_adc vin vddq vss
+R7 vddq vddq__label7xn1 0.672416
+R6 vss__label8xn2 vss__label8xn6 0.164742
+R5 vss vss__label8xn4 0.01
+R4 vss__label8xn3 vss__label8xt1 90
+R3 vss__label8xn2 vss__label8xn3 0.05
+R2 vss__label8xn1 vss__label8xn2 0.356380
+R1 vss vss__label8xn1 0.316035
+X1 vss__label8xt1 vin vss__label8xt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
