@@ -7,8 +7,8 @@ import numpy as np
 from . import measure, runs, settle
 from .errors import ArumError
 
-POINTS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
-COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
+POINTS = [(process, temp) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
+COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
 STYLES = {-40: ":", 27: "-", 125: "--"}
 OUTPUT_COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
 CONTRAST_BITS = (1, 16, 31)
