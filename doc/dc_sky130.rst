@@ -1,28 +1,78 @@
 DC transfer of the SKY130 quantizer
 ===================================
 
-The figure shows the DNL and the endpoint INL of every code of ``tiq_adc`` after RC extraction, at tt, ss and ff and at -40, 27 and 125 °C, with the seed sizes of ``designs/sky130/sizes.csv``. It was drawn by ``python3 -m arum.plots dc build/signoff/tiq_sky130/spec/dc doc/dc_sky130.png`` from the sweeps of the ``signoff run signoff/tiq_sky130.toml`` started at 07:04 UTC on 2026-12-23. The black lines are the specification's limits of 0.5 LSB and 1 LSB.
+The figure shows the DNL and the endpoint INL of every code of ``tiq_adc`` after RC extraction, with the sizes of ``designs/sky130/sizes.csv`` from ``arum size --kit sky130``, at the locked corners tt, ss and ff and at the project's skewed corners sf and fs, each at -40, 27 and 125 °C and 1.8 V. The core's supply pins sit on its met4 straps. It was drawn by ``python3 -m arum.plots dc OUT/spec/dc doc/dc_sky130.png`` from the sweeps of ``signoff sim signoff/tiq_sky130.toml dc --samples 0 -j 3 --out OUT`` on commit 558a6c7 (2026-12-24, 9.6 min on three cores). The black lines are the specification's limits of 0.5 LSB and 1 LSB.
 
 .. image:: dc_sky130.png
-
-At tt, 27 °C every code is within 0.1 LSB. Away from it, the seed sizes do not track, and the largest errors sit at codes 6, 14 and 25, where the seed changes a device between two neighbouring cells. The worst DNL is 1.58 LSB at code 14 at ss, -40 °C.
 
 .. list-table::
    :header-rows: 1
 
-   * - code
-     - cells on its edges
-     - change between the two cells
-   * - 6
-     - 6 and 7
-     - pfet length steps from 0.5 µm to 0.15 µm
-   * - 14
-     - 14 and 15
-     - nfet width steps from 0.6 µm to 0.43 µm, close to the least width of 0.42 µm
-   * - 25
-     - 25 and 26
-     - nfet length steps from 0.15 µm to 0.5 µm
+   * - point
+     - worst DNL, LSB (code)
+     - worst INL, LSB (code)
+     - missing codes
+   * - tt, -40 °C
+     - -0.337 (13)
+     - -0.443 (14)
+     - 0
+   * - tt, 27 °C
+     - +0.259 (23)
+     - +0.238 (13)
+     - 0
+   * - tt, 125 °C
+     - -0.379 (14)
+     - +0.602 (14)
+     - 0
+   * - ss, -40 °C
+     - -0.377 (13)
+     - -0.641 (14)
+     - 0
+   * - ss, 27 °C
+     - +0.266 (20)
+     - -0.398 (29)
+     - 0
+   * - ss, 125 °C
+     - +0.446 (10)
+     - +0.537 (11)
+     - 0
+   * - ff, -40 °C
+     - +0.367 (23)
+     - +0.299 (29)
+     - 0
+   * - ff, 27 °C
+     - +0.447 (23)
+     - +0.424 (13)
+     - 0
+   * - ff, 125 °C
+     - +0.495 (23)
+     - +0.847 (14)
+     - 0
+   * - sf, -40 °C
+     - -0.799 (10)
+     - +0.834 (21)
+     - 0
+   * - sf, 27 °C
+     - -0.360 (10)
+     - +0.692 (10)
+     - 0
+   * - sf, 125 °C
+     - +0.405 (23)
+     - +0.838 (13)
+     - 0
+   * - fs, -40 °C
+     - +0.411 (10)
+     - -0.760 (17)
+     - 0
+   * - fs, 27 °C
+     - +0.543 (10)
+     - -0.692 (19)
+     - 0
+   * - fs, 125 °C
+     - +0.728 (10)
+     - +0.604 (14)
+     - 0
 
-At other points the length step at code 25 shows as a DNL step. At ss, -40 °C it moves the thresholds so far that cells 26 and 27 switch before cells 24 and 25, and the transfer runs backwards there. As ``vin`` rises past T23, the code falls below 23 while ``t26`` and ``t27`` are high and ``t24`` and ``t25`` are still low, and it then jumps to 27 when cells 24 and 25 switch. Codes 24 to 26 never appear, which gives the three missing codes of that point, and the figure draws them at -1 LSB. Code 25 is missing there and is not a DNL step.
+INL is within 1 LSB at all 15 points, worst 0.847 LSB at ff, 125 °C, and no code is missing. With the ``vss`` pin on a met2 strip and one via2 the same sizes gave 1.058 LSB there. DNL holds at the nine locked points and misses at three skewed ones, every time at code 10: -0.799 LSB at sf, -40 °C, +0.543 LSB at fs, 27 °C and +0.728 LSB at fs, 125 °C. Cell 10 has a 0.35 µm pfet and cell 11 a 0.55 µm pfet from another model bin, so the two thresholds move apart when the nfet and the pfet are skewed. At sf, -40 °C code 10 is 0.2 LSB wide. The sizing must place all 31 cells on one nfet length and one pfet length, and until then the dnl row stays on ``signoff/pending``.
 
-The seed places each cell at tt, 27 °C only and does not hold the thresholds of neighbouring cells together over corners, so the INL bows by up to 4.6 LSB at ss, -40 °C. Corner tracking is the job of ``arum size``.
+At sf the INL curves lie above zero over most codes and at fs below it, by up to 0.83 LSB and 0.76 LSB.

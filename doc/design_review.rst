@@ -162,6 +162,16 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - None yet. The sizing decks must carry the series resistance of each terminal as the extraction draws it, so that passes 1 and 2 place the cells where the extracted block puts them. The INL row stays on ``signoff/pending`` with its figure.
      - The sign-off run of the sized block, INL 1.063 LSB at ff, 125 °C, and an operating point of the RC extraction of ``tiq_core`` outside CI. No test yet.
+   * - R31
+     - At the skewed corners sf and fs, neighbouring cells of different lengths or model bins move apart. Code 10 sits between cell 10 (pfet 2.32/0.35 µm) and cell 11 (pfet 3.72/0.55 µm, another bin), and its DNL is -0.799 LSB at sf, -40 °C, +0.543 LSB at fs, 27 °C and +0.728 LSB at fs, 125 °C after RC extraction, while the nine locked points stay within 0.5 LSB.
+     - serious
+     - ``signoff/tiq_sky130.toml`` adds the corners ``sf`` and ``fs`` at 1.8 V, so the dnl, inl and missing-code rows hold at 15 points. The cure is one nfet length and one pfet length for all 31 cells, which needs the block sized again. The dnl row stays on ``signoff/pending`` with its three figures.
+     - The ``dc`` rows of ``signoff run`` at sf and fs. DC transfer of the SKY130 quantizer gives all 15 points from ``signoff sim`` on commit 558a6c7.
+   * - R32
+     - ``tiq_adc`` fed the core's ``vss`` from a met2 strip at its left edge through one via2, 3.7 Ω in series with all 31 cells. At ff, 125 °C the nfet sources of the mid cells rose 7.6 mV to 7.9 mV against the end cells, which was most of the INL miss of 1.058 LSB.
+     - serious
+     - ``vss`` and ``vddq`` are met4 pins on the core's straps, and the encoder's ground reaches the ``vss`` strap by its own via2 and via3 stack. By hand the strap from the pin to the last columns is 0.447 Ω (``vss``, 132.9 µm) and 0.440 Ω (``vddq``, 131.0 µm); the RC extraction gives 0.506 Ω and 0.510 Ω. INL is now 0.847 LSB at ff, 125 °C and within 1 LSB at all 15 points.
+     - ``tests/test_feed.py`` compares both figures on the built block within 15% or 0.1 Ω, which a single via4 cut (0.38 Ω) exceeds, with hand-made extractions that hold one extra via, a garbled resistor and pieces outside the strap. The inl row of ``signoff run``.
    * - R43
      - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block cell 1 reaches vdd/2 1.889 ns after the falling step, against 1.460 ns in that bench at the step's own levels, and cell 31 1.187 ns against 0.818 ns on the rising step. The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay limit of the sizing is judged 0.4 ns too fast at the end cells.
      - serious
