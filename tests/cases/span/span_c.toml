@@ -3,7 +3,7 @@ kit = "sky130"
 
 # hsa unset and KLU, as in the sign-off configuration
 [spice]
-init = ["unset ngbehavior"]
+init = ["unset ngbehavior", "set num_threads=1"]
 options = "klu"
 
 [[corner]]
