@@ -41,6 +41,12 @@ def transitions(config, *flags):
     return values
 
 
+def within(shown):
+    # transitions lie on the bench's grid, so a difference of exactly 1 mV is compared in whole microvolts
+    # rather than failing on the last bit of a float
+    return max(round(abs(value) * 1e6) for value in shown.values()) <= round(LIMIT_V * 1e6)
+
+
 def differences(extracted, cells):
     schematic = transitions(RC, "--schematic")
     return {k: extracted[k] - schematic[k] for k in cells}
@@ -52,19 +58,25 @@ def test_the_span_holds_multi_finger_cells():
     assert [fingers[k] for k in range(22, 28)] == [2, 2, 3, 4, 3, 4]
 
 
+@pytest.mark.parametrize("shown, expected", [({13: -0.0010000000000000009}, True), ({13: 0.00101}, False),
+                                             ({13: 0.0002, 14: -0.00101}, False), ({13: -0.00101, 14: 0.0002}, False)])
+def test_within_the_limit(shown, expected):
+    assert within(shown) is expected
+
+
 def test_schematic_matches_the_drawn_devices():
     # without wiring resistance only the devices differ, so a finger binned by its total width shows here
     shown = differences(transitions(C_ONLY), TRANSITIONS)
-    assert max(abs(value) for value in shown.values()) <= LIMIT_V, shown
+    assert within(shown), shown
 
 
 def test_schematic_matches_the_rc_extraction_from_0v78_to_0v92():
     shown = differences(transitions(RC), LOW)
-    assert max(abs(value) for value in shown.values()) <= LIMIT_V, shown
+    assert within(shown), shown
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss in the arum:size:sky130 row of signoff/pending: the wiring resistance "
                                        "of the RC extraction moves T21 to T25 up by 1.25 mV to 1.75 mV")
 def test_schematic_matches_the_rc_extraction_from_0v92_to_1v08():
     shown = differences(transitions(RC), HIGH)
-    assert max(abs(value) for value in shown.values()) <= LIMIT_V, shown
+    assert within(shown), shown
