@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import bins, spice
-from .errors import UsageError
+from .errors import ToolError, UsageError
 
 STATUSES = ("ok", "below sweep", "above sweep", "not run")
 
@@ -76,6 +76,8 @@ def deck(kit, cells, point, sweep, name):
 
 
 def read_table(path, count, name):
+    if not os.path.exists(path) or os.path.getsize(path) == 0:
+        raise ToolError(f"deck {name}: ngspice wrote no sweep to {path}")
     try:
         with open(path) as handle:
             header = handle.readline().split()

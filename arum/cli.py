@@ -4,7 +4,7 @@ import shlex
 import sys
 
 from . import kits
-from .errors import ArumError, UsageError
+from .errors import ArumError, ToolError, UsageError
 from .sizes import SizesError
 
 # 1 is kept for a check that ran and failed, which the commands return themselves
@@ -214,6 +214,9 @@ def main(argv=None):
     args.command_line = "arum " + " ".join(shlex.quote(a) for a in argv)
     try:
         return args.handler(args) or 0
+    except ToolError as error:
+        print(f"arum {args.command}: {error}", file=sys.stderr)
+        return EXIT_RUN
     except (kits.KitError, SizesError, UsageError) as error:
         print(f"arum {args.command}: {error}", file=sys.stderr)
         return EXIT_INPUT

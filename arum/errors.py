@@ -9,3 +9,10 @@ class ArumError(Exception):
 class UsageError(ArumError):
     def __init__(self, message):
         super().__init__(message, code=2)
+
+
+class ToolError(ArumError):
+    """ngspice or Magic missing, past its hang guard, killed, or leaving no output."""
+
+    def __init__(self, message):
+        super().__init__(message, code=3)

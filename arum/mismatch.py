@@ -73,13 +73,13 @@ def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
         text, count = deck(kit, cells_by_scale, seed + number, f"mc_{number:03d}")
         result = spice.run(kit, text, os.path.join(work, text.name))
         with open(result.log) as handle:
-            values = read_nodes(handle.read(), count, text.name)
+            values = read_nodes(handle.read(), count, text.name, result.log)
         if progress:
             progress(text.name)
         return values
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, runs))) as pool:
-        table = np.array(list(pool.map(one, range(runs))))
+        table = np.array(spice.gather([pool.submit(one, number) for number in range(runs)]))
 
     sigmas = []
     position = 0
@@ -112,5 +112,5 @@ def copy_sigmas(kit, cells, copies, seed, folder, name, call=None):
     text, count = copies_deck(kit, cells, copies, seed, name)
     result = (call or spice.run)(kit, text, folder)
     with open(result.log) as handle:
-        values = np.array(read_nodes(handle.read(), count, name)).reshape(len(cells), copies)
+        values = np.array(read_nodes(handle.read(), count, name, result.log)).reshape(len(cells), copies)
     return [float(row.std(ddof=1)) for row in values]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import bins, spice
-from .errors import UsageError
+from .errors import ToolError, UsageError
 
 STRONG_W_MAX = 40.0
 LENGTH_TOP = 0.5
@@ -252,7 +252,7 @@ def instances(kit, family, item, index):
             f"{kit.finger_parameter}=1 m={item.fingers_p}"]
 
 
-def read_nodes(output, count, name):
+def read_nodes(output, count, name, log=""):
     values = {}
     for line in output.splitlines():
         match = NODE.match(line)
@@ -263,6 +263,9 @@ def read_nodes(output, count, name):
                 raise spice.SpiceError(f"deck {name}: v(s{match.group(1)}) = {match.group(2)!r} is not a number")
             values[int(match.group(1))] = value
     missing = [k for k in range(1, count + 1) if k not in values]
+    if count and len(missing) == count:
+        where = f"; see {log}" if log else ""
+        raise ToolError(f"deck {name}: ngspice printed no operating point at all{where}")
     if missing:
         raise spice.SpiceError(f"deck {name}: ngspice printed no operating point for {len(missing)} of "
                                f"{count} inverters, first s{missing[0]}")
@@ -309,7 +312,7 @@ class Runner:
         try:
             result = spice.run(self.kit, text, os.path.join(self.work, name))
             with open(result.log) as handle:
-                values = read_nodes(handle.read(), count, name)
+                values = read_nodes(handle.read(), count, name, result.log)
         except spice.SpiceError as error:
             return self.split(point, group, name, segments, keyed, str(error))
         found = {}
@@ -358,7 +361,7 @@ def run(kit, families_list, points, work, jobs=1, top=STRONG_W_MAX, grid_points=
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(jobs_list)))) as pool:
-        results = list(pool.map(one, jobs_list))
+        results = spice.gather([pool.submit(one, entry) for entry in jobs_list])
 
     merged = {}
     for (point, _, _), found in zip(jobs_list, results):

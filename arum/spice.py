@@ -3,12 +3,13 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 
 from . import kits
-from .errors import ArumError
+from .errors import ArumError, ToolError
 
+# a run still going after this is taken as hung; tests shorten it to show the time-out
 HANG_GUARD_S = 900
 
 RESULT = re.compile(r"^\s*([a-z_][\w.]*(?:\[\d+\])?)\s*=(.*)$", re.IGNORECASE)
@@ -25,6 +26,12 @@ FAILURES = (
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"iteration limit reached", re.IGNORECASE),
     re.compile(r"unknown (?:subckt|model|parameter)", re.IGNORECASE),
+)
+
+# ngspice cannot open the kit's model files, which no candidate size can cure
+SETUP_FAILURES = (
+    re.compile(r"could not find (?:library|include) file", re.IGNORECASE),
+    re.compile(r"library file .* not found", re.IGNORECASE),
 )
 
 
@@ -99,10 +106,17 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
-def run(kit, deck, folder, hang_guard=HANG_GUARD_S):
+def last_line(output):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return repr(lines[-1]) if lines else "nothing"
+
+
+def run(kit, deck, folder, hang_guard=None):
+    guard = HANG_GUARD_S if hang_guard is None else hang_guard
+    where = f"deck {deck.name} in {folder}"
     program = shutil.which("ngspice")
     if program is None:
-        raise SpiceError(f"deck {deck.name}: ngspice is not on PATH")
+        raise ToolError(f"{where}: ngspice is not on PATH")
 
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -116,26 +130,57 @@ def run(kit, deck, folder, hang_guard=HANG_GUARD_S):
     try:
         done = subprocess.run([program, "-b", source], cwd=folder, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=hang_guard)
+                              stdin=subprocess.DEVNULL, timeout=guard)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"deck {deck.name}: ngspice still running after the {hang_guard} s hang guard "
-                         f"in {folder}") from None
+        raise ToolError(f"{where}: ngspice still running after the {guard:g} s hang guard") from None
+    except OSError as error:
+        raise ToolError(f"{where}: ngspice {program} cannot be started ({error.strerror})") from None
     output = done.stdout.decode(errors="replace")
     with open(log, "w") as handle:
         handle.write(output)
 
-    if done.returncode != 0:
-        shown = failure_lines(output) or repr(([line.strip() for line in output.splitlines()
-                                                if line.strip()] or ["no output"])[-1])
-        raise SpiceError(f"deck {deck.name}: ngspice exited with code {done.returncode} after {shown}; "
-                         f"see {log}")
+    # tool faults
+    if done.returncode < 0:
+        raise ToolError(f"{where}: ngspice was killed by signal {-done.returncode} after {last_line(output)}; "
+                        f"see {log}")
+    setup = [line.strip() for line in output.splitlines() if any(p.search(line) for p in SETUP_FAILURES)]
+    if setup:
+        raise ToolError(f"{where}: ngspice cannot read the models, {setup[0]!r}; see {log}")
+    failures = failure_lines(output)
+    if done.returncode != 0 and not failures:
+        raise ToolError(f"{where}: ngspice exited with code {done.returncode} and no failure line, after "
+                        f"{last_line(output)}; see {log}")
+    if not output.strip():
+        raise ToolError(f"{where}: ngspice exited without printing anything; see {log}")
 
+    # simulation failures
+    if done.returncode != 0:
+        raise SpiceError(f"deck {deck.name}: ngspice exited with code {done.returncode} after {failures}; "
+                         f"see {log}")
     result = Result(deck.name, parse(deck.name, output, log), log)
     missing = [name for name in deck.needs if name not in result]
+    if missing and len(missing) == len(deck.needs):
+        raise ToolError(f"{where}: ngspice printed none of the {len(missing)} values of the deck, last line "
+                        f"{last_line(output)}; see {log}")
     if missing:
         shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
         raise SpiceError(f"deck {deck.name}: ngspice printed no value for {shown}; see {log}")
     return result
+
+
+def gather(futures):
+    """Results in order. On a failure the runs not yet started are dropped, and a tool fault goes ahead
+    of any other failure, because the others may only follow from it."""
+    try:
+        return [future.result() for future in futures]
+    except Exception:
+        for future in futures:
+            future.cancel()
+        wait(futures)
+        for future in futures:
+            if not future.cancelled() and isinstance(future.exception(), ToolError):
+                raise future.exception() from None
+        raise
 
 
 def run_all(kit, decks, work, jobs=1):
@@ -149,7 +194,7 @@ def run_all(kit, decks, work, jobs=1):
         return [run(kit, deck, os.path.join(work, deck.name)) for deck in decks]
     with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
         futures = [pool.submit(run, kit, deck, os.path.join(work, deck.name)) for deck in decks]
-        return [future.result() for future in futures]
+        return gather(futures)
 
 
 def library(kit, corner="tt"):

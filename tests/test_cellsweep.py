@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from arum import spice
+from arum.errors import ToolError
 from arum.cellsweep import Sweep, crossing, read_table
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "passes")
@@ -62,7 +63,7 @@ def test_read_table():
 def test_missing_sweep_file():
     path = case("absent_sweep.txt")
     assert not os.path.exists(path)
-    with pytest.raises(spice.SpiceError, match="cannot read"):
+    with pytest.raises(ToolError, match="deck missing: ngspice wrote no sweep to .*absent_sweep.txt"):
         read_table(path, 2, "missing")
 
 

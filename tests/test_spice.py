@@ -3,6 +3,7 @@ import os
 import pytest
 
 from arum import bins, kits, seed, sizes, spice
+from arum.errors import ToolError
 
 SKY130 = kits.get("sky130")
 
@@ -64,22 +65,47 @@ def test_crashing_deck_fails(tmp_path):
         spice.run(SKY130, deck, str(tmp_path / "crash"))
 
 
-def test_nonzero_exit_fails(tmp_path):
+def test_nonzero_exit_without_a_failure_line_is_a_tool_fault(tmp_path):
     deck = plain_deck("exit3", ["op", "let vb = v(b)", "print vb", "quit 3"], needs=("vb",))
-    with pytest.raises(spice.SpiceError, match=r"deck exit3: ngspice exited with code 3 after"):
+    with pytest.raises(ToolError, match=r"deck exit3 in .*exit3: ngspice exited with code 3 and no failure "
+                                        r"line, after '[^']+'; see .*exit3.log"):
         spice.run(SKY130, deck, str(tmp_path / "exit3"))
 
 
-def test_hang_guard_fails(tmp_path):
+def test_hang_guard_is_a_tool_fault(tmp_path, monkeypatch):
     deck = plain_deck("hang", ["dc v1 0 1.8 1e-7", "let vb = v(b)", "print vb[0]"], needs=("vb[0]",))
-    with pytest.raises(spice.SpiceError, match=r"deck hang: ngspice still running after the 0.5 s hang guard"):
-        spice.run(SKY130, deck, str(tmp_path / "hang"), hang_guard=0.5)
+    monkeypatch.setattr(spice, "HANG_GUARD_S", 0.5)
+    with pytest.raises(ToolError, match=r"deck hang in .*hang: ngspice still running after the 0.5 s hang guard"):
+        spice.run(SKY130, deck, str(tmp_path / "hang"))
 
 
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
+def test_missing_ngspice_is_a_tool_fault(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+    with pytest.raises(ToolError, match="deck nopath in .*nopath: ngspice is not on PATH"):
         spice.run(SKY130, plain_deck("nopath", ["op"]), str(tmp_path / "nopath"))
+
+
+def test_missing_model_library_is_a_tool_fault(tmp_path):
+    deck = spice.Deck("nolib", f"* nolib\n.lib {tmp_path / 'absent.lib'} tt\nv1 a 0 1\nr1 a 0 1k\n"
+                               ".control\nop\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(ToolError, match=r"deck nolib in .*: ngspice cannot read the models, "
+                                        r"'Error: Could not find library file .*absent.lib'"):
+        spice.run(SKY130, deck, str(tmp_path / "nolib"))
+
+
+def test_a_run_without_any_needed_value_is_a_tool_fault(tmp_path):
+    deck = plain_deck("novalues", ["op"], needs=("vb", "vc"))
+    with pytest.raises(ToolError, match=r"deck novalues in .*: ngspice printed none of the 2 values"):
+        spice.run(SKY130, deck, str(tmp_path / "novalues"))
+
+
+def test_a_tool_fault_goes_ahead_of_other_failures(tmp_path, monkeypatch):
+    # the first deck's own failure comes first in order, yet the missing model file stops the command
+    broken = plain_deck("broken", ["op", "print v(nonode)"])
+    nolib = spice.Deck("nolib", f"* nolib\n.lib {tmp_path / 'absent.lib'} tt\nv1 a 0 1\nr1 a 0 1k\n"
+                               ".control\nop\n.endc\n.end\n")
+    with pytest.raises(ToolError, match="deck nolib"):
+        spice.run_all(SKY130, [broken, nolib], str(tmp_path), jobs=2)
 
 
 def test_parallel_runs_have_their_own_folders(tmp_path):
