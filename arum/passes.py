@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
 from . import bins, celldelay, cellsweep, footprint, mismatch, optimizer, scan, spice
-from .errors import ArumError, UsageError
+from .errors import ArumError, ToolError, UsageError
 from .sizes import CellSize, fingers
 
 PLACEMENT = scan.Point("tt", 27)
@@ -39,18 +39,28 @@ class Slots:
         self.gate = threading.Semaphore(jobs)
         self.lock = threading.Lock()
         self.runs = 0
+        self.fault = None
 
     def call(self, function, *args, **keywords):
+        # after a tool fault no thread starts another run, so the command stops without waiting
+        # for the other cells' studies
         with self.gate:
             with self.lock:
+                if self.fault is not None:
+                    raise ToolError(self.fault)
                 self.runs += 1
-            return function(*args, **keywords)
+            try:
+                return function(*args, **keywords)
+            except ToolError as error:
+                with self.lock:
+                    self.fault = self.fault or str(error)
+                raise
 
     def run_all(self, decks, work):
         with ThreadPoolExecutor(max_workers=max(1, len(decks))) as pool:
             futures = [pool.submit(self.call, spice.run, self.kit, deck, os.path.join(work, deck.name))
                        for deck in decks]
-            return [future.result() for future in futures]
+            return spice.gather(futures)
 
 
 @dataclass
@@ -205,15 +215,21 @@ def judge(goal, trial):
 
 
 def each(slots, batch_call, items, single_call):
-    """A batch call, and on an ngspice or Magic failure the same call one item at a time."""
+    """A batch call, and on an ngspice or Magic failure the same call one item at a time.
+
+    A tool fault is no failure of the items, so it stops the sizing."""
     try:
         return batch_call(items), []
+    except ToolError:
+        raise
     except ArumError:
         pass
     found, failed = [], []
     for item in items:
         try:
             found.append(single_call(item))
+        except ToolError:
+            raise
         except ArumError as error:
             found.append(None)
             failed.append((item, str(error)))
@@ -316,7 +332,7 @@ def corners(kit, slots, goal, trials, folder):
         return thresholds_at(kit, slots, trials, point, sweep, os.path.join(folder, point.tag))
 
     with ThreadPoolExecutor(max_workers=max(1, len(others))) as pool:
-        results = list(pool.map(one, others))
+        results = spice.gather([pool.submit(one, point) for point in others])
     for point, found in zip(others, results):
         for trial, threshold in zip(trials, found):
             if threshold is not None and not trial.message:
@@ -351,7 +367,8 @@ def sigmas(kit, slots, trials, copies, seed, folder):
 
     groups = mismatch_groups(trials, copies)
     with ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
-        results = list(pool.map(lambda pair: group_run(*pair), enumerate(groups, start=1)))
+        results = spice.gather([pool.submit(group_run, number, group)
+                                for number, group in enumerate(groups, start=1)])
     for group, (found, failed) in zip(groups, results):
         for trial, message in failed:
             fail(trial, message)
@@ -630,7 +647,7 @@ def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, ce
     if cells is None:
         with ThreadPoolExecutor(max_workers=2) as pool:
             goals = [end_goal(plan, 1, hold_lengths), end_goal(plan, count, hold_lengths)]
-            for goal, trials in zip(goals, pool.map(study, goals)):
+            for goal, trials in zip(goals, spice.gather([pool.submit(study, goal) for goal in goals])):
                 done[goal.cell] = Sized(goal, choose(goal, trials), trials)
         first, last = (done[1], done[count])
         lines = lines_of({p: first.value(p) for p in plan.points}, {p: last.value(p) for p in plan.points},
@@ -671,5 +688,5 @@ def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, ce
         return cell
 
     with ThreadPoolExecutor(max_workers=max(1, len(inner))) as pool:
-        list(pool.map(second, inner))
+        spice.gather([pool.submit(second, cell) for cell in inner])
     return done, slots

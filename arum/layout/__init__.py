@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import encoder as gate_list
 from .. import output
 from .. import sizes as sizes_file
-from ..errors import ArumError, UsageError
+from ..errors import ArumError, ToolError, UsageError
 from ..templates import render
 from . import adc, column, encoder, magic, row, stdcells
 from .devices import DeviceGeometry, drawn_errors, spec
@@ -155,7 +155,7 @@ class Layout:
                     continue
                 say(f"arum layout: {drawn.name} {microns(drawn.width):.2f} x {microns(drawn.height):.2f} um")
         if failures:
-            raise failures[0]
+            raise next((error for error in failures if isinstance(error, ToolError)), failures[0])
 
 
 def check_straps(kit, sizes_path, layout, order, drawn):
