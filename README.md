@@ -80,7 +80,7 @@ A row that fails the check stops the command with one line that names the file, 
 | 0 | the command ran and every check passed |
 | 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, or `arum seed` with a cell outside 0.1 LSB of its target |
 | 2 | bad input or usage (unknown kit, bad option, a sizes file that the kit refuses, an output folder that cannot be written), and nothing was written |
-| 3 | a tool could not run or failed, for example ngspice or Magic missing, crashed or leaving no output |
+| 3 | a tool could not run or failed, for example ngspice or Magic missing, crashed, still running past its hang guard or leaving no output |
 
 ## Sizing
 
@@ -103,7 +103,7 @@ Pass 1 sizes cells 1 and 31, whose thresholds fix the endpoint line of every poi
 | `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given |
 | `--output FILE` | sizes file to write |
 
-The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). `make sizing` runs the whole command.
+The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). A run that ngspice itself reports as failed (no convergence, a timestep too small, a size without a model bin) counts against its stretch or trial. A tool fault stops the command with exit 3 and one line that names the run (the deck for ngspice) and its run folder, and neither the sizes file nor the report is written. Tool faults are a missing ngspice or Magic, a run killed by a signal, a run still going after its hang guard (900 s for ngspice, 600 s for Magic), a non-zero exit of Magic or one of ngspice without a failure line, a model library that ngspice cannot open, and a run that prints nothing or leaves none of its values or its sweep file. They are never counted as a dropped stretch or a failed trial, so the sizes do not depend on the speed of the machine. `make sizing` runs the whole command.
 
 ## Sign-off
 
