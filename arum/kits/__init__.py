@@ -46,6 +46,7 @@ class Kit:
     layout: bool = False
     finger_parameter: str = "nf"
     geometry_unit: str = ""
+    contacts: object = None
     extra: dict = field(default_factory=dict)
 
     @property

@@ -1,3 +1,4 @@
+from ..contacts import ContactRules
 from . import Corner, Flavour, Kit
 
 NFETS = (
@@ -16,6 +17,26 @@ CORNERS = (
     Corner("tt", "tt", 27),
     Corner("ss", "ss", 125),
     Corner("ff", "ff", -40),
+)
+
+# licon and mcon columns as the kit's device generator draws them and the tech file's cifoutput cuts
+# them, with the resistances of the tech file's extract section (licon as the kit's rcn and rcp)
+CONTACTS = ContactRules(
+    cut_um=0.17,
+    cut_space_um=0.17,
+    diff_enclosure_um=0.06,
+    via_cut_um=0.17,
+    via_space_um=0.19,
+    cut_ohms={"n": 185.0, "p": 585.0},
+    via_ohms=9.3,
+    sheet_ohms={"n": 120.0, "p": 197.0},
+    # Magic's resistance extraction takes the diffusion from the gate edge up to the cut centres
+    gate_to_cut_um=0.145,
+    pitch_length_um=0.19,
+    metal_ohms_per_um=0.125 / 0.23,
+    # metal1 and rail beyond half the finger, about 1 ohm, fitted to the extraction of the cells' own
+    # Magic views; the cell's height is not known while it is sized
+    metal_reach_um=2.0,
 )
 
 KIT = Kit(
@@ -40,6 +61,7 @@ KIT = Kit(
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     model_files=("$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice",),
     layout=True,
+    contacts=CONTACTS,
     extra={"stdcells": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd",
            "magicrc": "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"},
 )
