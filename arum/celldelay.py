@@ -2,7 +2,7 @@ import math
 import os
 from dataclasses import dataclass
 
-from . import bins, kits, spice
+from . import bins, contacts, kits, spice
 from .errors import UsageError
 from .sizes import CellSize
 from .templates import render, um
@@ -80,16 +80,27 @@ def junctions(kit, polarity, width_um, fingers, length_um=None):
     return result
 
 
-def instances(kit, polarity, width_um, length_um, fingers, with_junctions):
-    size = f"l={um(length_um)} w={um(width_um / fingers)} {kit.finger_parameter}=1"
-    if not with_junctions:
-        return [size] * fingers
-
+def junction_text(kit, polarity, width_um, length_um, fingers):
     # the kit's model library sets scale=1u, so areas are written in um2 and perimeters in um
-    return [f"{size} ad={drain_area * 1e12:.6g} as={source_area * 1e12:.6g} "
+    return [f" ad={drain_area * 1e12:.6g} as={source_area * 1e12:.6g} "
             f"pd={drain_perimeter * 1e6:.6g} ps={source_perimeter * 1e6:.6g}"
             for drain_area, source_area, drain_perimeter, source_perimeter
             in junctions(kit, polarity, width_um, fingers, length_um)]
+
+
+def device_lines(kit, cell, index, with_junctions):
+    """Both inverters of one candidate, a finger an instance, with the contact column resistors."""
+    lines = []
+    for stage, (out, gate) in enumerate((("mid", "vin"), ("t", "mid")), start=1):
+        for role, flavour, width, length, count, rail in (
+                ("n", cell.nfet, cell.wn_um, cell.ln_um, cell.fingers_n, "0"),
+                ("p", cell.pfet, cell.wp_um, cell.lp_um, cell.fingers_p, "vdd")):
+            name = kit.flavour(flavour).name
+            size = f"l={um(length)} w={um(width / count)} {kit.finger_parameter}=1"
+            extra = junction_text(kit, role, width, length, count) if with_junctions else None
+            lines += contacts.device_lines(kit, f"{role}{index}_{stage}", name, width, length, count,
+                                           f"{out}{index}", f"{gate}{index}", rail, size, extra)
+    return lines
 
 
 def check(kit, candidates, vdd, corner):
@@ -163,9 +174,7 @@ def deck(kit, candidates, name, corner="ss", temp=125, vdd=None, load_f=LOAD_F, 
         rows.append({
             "index": index, "key": item.key, "edge": item.edge,
             "start": f"{item.start_v:.9g}", "end": f"{item.end_v:.9g}",
-            "nfet": kit.flavour(cell.nfet).name, "pfet": kit.flavour(cell.pfet).name,
-            "n": instances(kit, "n", cell.wn_um, cell.ln_um, cell.fingers_n, with_junctions),
-            "p": instances(kit, "p", cell.wp_um, cell.lp_um, cell.fingers_p, with_junctions),
+            "devices": device_lines(kit, cell, index, with_junctions),
         })
 
     library = os.path.join(kits.expand(kit.extra["stdcells"]), "spice", f"{LIBRARY}.spice")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, spice
+from . import bins, contacts, spice
 from .errors import UsageError
 
 STATUSES = ("ok", "below sweep", "above sweep", "not run")
@@ -38,17 +38,15 @@ class Threshold:
         return self.status == "ok"
 
 
-def devices(kit, cell, index, stage, gate, out):
-    # m on the kit's own device stands for parallel fingers, as in the pass 0 scan; DC gives
-    # the same threshold as one instance a finger
-    unit = kit.geometry_unit
+def devices(kit, cell, index, stage, gate, out, supply="vdd"):
     lines = []
     for role, device, width, length, count, rail in (
             ("n", cell.nfet, cell.wn_um, cell.ln_um, cell.fingers_n, "0"),
-            ("p", cell.pfet, cell.wp_um, cell.lp_um, cell.fingers_p, "vdd")):
+            ("p", cell.pfet, cell.wp_um, cell.lp_um, cell.fingers_p, supply)):
         finger = kit.snap(width / count)
-        lines.append(f"x{role}{index}_{stage} {out} {gate} {rail} {rail} {device} l={length:g}{unit} "
-                     f"w={finger:g}{unit} {kit.finger_parameter}=1 m={count}")
+        size = f"l={length:g}{kit.geometry_unit} w={finger:g}{kit.geometry_unit} {kit.finger_parameter}=1"
+        lines += contacts.device_lines(kit, f"{role}{index}_{stage}", device, width, length, count, out, gate, rail,
+                                       size)
     return lines
 
 
@@ -134,8 +132,7 @@ def currents(kit, cells, point, vin, folder, name="idd"):
     for index, cell in enumerate(cells, start=1):
         lines.append(f"vdd{index} vdd{index} 0 {kit.vdd:g}")
         for stage, gate, out in ((1, "vin", f"m{index}"), (2, f"m{index}", f"t{index}")):
-            lines += [line.replace(" vdd vdd ", f" vdd{index} vdd{index} ")
-                      for line in devices(kit, cell, index, stage, gate, out)]
+            lines += devices(kit, cell, index, stage, gate, out, supply=f"vdd{index}")
     lines += [".options klu", ".control", "op"]
     lines += [f"let idd_{k} = -i(vdd{k})" for k in range(1, len(cells) + 1)]
     lines += [f"print idd_{k}" for k in range(1, len(cells) + 1)]

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, spice
+from . import bins, contacts, spice
 from .errors import UsageError
 from .scan import read_nodes
 
@@ -43,9 +43,9 @@ def shorted_deck(kit, cells, seed, title, name):
                 ("p", item.pfet, item.wp_um, item.lp_um, item.fingers_p, "vdd")):
             finger = kit.snap(width / count)
             # one instance a finger, since each finger draws its own mismatch
-            for k in range(1, count + 1):
-                lines.append(f"x{role}{index}_{k} s{index} s{index} {rail} {rail} {device} "
-                             f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1")
+            size = f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1"
+            lines += contacts.device_lines(kit, f"{role}{index}", device, width, length, count, f"s{index}",
+                                           f"s{index}", rail, size)
     count = len(cells)
     lines += [f".options klu seed={seed}", ".control", "op"]
     for start in range(1, count + 1, 64):

@@ -1,7 +1,7 @@
 import os
 import shutil
 
-from . import encoder, output
+from . import contacts, encoder, output
 from . import sizes as sizes_file
 from .templates import render, um
 
@@ -12,6 +12,23 @@ def values(kit):
 
 def cell_netlist(kit, cell):
     return render("spice/tiq_cell.spice.j2", cell=cell, **values(kit))
+
+
+def finger_text(kit, width_um, length_um, fingers):
+    size = values(kit)["size"]
+    return f"l={size(length_um)} w={size(width_um / fingers)} {kit.finger_parameter}=1"
+
+
+def deck_netlist(kit, cell):
+    """The cell for simulation decks, with a resistor for every source and drain column; LVS takes cell_netlist."""
+    lines = []
+    for stage, (out, gate) in enumerate((("mid", "vin"), ("t", "mid")), start=1):
+        for role, flavour, width, length, count, rail in (
+                ("n", cell.nfet, cell.wn_um, cell.ln_um, cell.fingers_n, "vss"),
+                ("p", cell.pfet, cell.wp_um, cell.lp_um, cell.fingers_p, "vddq")):
+            lines += contacts.device_lines(kit, f"{role}{stage}", flavour, width, length, count, out, gate, rail,
+                                           finger_text(kit, width, length, count))
+    return render("spice/tiq_cell.spice.j2", cell=cell, devices=lines, **values(kit))
 
 
 def core_netlist(kit, cells, source):

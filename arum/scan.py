@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, spice
+from . import bins, contacts, spice
 from .errors import UsageError
 
 STRONG_W_MAX = 40.0
@@ -13,7 +13,9 @@ LENGTH_TOP = 0.5
 LENGTH_STEP = 0.05
 GRID_POINTS = 24
 PRINT_CHUNK = 64
-FAMILIES_PER_RUN = 16
+# an op of every sample of four families with their contact resistors takes about 13 s and 0.7 GB;
+# the time grows faster than the size of the deck, so larger runs are slower in total
+FAMILIES_PER_RUN = 4
 
 NODE = re.compile(r"^\s*v\(s(\d+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -189,13 +191,35 @@ def strong_widths(kit, device, length, top=STRONG_W_MAX, points=GRID_POINTS):
     grid_widths = [kit.w_min * (top / kit.w_min) ** (j / (points - 1)) for j in range(points)]
     segments = []
     for count, least, widest, model in finger_bands(kit, device, length, top):
-        fingers = {least, widest}
-        for width in grid_widths:
-            finger = kit.snap(width / count)
-            if least < finger < widest:
-                fingers.add(finger)
-        segments.append(((count, model), [(round(count * f, 6), count) for f in sorted(fingers)]))
+        for cuts, low, high in cut_bands(kit, device, least, widest):
+            fingers = {low, high}
+            for width in grid_widths:
+                finger = kit.snap(width / count)
+                if low < finger < high:
+                    fingers.add(finger)
+            key = (count, model) if cuts is None else (count, model, cuts)
+            segments.append((key, [(round(count * f, 6), count) for f in sorted(fingers)]))
     return segments
+
+
+def cut_bands(kit, device, least, widest):
+    """(cuts, least finger, widest finger) of every stretch of one cut count.
+
+    A column's resistance steps where a cut is added, so no curve is interpolated across a step."""
+    if kit.contacts is None:
+        return [(None, least, widest)]
+    bands = []
+    steps = int(round((widest - least) / kit.grid))
+    start = least
+    cuts = contacts.cuts(kit, device, least)
+    for k in range(1, steps + 1):
+        finger = kit.snap(least + k * kit.grid)
+        following = contacts.cuts(kit, device, finger)
+        if following != cuts:
+            bands.append((cuts, start, kit.snap(finger - kit.grid)))
+            start, cuts = finger, following
+    bands.append((cuts, start, widest))
+    return bands
 
 
 @dataclass
@@ -242,14 +266,23 @@ def deck(kit, units, point, name):
 
 def instances(kit, family, item, index):
     # m on the kit's own device stands for that many parallel fingers at a process corner; each
-    # instance costs ngspice about 0.4 MB, so one instance a finger would not fit nine runs at once
+    # instance costs ngspice about 0.4 MB, so one instance a finger would not fit nine runs at once.
+    # The contact columns of the fingers are lumped into one drain and one source resistor.
     unit = kit.geometry_unit
-    finger_n = kit.snap(item.wn / item.fingers_n)
-    finger_p = kit.snap(item.wp / item.fingers_p)
-    return [f"xn{index} s{index} s{index} 0 0 {family.nfet} l={family.ln:g}{unit} w={finger_n:g}{unit} "
-            f"{kit.finger_parameter}=1 m={item.fingers_n}",
-            f"xp{index} s{index} s{index} vdd vdd {family.pfet} l={family.lp:g}{unit} w={finger_p:g}{unit} "
-            f"{kit.finger_parameter}=1 m={item.fingers_p}"]
+    lines = []
+    for role, device, width, length, count, rail in (
+            ("n", family.nfet, item.wn, family.ln, item.fingers_n, "0"),
+            ("p", family.pfet, item.wp, family.lp, item.fingers_p, "vdd")):
+        finger = kit.snap(width / count)
+        size = f"l={length:g}{unit} w={finger:g}{unit} {kit.finger_parameter}=1 m={count}"
+        if kit.contacts is None:
+            lines.append(f"x{role}{index} s{index} s{index} {rail} {rail} {device} {size}")
+            continue
+        drain, source = contacts.lumped_ohms(kit, device, width, length, count)
+        lines += [f"x{role}{index} d{role}{index} s{index} s{role}{index} {rail} {device} {size}",
+                  f"rd{role}{index} d{role}{index} s{index} {contacts.ohms_text(drain)}",
+                  f"rs{role}{index} s{role}{index} {rail} {contacts.ohms_text(source)}"]
+    return lines
 
 
 def read_nodes(output, count, name):

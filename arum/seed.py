@@ -8,7 +8,7 @@ from . import bins, devices, spice
 from . import output as output_folder
 from . import sizes as sizes_file
 from .errors import ArumError, UsageError
-from .netlist import cell_netlist
+from .netlist import deck_netlist
 
 TOLERANCE_LSB = 0.1
 ROUNDS = 24
@@ -391,7 +391,7 @@ def cell_deck(kit, vdd, cells, round_number, corner="tt", temp=27):
             f"vdd vddq 0 {vdd:g}",
             "vin vin 0 0"]
     for item in cells:
-        body.append(cell_netlist(kit, item).rstrip("\n"))
+        body.append(deck_netlist(kit, item).rstrip("\n"))
     for item in cells:
         body.append(f"xc{item.cell:02d} vin t{item.cell:02d} vddq 0 {item.name}")
     body += [".control", f"dc vin 0 {vdd:g} {SWEEP_STEP_V:g}"]

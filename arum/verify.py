@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from . import output, spice
 from . import sizes as sizes_file
-from .netlist import cell_netlist
+from .netlist import deck_netlist
 
 LIMIT_MV = 0.5
 RESOLUTION_V = 0.00005
@@ -40,7 +40,7 @@ def op_deck(kit, vdd, cells, inputs, name, corner="tt", temp=27):
             f".temp {temp}",
             f"vdd vddq 0 {vdd:g}"]
     for item in chosen:
-        body.append(cell_netlist(kit, item).rstrip("\n"))
+        body.append(deck_netlist(kit, item).rstrip("\n"))
     for item in chosen:
         body.append(f"vin{item.cell:02d} vin{item.cell:02d} 0 {inputs[item.cell]:.9f}")
         body.append(f"xc{item.cell:02d} vin{item.cell:02d} t{item.cell:02d} vddq 0 {item.name}")

@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from arum import celldelay, kits, spice
+from arum import celldelay, contacts, kits, spice
 from arum.celldelay import Candidate
 from arum.errors import UsageError
 from arum.layout import Layout
@@ -20,7 +20,7 @@ CELL = CellSize(cell=31, target_v=1.15, nfet="sky130_fd_pr__nfet_01v8_lvt", wn_u
                 vth_tt_v=1.2355)
 
 # t of CELL alone crosses vdd/2 at this vin in a dc sweep at ss, 125 C and 1.8 V
-THRESHOLD_V = 1.3136
+THRESHOLD_V = 1.3142
 LSB_V = 0.02
 
 
@@ -163,8 +163,14 @@ def test_deck_holds_every_candidate_with_its_junctions():
     devices = [line for line in lines if line.startswith(("xn", "xp"))]
     assert len(devices) == 2 * 2 * (1 + 2)
     assert all(" ad=" in line and " as=" in line and " pd=" in line and " ps=" in line for line in devices)
-    assert "xp1_1_2 mid1 vin1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58" in lines
-    assert "vin2 vin2 0 pwl(0 1.8 0.2n 1.8 0.22n 1.2936 20n 1.2936)" in lines
+    assert "xp1_1_2 p1_1_c1 vin1 p1_1_c2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58" in lines
+    resistors = [line.split() for line in lines if line.startswith(("rn", "rp"))]
+    assert len(resistors) == 2 * 2 * (2 + 3)
+    shared = contacts.column_ohms(KIT, CELL.pfet, 4.0, 0.35, 2, shared=True)
+    assert ["rp1_1_c1", "p1_1_c1", "mid1", contacts.ohms_text(shared)] in resistors
+    assert ["rn2_2_c0", "n2_2_c0", "0", contacts.ohms_text(contacts.column_ohms(KIT, CELL.nfet, 0.42, 0.5, 1, False))] \
+        in resistors
+    assert "vin2 vin2 0 pwl(0 1.8 0.2n 1.8 0.22n 1.2942 20n 1.2942)" in lines
     assert "xg1 t1 vdd 0 0 vdd vdd x1 sky130_fd_sc_hd__and2b_1" in lines
     assert "cl2 t2 0 5e-15" in lines
     assert "meas tran delay_2 trig at=0.21n targ v(t2) val=0.9 fall=1" in lines

@@ -172,3 +172,12 @@ def test_encoder_cell_tables_match_the_gate_list_and_the_kit():
             if found and found.group(1) in used:
                 declared[found.group(1)] = tuple(found.group(2).split())
     assert declared == encoder.PORTS
+
+
+def test_lvs_netlists_hold_no_contact_resistors(tmp_path):
+    cells = plain_cells()
+    netlist.write_all(SKY130, cells, tmp_path, "test case")
+    for path in sorted(tmp_path.iterdir()):
+        elements = [line for line in path.read_text().splitlines() if line and line[0].lower() == "r"]
+        assert not elements, (path.name, elements[:2])
+    assert re.search(r"^rn1_c0 n1_c0 vss \S+$", netlist.deck_netlist(SKY130, cells[0]), re.M)

@@ -8,14 +8,8 @@ vdd vdd 0 {{ vdd }}
 
 * {{ item.index }}: {{ item.key }}, {{ item.edge }} from {{ item.start }} V to {{ item.end }} V
 vin{{ item.index }} vin{{ item.index }} 0 pwl(0 {{ item.start }} {{ hold }} {{ item.start }} {{ hold_end }} {{ item.end }} {{ stop }} {{ item.end }})
-{% for out, gate in (("mid", "vin"), ("t", "mid")) %}
-{% set stage = loop.index %}
-{% for finger in item.n %}
-xn{{ item.index }}_{{ stage }}_{{ loop.index }} {{ out }}{{ item.index }} {{ gate }}{{ item.index }} 0 0 {{ item.nfet }} {{ finger }}
-{% endfor %}
-{% for finger in item.p %}
-xp{{ item.index }}_{{ stage }}_{{ loop.index }} {{ out }}{{ item.index }} {{ gate }}{{ item.index }} vdd vdd {{ item.pfet }} {{ finger }}
-{% endfor %}
+{% for line in item.devices %}
+{{ line }}
 {% endfor %}
 xg{{ item.index }} t{{ item.index }} vdd 0 0 vdd vdd x{{ item.index }} {{ library }}__and2b_1
 cl{{ item.index }} t{{ item.index }} 0 {{ load }}

@@ -1,5 +1,10 @@
 * {{ cell.name }}: threshold {{ "%.4f"|format(cell.vth_tt_v) }} V at tt, 27 C
 .subckt {{ cell.name }} vin t vddq vss
+{% if devices is defined %}
+{% for line in devices %}
+{{ line }}
+{% endfor %}
+{% else %}
 {% set n = "l=%s w=%s %s=1"|format(size(cell.ln_um), size(cell.wn_um / cell.fingers_n), kit.finger_parameter) %}
 {% set p = "l=%s w=%s %s=1"|format(size(cell.lp_um), size(cell.wp_um / cell.fingers_p), kit.finger_parameter) %}
 {% for out, gate in (("mid", "vin"), ("t", "mid")) %}
@@ -11,4 +16,5 @@ xn{{ stage }}_{{ finger }} {{ out }} {{ gate }} vss vss {{ cell.nfet }} {{ n }}
 xp{{ stage }}_{{ finger }} {{ out }} {{ gate }} vddq vddq {{ cell.pfet }} {{ p }}
 {% endfor %}
 {% endfor %}
+{% endif %}
 .ends {{ cell.name }}

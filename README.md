@@ -84,7 +84,9 @@ A row that fails the check stops the command with one line that names the file, 
 
 ## Sizing
 
-`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds sixteen families, so the full scan is 180 ngspice runs of one thread each, sharing `--jobs` cores.
+`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds four families, so the full scan is 720 ngspice runs of one thread each, sharing `--jobs` cores.
+
+Every deck of the sizing and of `arum verify` carries one resistor for every source and drain column of a finger, because the kit's transistor models hold no contact resistance. Its value is the licon resistance over the cut count that the kit's device generator draws, with the diffusion from the gate to the cuts, the mcon cuts and the metal1 column. The netlists of `arum netlist` stay without these resistors, for LVS. Pass 0 lumps the columns of a device into one drain and one source resistor, and samples both sides of every change of cut count, so that no curve is interpolated across a step of the resistance.
 
 The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps) are interpolated from the sweep. Windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB over the nine points go on to the end-cell delay bench at ss, 125 °C (`arum/templates/spice/cell_delay.spice.j2`, 1 LSB of overdrive, `and2b_1` and 5 fF on `t`). The window whose slower end cell is fastest wins, among those with at least 0.53 V of range at tt, 27 °C. On the chosen family, `--mc` fixed-seed runs at tt give the mismatch coefficient of each cell position at two sizes, and the 3% yield budget is split for the least summed gate area. The columns of the predicted sizes, as `arum layout` draws them, are summed against 2790 µm².
 
