@@ -6,7 +6,7 @@ VENV = $(HOME)/.venvs/arum-ladder
 ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
 ENCODER_PLOT ?= doc/encoder_delay_sky130.png
 
-.PHONY: all netlist layout sizing signoff encoder-delay test venv clean
+.PHONY: all netlist layout sizing signoff encoder-delay contact-routes test venv clean
 
 all: netlist layout
 
@@ -27,6 +27,10 @@ signoff: all
 # the bench's post script writes the table and the plot from the waveform of this run
 encoder-delay: all
 	ENCODER_TABLE=$(ENCODER_TABLE) ENCODER_PLOT=$(ENCODER_PLOT) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
+
+# both extraction routes of the cells in benches/contact_routes.toml, beside the deck resistors
+contact-routes: all
+	PYTHONPATH=$(CURDIR) python3 -m arum.contact_routes --sizes $(SIZES)
 
 test:
 	python3 -m pytest -q

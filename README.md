@@ -119,6 +119,8 @@ The full-scale step (`benches/step.sp`) first finds T1, T31 and the LSB at its o
 
 The encoder delay bench (`benches/encoder_delay.sp` with its own configuration `benches/encoder_delay.toml`) walks the thermometer code of `tiq_encoder` from 0 to 31 and back with 100 ps edges and 10 fF on each output, on its RC extraction at ss, 125 °C. `make encoder-delay` runs it outside the sign-off and writes the delay of every input on both edges to `doc/encoder_delay_sky130.rst` (Encoder delay). The design of the encoder and its recorded attempts are in Thermometer-to-binary encoder (`doc/encoder.rst`), and the step of the extracted block is taken apart in Full-scale step on SKY130 (`doc/settle_sky130.rst`).
 
+`make contact-routes` writes the resistance of every column of the cells in `benches/contact_routes.toml` from `signoff extract`, from Magic's extraction of the cell's own view and from the decks, in Contact resistance by extraction route (`doc/contact_routes_sky130.rst`).
+
 `python3 -m arum.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
 
 ## Tests
