@@ -86,7 +86,9 @@ A row that fails the check stops the command with one line that names the file, 
 
 ## Sizing
 
-`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds sixteen families, so the full scan is 180 ngspice runs of one thread each, sharing `--jobs` cores.
+`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds four families, so the full scan is 720 ngspice runs of one thread each, sharing `--jobs` cores.
+
+Every deck of the sizing and of `arum verify` carries one resistor for every source and drain column of a finger, because the kit's transistor models hold no contact resistance. Its value is the licon resistance over the cut count that the kit's device generator draws, with the diffusion from the gate to the cuts, the mcon cuts and the metal1 column. The netlists of `arum netlist` stay without these resistors, for LVS. Pass 0 lumps the columns of a device into one drain and one source resistor, and samples both sides of every change of cut count, so that no curve is interpolated across a step of the resistance.
 
 The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps) are interpolated from the sweep. Windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB over the nine points go on to the end-cell delay bench at ss, 125 °C (`arum/templates/spice/cell_delay.spice.j2`, 1 LSB of overdrive, `and2b_1` and 5 fF on `t`). The window whose slower end cell is fastest wins, among those with at least 0.53 V of range at tt, 27 °C. On the chosen family, `--mc` fixed-seed runs at tt give the mismatch coefficient of each cell position at two sizes, and the 3% yield budget is split for the least summed gate area. The columns of the predicted sizes, as `arum layout` draws them, are summed against 2790 µm².
 
@@ -118,6 +120,8 @@ The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V
 The full-scale step (`benches/step.sp`) first finds T1, T31 and the LSB at its own corner with a 1 mV DC sweep, then steps `vin` from T1 - 1 LSB to T31 + 1 LSB with a 20 ps edge, holds 6 ns and steps back, with 10 fF on each output. Its post script, `python3 -m arum.measure step`, prints `settle_rise_ns`, `settle_fall_ns` and `settle_ns`, each from the 50% point of the input edge to the last moment at which any output bit is outside 10% of its final rail, with the output bit and the thermometer bit that settle last on each edge. The sign-off runs it on the RC extraction at ss, 125 °C. `python3 -m arum.plots step WAVE OUTPUT.png` draws both edges of a run's `step_wave.txt` with the figures of the post script marked (`doc/step_sky130.png`).
 
 The encoder delay bench (`benches/encoder_delay.sp` with its own configuration `benches/encoder_delay.toml`) walks the thermometer code of `tiq_encoder` from 0 to 31 and back with 100 ps edges and 10 fF on each output, on its RC extraction at ss, 125 °C. `make encoder-delay` runs it outside the sign-off and writes the delay of every input on both edges to `doc/encoder_delay_sky130.rst` (Encoder delay). The design of the encoder and its recorded attempts are in Thermometer-to-binary encoder (`doc/encoder.rst`), and the step of the extracted block is taken apart in Full-scale step on SKY130 (`doc/settle_sky130.rst`).
+
+`make contact-routes` writes the resistance of every column of the cells in `benches/contact_routes.toml` from `signoff extract`, from Magic's extraction of the cell's own view and from the decks, in Contact resistance by extraction route (`doc/contact_routes_sky130.rst`).
 
 `python3 -m arum.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
 
