@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. Row R19 comes from the second round of the design review of the architecture and is answered by the rebuilt encoder, and row R43 was found by the step bench on the extracted block. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
+The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. Row R19 comes from the second round of the design review of the architecture and is answered by the rebuilt encoder, and row R43 was found by the step bench on the extracted block. Rows R31, R32, R33 and R36 come from the third round of the design review of the architecture and are answered by the layout, the sign-off configuration, the sizing decks and the handling of tool faults. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was examined before design work from the requirements and the plan alon
    * - R30
      - The RC extraction puts the diffusion and contact resistance of each device's source and drain in series with it, 640 Ω at the 0.62 µm pfet of cell 1 and 225 Ω at the 0.57 µm nfet of cell 31, about inversely with the width. The sized cells draw up to 0.3 mA each, so an operating point of the extracted ``tiq_core`` at tt, 27 °C with ``vin`` at 0.85 V puts 8.9 mV across one such resistor. The extracted thresholds sit 0 mV to 13 mV above those of the sizing's decks at ff, 125 °C and up to 9 mV at tt, 27 °C, most in cells 11 to 16, which raises the worst INL from 0.77 LSB in the sizing to 1.06 LSB at ff, 125 °C, over the INL row. The straps are not the cause: the drop along them is 0.5 mV in the same operating point.
      - serious
-     - None yet. The sizing decks must carry the series resistance of each terminal as the extraction draws it, so that passes 1 and 2 place the cells where the extracted block puts them. The INL row stays on ``signoff/pending`` with its figure.
-     - The sign-off run of the sized block, INL 1.063 LSB at ff, 125 °C, and an operating point of the RC extraction of ``tiq_core`` outside CI. No test yet.
+     - The sizing decks now carry the series resistance of each column (row R33), and the supply feed was mended (row R32), after which INL is 0.847 LSB at ff, 125 °C on the same sizes. The committed sizes were placed without the resistors and are sized again by the next change.
+     - ``tests/test_contact_columns.py``, and the inl row of ``signoff run``.
    * - R31
      - At the skewed corners sf and fs, neighbouring cells of different lengths or model bins move apart. Code 10 sits between cell 10 (pfet 2.32/0.35 µm) and cell 11 (pfet 3.72/0.55 µm, another bin), and its DNL is -0.799 LSB at sf, -40 °C, +0.543 LSB at fs, 27 °C and +0.728 LSB at fs, 125 °C after RC extraction, while the nine locked points stay within 0.5 LSB.
      - serious
@@ -172,6 +172,16 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - ``vss`` and ``vddq`` are met4 pins on the core's straps, and the encoder's ground reaches the ``vss`` strap by its own via2 and via3 stack. By hand the strap from the pin to the last columns is 0.447 Ω (``vss``, 132.9 µm) and 0.440 Ω (``vddq``, 131.0 µm); the RC extraction gives 0.506 Ω and 0.510 Ω. INL is now 0.847 LSB at ff, 125 °C and within 1 LSB at all 15 points.
      - ``tests/test_feed.py`` compares both figures on the built block within 15% or 0.1 Ω, which a single via4 cut (0.38 Ω) exceeds, with hand-made extractions that hold one extra via, a garbled resistor and pieces outside the strap. The inl row of ``signoff run``.
+   * - R33
+     - Each source and drain column has one column of licon cuts, 185 Ω (n+) or 585 Ω (p+) a cut, which the kit's transistor models do not hold. A 0.62 µm pfet sees 641 Ω, and the sizing decks had none of it (row R30). The GDS that ``signoff extract`` reads gives 1.81 to 2.86 times the resistance of the generator's own view at an end column with an even number of cuts (cell 13 nfet: 91.2 Ω against 32.0 Ω), and 0.99 to 1.00 times elsewhere.
+     - serious
+     - The sizing, seed and verify decks carry one resistor a column from the cut count that the generator draws, plus diffusion, mcon and metal1, and the LVS netlists stay without them. Pass 0 lumps the columns of an ``m`` instance. The deck value is within 2% of the ``.mag`` route in every column of cells 1, 13, 14, 16 and 31 (Contact resistance by extraction route). The sign-off judges the GDS route, so the end columns of even cut count carry up to 2.9 times the resistance that the sizing places the cells with. The dnl misses at sf and fs sit at code 10, between cells of different lengths (row R31), and no run has yet shown a row missed by the route difference alone, so no row carries a 'tool:' reason.
+     - ``tests/test_contacts.py`` checks the cut rule against the GDS of generated devices, ``tests/test_contact_columns.py`` the threshold of a cell with odd cut counts from the decks against its RC extraction at tt, 27 °C and ff, 125 °C within 0.5 mV, and ``make contact-routes`` writes the comparison of both routes.
+   * - R36
+     - A missing ngspice, a run past its guard time or a Magic time-out was folded into the result. Pass 0 exited with 1 and 'no window meets the INL and DNL limits' and listed every stretch as without an operating point, and passes 1 and 2 counted failed trials, so the sizes depended on the speed of the machine.
+     - serious
+     - A tool fault (ngspice or Magic missing, killed, silent, past its hang guard, or a model library that cannot be opened) stops every command with exit 3 and one line that names the run and its folder, and nothing is written. ngspice's own failure lines still count against the stretch or trial.
+     - ``tests/test_tools.py`` runs ``arum size --pass 0`` and a pass 2 batch with ngspice off PATH, silent, killed and past a hang guard shortened by the test, and ``arum layout`` with Magic missing, hung, silent and killed, each exit 3.
    * - R43
      - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block cell 1 reaches vdd/2 1.889 ns after the falling step, against 1.460 ns in that bench at the step's own levels, and cell 31 1.187 ns against 0.818 ns on the rising step. The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay limit of the sizing is judged 0.4 ns too fast at the end cells.
      - serious

@@ -129,4 +129,4 @@ The encoder delay bench (`benches/encoder_delay.sp` with its own configuration `
 
     python3 -m pytest -q
 
-CI (`.ci/run`) calls this command, then installs the package without `-e` into a fresh venv and builds from it, then runs `make all` and `signoff run` on both configurations, and prints `signoff/pending`. Two cases are known misses, marked as expected failures and listed in `signoff/pending`: the RC span of `tests/test_schematic_span.py`, and the cell threshold at half supply in `tests/test_scan.py`, which sits up to 3.7 mV below the shorted inverter that pass 0 scans.
+CI (`.ci/run`) calls this command, then installs the package without `-e` into a fresh venv and builds from it, then runs `make all` and `signoff run` on both configurations, and prints `signoff/pending`. Four cases are known misses, marked as expected failures and listed in `signoff/pending`: the RC span of `tests/test_schematic_span.py`; the cell threshold at half supply in `tests/test_scan.py`, which sits up to 3.7 mV below the shorted inverter that pass 0 scans; the stretch without an operating point in `tests/test_scan.py`, which the contact resistors now let ngspice solve; and the seed case of `tests/test_verify.py`, which was placed without the contact resistors.
