@@ -165,7 +165,7 @@ The plan was examined before design work from the requirements and the plan alon
    * - R31
      - At the skewed corners sf and fs, neighbouring cells of different lengths or model bins move apart. Code 10 sits between cell 10 (pfet 2.32/0.35 µm) and cell 11 (pfet 3.72/0.55 µm, another bin), and its DNL is -0.799 LSB at sf, -40 °C, +0.543 LSB at fs, 27 °C and +0.728 LSB at fs, 125 °C after RC extraction, while the nine locked points stay within 0.5 LSB.
      - serious
-     - ``signoff/tiq_sky130.toml`` adds the corners ``sf`` and ``fs`` at 1.8 V, so the dnl, inl and missing-code rows hold at 15 points. The cure is one nfet length and one pfet length for all 31 cells, which needs the block sized again. The dnl row stays on ``signoff/pending`` with its three figures.
+     - ``signoff/tiq_sky130.toml`` adds the corners ``sf`` and ``fs`` at 1.8 V, so the dnl, inl and missing-code rows hold at 15 points. The cure is one nfet length and one pfet length for all 31 cells, which needs the block sized again. The dnl row stays on ``signoff/pending`` with its three figures. While it misses, the sign-off cannot judge the ``mid_pfet_half`` fault on that row, so the fault is on ``signoff/pending`` as well.
      - The ``dc`` rows of ``signoff run`` at sf and fs. DC transfer of the SKY130 quantizer gives all 15 points from ``signoff sim`` on commit 558a6c7.
    * - R32
      - ``tiq_adc`` fed the core's ``vss`` from a met2 strip at its left edge through one via2, 3.7 Ω in series with all 31 cells. At ff, 125 °C the nfet sources of the mid cells rose 7.6 mV to 7.9 mV against the end cells, which was most of the INL miss of 1.058 LSB.
