@@ -5,6 +5,7 @@ SIZES_SG13G2 = designs/sg13g2/sizes.csv
 VENV = $(HOME)/.venvs/arum-ladder
 ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
 ENCODER_PLOT ?= doc/encoder_delay_sky130.png
+ENCODER_CSV ?= designs/sky130/encoder_delay.csv
 
 .PHONY: all netlist layout sizing signoff encoder-delay contact-routes test venv clean
 
@@ -26,7 +27,7 @@ signoff: all
 
 # the bench's post script writes the table and the plot from the waveform of this run
 encoder-delay: all
-	ENCODER_TABLE=$(ENCODER_TABLE) ENCODER_PLOT=$(ENCODER_PLOT) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
+	ENCODER_TABLE=$(ENCODER_TABLE) ENCODER_PLOT=$(ENCODER_PLOT) ENCODER_CSV=$(ENCODER_CSV) signoff sim benches/encoder_delay.toml encoder_delay --corner ss
 
 # both extraction routes of the cells in benches/contact_routes.toml, beside the deck resistors
 contact-routes: all

@@ -88,7 +88,7 @@ def command_size(args):
                            points=points, mc=args.mc, seed=args.seed, jobs=args.jobs, work=args.work,
                            report=args.report, length_step=args.length_step, command=args.command_line,
                            last_pass=args.pass_number, trials=args.trials, output=args.output,
-                           hold_lengths=args.width_only)
+                           copies=args.copies)
     if args.cell:
         if args.family or span or args.points or args.pass_number != 2:
             raise UsageError("--cell sizes cells again against the others of the sizes file, which fixes the "
@@ -152,22 +152,23 @@ def build_parser():
     lay.set_defaults(handler=command_layout)
 
     sizer = commands.add_parser(
-        "size", help="size the 31 cells: device family and window, then every cell over the nine points",
+        "size", help="size the 31 cells: device family and window, then every cell over the 15 points",
         description="Pass 0 sweeps the width ratio of a shorted inverter for every nfet and pfet flavour pair "
-                    "and length of the kit at the nine process and temperature points, keeps the windows "
+                    "and length of the kit at the 15 process and temperature points (tt, ss, ff, sf and fs at -40, 27 "
+                    "and 125 C), keeps the windows "
                     "whose worst INL and DNL meet 0.85 and 0.35 LSB, times both end cells at ss, 125 C, and "
                     "picks the window whose slower end cell is fastest with 0.53 V of range or more. It then "
                     "measures the mismatch coefficient of every cell position, splits the 3% yield budget "
                     "for the least gate area, and checks the column footprint against 2790 um2. Pass 1 sizes "
                     "cells 1 and 31 and pass 2 the cells between, each by a seeded Optuna study of --trials "
-                    "trials over the total width and both lengths, for the least gate area that meets "
+                    "trials over the total width at the family's two lengths, for the least gate area that meets "
                     "placement, corner tracking, mismatch, delay and footprint. It writes the sizes file, "
                     "doc/sizing_KIT.rst and its plots, and exits 1 when a cell has no feasible trial.")
     kit_argument(sizer)
     sizer.add_argument("--pass", dest="pass_number", type=int, default=2, metavar="N",
                        help="last pass to run: 0 stops after the family and window, 2 sizes every cell "
                             "(default 2)")
-    sizer.add_argument("--trials", type=int, default=64, help="trials of each cell's study (default 64)")
+    sizer.add_argument("--trials", type=int, default=200, help="trials of each cell's study (default 200)")
     sizer.add_argument("--output", help="sizes file to write (default designs/KIT/sizes.csv, or the --sizes "
                                         "file with --cell)")
     sizer.add_argument("--cell", metavar="K[,K...]",
@@ -182,9 +183,12 @@ def build_parser():
     sizer.add_argument("--fixed-range", nargs="?", const=True, metavar="LOW:HIGH",
                        help="hold the window at LOW:HIGH (or at --range) instead of choosing it")
     sizer.add_argument("--points", metavar="P:T,...",
-                       help="process and temperature points, such as tt:27,ss:125,ff:-40 (default: tt, ss "
-                            "and ff at -40, 27 and 125 C); tt:27 and ss:125 must be among them")
-    sizer.add_argument("--mc", type=int, default=40, help="fixed-seed mismatch runs at tt (default 40)")
+                       help="process and temperature points, such as tt:27,ss:125,ff:-40 (default: tt, ss, "
+                            "ff, sf and fs at -40, 27 and 125 C); tt:27 and ss:125 must be among them")
+    sizer.add_argument("--copies", type=int, default=200,
+                       help="mismatch copies behind each sigma, at least 200 (default 200)")
+    sizer.add_argument("--mc", type=int, default=40,
+                       help="fixed-seed Monte Carlo runs of the whole sized block at the end, 0 for none (default 40)")
     sizer.add_argument("--seed", type=int, default=7, help="seed of the first mismatch run (default 7)")
     sizer.add_argument("--length-step", type=float, default=0.05,
                        help="step of the scanned lengths in um (default 0.05)")

@@ -16,6 +16,8 @@ BITS = 5
 WAVEFORM_FILE = "encoder_delay.txt"
 TABLE_VARIABLE = "ENCODER_TABLE"
 PLOT_VARIABLE = "ENCODER_PLOT"
+CSV_VARIABLE = "ENCODER_CSV"
+CSV_COLUMNS = ("input", "rise_ns", "fall_ns")
 BUDGET_NS = 0.60
 BUDGET_CORNER = ("ss", 1.8, 125.0)
 # an output must end within this share of vdd from a rail
@@ -404,6 +406,46 @@ def table(events, bits, run, waveform_path, config, bench, command, figure=None)
     return "\n".join(lines) + "\n"
 
 
+def delay_csv(events, bits, command, run):
+    by_edge = {(event.input, event.rising): event.delay_ns for event in events}
+    lines = [f"# written by: {command} from the waveform of the run at {run['corner']}",
+             ",".join(CSV_COLUMNS)]
+    for k in range(1, 2 ** bits):
+        lines.append(f"t{k},{by_edge[(k, True)]:.4f},{by_edge[(k, False)]:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_csv(path, bits=BITS):
+    """Rising and falling delay of every thermometer input, by input number, from a table written here."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read the encoder delay table ({error.strerror})") from None
+    if len(lines) < 2 or not lines[0].startswith("# written by:") or lines[1] != ",".join(CSV_COLUMNS):
+        raise WaveformError(f"{path}: not an encoder delay table; it must start with '# written by:' and the "
+                            f"header {','.join(CSV_COLUMNS)}")
+    rows = {}
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        try:
+            if len(fields) != 3 or not re.fullmatch(r"t\d+", fields[0]):
+                raise ValueError
+            k, rise, fall = int(fields[0][1:]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise WaveformError(f"{path}, line {number}: {line!r} is not INPUT,RISE_NS,FALL_NS") from None
+        if not (np.isfinite(rise) and np.isfinite(fall) and rise > 0 and fall > 0):
+            raise WaveformError(f"{path}, line {number}: delays must be finite and above 0 ns")
+        if k in rows:
+            raise WaveformError(f"{path}, line {number}: t{k} is repeated")
+        rows[k] = (rise, fall)
+    wanted = set(range(1, 2 ** bits))
+    if set(rows) != wanted:
+        missing = sorted(wanted - set(rows)) or sorted(set(rows) - wanted)
+        raise WaveformError(f"{path}: inputs t1 to t{2 ** bits - 1} are needed; t{missing[0]} is missing or extra")
+    return rows
+
+
 def write(path, text):
     # written beside and moved in, so a reader never finds half a table
     folder = os.path.dirname(os.path.abspath(path))
@@ -425,6 +467,8 @@ def build_parser():
     parser.add_argument("--bits", type=int, default=BITS, help=f"output bits of the encoder (default {BITS})")
     parser.add_argument("--table", help=f"reStructuredText table to write (default ${TABLE_VARIABLE} where set)")
     parser.add_argument("--plot", help=f"PNG of the delays to write (default ${PLOT_VARIABLE} where set)")
+    parser.add_argument("--csv", help=f"delay of every input as CSV, read by arum size (default ${CSV_VARIABLE} "
+                                      "where set)")
     parser.add_argument("--config", help="signoff configuration of the run, named in the table")
     parser.add_argument("--bench", help="bench of the run, named in the table")
     return parser
@@ -435,7 +479,8 @@ def run(args):
         raise UsageError(f"--bits {args.bits}: the encoder has at least one output")
     path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), WAVEFORM_FILE)
     table_path = args.table or os.environ.get(TABLE_VARIABLE) or None
-    if table_path and not (args.config and args.bench):
+    csv_path = args.csv or os.environ.get(CSV_VARIABLE) or None
+    if (table_path or csv_path) and not (args.config and args.bench):
         raise UsageError("a table names its run, so --config and --bench are needed with it")
 
     plot_path = args.plot or os.environ.get(PLOT_VARIABLE) or None
@@ -446,7 +491,7 @@ def run(args):
     events = measure(waveform)
     report = figure_lines(figures(events))
     folder = os.path.dirname(os.path.abspath(path))
-    run_found = run_of(folder) if table_path else None
+    run_found = run_of(folder) if (table_path or csv_path) else None
 
     # the plot goes first, so a table never names a PNG that failed to write
     if plot_path:
@@ -458,6 +503,9 @@ def run(args):
             figure = os.path.relpath(os.path.abspath(plot_path), os.path.dirname(os.path.abspath(table_path)))
         command = f"python3 -m arum.encoder_timing --config {args.config} --bench {args.bench}"
         write(table_path, table(events, args.bits, run_found, path, args.config, args.bench, command, figure))
+    if csv_path:
+        command = f"python3 -m arum.encoder_timing --config {args.config} --bench {args.bench} (make encoder-delay)"
+        write(csv_path, delay_csv(events, args.bits, command, run_found))
     print(report)
     return 0
 

@@ -92,6 +92,50 @@ def run(kit, cells_by_scale, runs, work, seed=7, jobs=1, progress=None):
             for k, item in enumerate(cells_by_scale[0])]
 
 
+def grouped(cells, copies, limit=3000):
+    """Indices of the cells in decks of at most limit instances, in order."""
+    groups, current, size = [], [], 0
+    for index, item in enumerate(cells):
+        count = instances(item, copies)
+        if current and size + count > limit:
+            groups.append(current)
+            current, size = [], 0
+        current.append(index)
+        size += count
+    if current:
+        groups.append(current)
+    return groups
+
+
+def groups_needed(cells_by_scale, copies, limit=3000):
+    return len(grouped([item for cells in cells_by_scale for item in cells], copies, limit))
+
+
+def copy_coefficients(kit, cells_by_scale, copies, work, seed=7, jobs=1, limit=3000, progress=None):
+    """Coefficient of every cell position from copies of each cell in fixed-seed decks of at most limit instances."""
+    if "tt" not in kit.mismatch_sections:
+        raise UsageError(f"kit {kit.name} has no mismatch models at tt")
+    every = [item for cells in cells_by_scale for item in cells]
+    groups = grouped(every, copies, limit)
+
+    def one(number, group):
+        name = f"copies_{number:03d}"
+        found = copy_sigmas(kit, [every[k] for k in group], copies, seed + number, os.path.join(work, name), name)
+        if progress:
+            progress(name)
+        return found
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as pool:
+        results = spice.gather([pool.submit(one, number, group) for number, group in enumerate(groups)])
+    sigma = {}
+    for group, found in zip(groups, results):
+        sigma.update(zip(group, found))
+    width = len(cells_by_scale[0])
+    return [Coefficient(item.cell, tuple(cells[k].gate_area_um2 for cells in cells_by_scale),
+                        tuple(sigma[scale * width + k] for scale in range(len(cells_by_scale))))
+            for k, item in enumerate(cells_by_scale[0])]
+
+
 def copies_deck(kit, cells, copies, seed, name):
     """Copies of the shorted first inverter of every cell, each copy drawing its own mismatch."""
     every = [item for item in cells for _ in range(copies)]

@@ -1,7 +1,9 @@
 import math
 from dataclasses import dataclass, field
 
-ORDER = ("placement", "tracking", "mismatch", "delay", "footprint")
+ORDER = ("placement", "tracking", "mismatch", "footprint", "delay")
+# delay falls with width, so among trials that miss it the smaller one ranks first
+AREA_BEFORE = "delay"
 
 
 @dataclass
@@ -47,11 +49,16 @@ def least_area(trials):
 
 
 def least_violation(trials):
-    """The trial whose violations are least in the fixed order, then the smaller area."""
+    """The trial whose violations are least in the fixed order, with the smaller area ranked ahead of delay."""
     ranked = [t for t in trials if t.violations is not None]
     if not ranked:
         return None
-    return min(ranked, key=lambda t: (t.violations.key(), t.area, t.number))
+    cut = ORDER.index(AREA_BEFORE)
+
+    def rank(trial):
+        key = trial.violations.key()
+        return key[:cut] + (trial.area,) + key[cut:] + (trial.number,)
+    return min(ranked, key=rank)
 
 
 def choose(trials):

@@ -5,6 +5,8 @@ import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
+from scipy import special
+
 from . import bins, celldelay, cellsweep, footprint, mismatch, optimizer, scan, spice
 from .errors import ArumError, ToolError, UsageError
 from .sizes import CellSize, fingers
@@ -16,13 +18,16 @@ PLACEMENT_LSB = 0.05
 INL_LSB = 0.85
 STEP_LSB = 0.35
 
-# no encoder delay table exists yet, so every cell is held to the end-cell item of the timing budget
+# the end-cell item of the timing budget, for a kit without an encoder delay table
 DELAY_LIMIT_NS = 1.25
+SETTLE_NS = 2.0
+OUTPUT_MARGIN_NS = 0.15
 DELAY_STOP_NS = 5.0
+# the step bench finds T1 on a 1 mV grid, so cell 1 may see 1 mV less than 1 LSB
+BENCH_GRID_V = 0.001
 
 SECANT_STEPS = 3
 BATCH = 32
-BAND = (0.8, 1.6)
 FIRST_SWEEP = (0.1, 0.00025)
 FINE_SWEEP = (0.02, 0.0001)
 POINT_SWEEP = (0.1, 0.00025)
@@ -80,13 +85,35 @@ class Goal:
     others_width: float
     height: float
     budget: float = footprint.BUDGET_UM2
-    delay_limit: float = DELAY_LIMIT_NS
+    delay_limits: tuple = (DELAY_LIMIT_NS, DELAY_LIMIT_NS)
     line: dict = None
     below: dict = None
     above: dict = None
     reference: dict = None
     anchor: bool = False
-    hold_lengths: bool = False
+    own_end: str = None
+    pairs: tuple = ()
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A neighbour of the cell, its threshold at tt, 27 C and sigma, and the pair's share of the yield budget."""
+    threshold: float
+    sigma: float
+    probability: float
+    above: bool = False
+
+    def step(self, volts):
+        return self.threshold - volts if self.above else volts - self.threshold
+
+
+def allowed_sigma(step, pair):
+    """The largest sigma that keeps the pair's swap probability inside its share, at the step as placed.
+
+    A step of 0 or less is a swap already, so no sigma is allowed."""
+    z = -special.ndtri(pair.probability)
+    spread = (step / z) ** 2 - pair.sigma ** 2 if step > 0 else -1.0
+    return math.sqrt(spread) if spread > 0 else 0.0
 
 
 @dataclass
@@ -119,15 +146,10 @@ class Trial:
     def slower_edge(self):
         return "rise" if self.rise.ns >= self.fall.ns else "fall"
 
-
-def band(kit, flavour, length, hold=False):
-    """Lengths searched for one device: -20% to +60% on the grid, never under the flavour's least L."""
-    if hold:
-        return length, length
-    least = max(kit.l_min, flavour.l_min)
-    low = max(least, kit.snap(math.ceil(length * BAND[0] / kit.grid - 1e-9) * kit.grid))
-    high = kit.snap(math.floor(length * BAND[1] / kit.grid + 1e-9) * kit.grid)
-    return low, max(low, high)
+    def binding_edge(self, limits):
+        """(delay, limit) of the edge that misses its limit by most, or holds it by least."""
+        rise, fall = (self.rise.ns, limits[0]), (self.fall.ns, limits[1])
+        return rise if rise[0] - rise[1] >= fall[0] - fall[1] else fall
 
 
 def drawn_width(kit, width):
@@ -194,6 +216,16 @@ def tracking_excess(goal, values):
     return worst if worst > -math.inf else 0.0
 
 
+def sigma_limit(goal, trial):
+    """The cell's sigma share, or where it has neighbours the least sigma that its pairs allow as placed."""
+    if not goal.pairs:
+        return goal.sigma_limit
+    home = trial.thresholds.get(goal.points[0])
+    if home is None:
+        raise ValueError(f"cell {goal.cell}: no threshold at {goal.points[0].name}, so its steps are not known")
+    return min(allowed_sigma(pair.step(home.volts), pair) for pair in goal.pairs)
+
+
 def judge(goal, trial):
     """Violations of one trial from what was measured of it."""
     if trial.message:
@@ -205,9 +237,10 @@ def judge(goal, trial):
     if all(point in trial.thresholds for point in goal.points):
         found["tracking"] = tracking_excess(goal, {p: t.volts for p, t in trial.thresholds.items()})
     if trial.sigma_v is not None:
-        found["mismatch"] = (trial.sigma_v - goal.sigma_limit) * 1000
+        found["mismatch"] = (trial.sigma_v - sigma_limit(goal, trial)) * 1000
     if trial.delay_ns is not None:
-        found["delay"] = trial.delay_ns - goal.delay_limit
+        delay, limit = trial.binding_edge(goal.delay_limits)
+        found["delay"] = delay - limit
     if trial.column is not None:
         width, height = trial.column
         found["footprint"] = (goal.others_width + width) * max(goal.height, height) - goal.budget
@@ -299,12 +332,30 @@ def solve_ratio(kit, slots, goal, trials, folder):
         pending = following
 
 
-def delays(kit, slots, goal, trials, folder):
-    start, end = goal.delay_span
+def delay_span(goal, trial):
+    """The step bench's levels at the delay point, an end cell's own end taken from its own threshold."""
+    low, high = goal.delay_span
+    if goal.own_end is not None:
+        own = trial.thresholds[DELAY_POINT].volts
+        lsb = goal.lsb[DELAY_POINT]
+        if goal.own_end == "low":
+            low = own - lsb + BENCH_GRID_V
+        else:
+            high = own + lsb
+    return low, high
 
+
+def bench_span(first, last, count):
+    """T1 - 1 LSB + 1 mV and T31 + 1 LSB from the end cells' thresholds at the delay point."""
+    lsb = (last - first) / (count - 1)
+    return first - lsb + BENCH_GRID_V, last + lsb
+
+
+def delays(kit, slots, goal, trials, folder):
     def candidates(trial):
-        return [celldelay.Candidate(f"r{trial.number}", trial.cell, "rise", start, end),
-                celldelay.Candidate(f"f{trial.number}", trial.cell, "fall", end, start)]
+        low, high = delay_span(goal, trial)
+        return [celldelay.Candidate(f"r{trial.number}", trial.cell, "rise", low, high),
+                celldelay.Candidate(f"f{trial.number}", trial.cell, "fall", high, low)]
 
     def batch(items):
         every = [c for t in items for c in candidates(t)]
@@ -325,7 +376,7 @@ def delays(kit, slots, goal, trials, folder):
 
 
 def corners(kit, slots, goal, trials, folder):
-    others = [p for p in goal.points if p != goal.points[0]]
+    others = [p for p in goal.points[1:] if any(p not in t.thresholds for t in trials)]
 
     def one(point):
         sweep = cellsweep.Sweep.around(goal.centres[point], *POINT_SWEEP)
@@ -336,7 +387,16 @@ def corners(kit, slots, goal, trials, folder):
     for point, found in zip(others, results):
         for trial, threshold in zip(trials, found):
             if threshold is not None and not trial.message:
-                trial.thresholds[point] = threshold
+                trial.thresholds.setdefault(point, threshold)
+
+
+def delay_point(kit, slots, goal, trials, folder):
+    """Each trial's own threshold at the delay point, which sets the levels of its delay bench."""
+    sweep = cellsweep.Sweep.around(goal.centres[DELAY_POINT], *POINT_SWEEP)
+    found = thresholds_at(kit, slots, trials, DELAY_POINT, sweep, os.path.join(folder, DELAY_POINT.tag))
+    for trial, threshold in zip(trials, found):
+        if threshold is not None and not trial.message:
+            trial.thresholds[DELAY_POINT] = threshold
 
 
 def mismatch_groups(trials, copies):
@@ -414,8 +474,14 @@ def evaluate(kit, slots, goal, trials, folder, copies, seed, forced=()):
 
     placed = [t for t in live if not t.message and holds(t, "placement")]
     if placed:
+        delay_point(kit, slots, goal, placed, folder)
+        placed = [t for t in placed if not t.message]
+    if placed:
         delays(kit, slots, goal, placed, os.path.join(folder, "delay"))
     timed = [t for t in placed if not t.message and (holds(t, "placement", "delay") or t.number in forced)]
+    # a cell whose delay limit is out of reach is still sized on its other limits
+    if not [t for t in timed if t.number not in forced]:
+        timed = [t for t in placed if not t.message]
     if timed:
         corners(kit, slots, goal, timed, folder)
         sigmas(kit, slots, [t for t in timed if not t.message], copies, seed, os.path.join(folder, "mismatch"))
@@ -426,15 +492,10 @@ def evaluate(kit, slots, goal, trials, folder, copies, seed, forced=()):
         trial.violations = judge(goal, trial)
 
 
-def distributions(kit, goal):
+def distributions(kit):
     from optuna.distributions import FloatDistribution
 
-    nfet, pfet = kit.flavour(goal.family.nfet), kit.flavour(goal.family.pfet)
-    ln = band(kit, nfet, goal.family.ln, goal.hold_lengths)
-    lp = band(kit, pfet, goal.family.lp, goal.hold_lengths)
-    return {"total": FloatDistribution(2 * kit.w_min, kit.w_max, log=True),
-            "ln": FloatDistribution(ln[0], ln[1], step=kit.grid) if ln[1] > ln[0] else FloatDistribution(ln[0], ln[1]),
-            "lp": FloatDistribution(lp[0], lp[1], step=kit.grid) if lp[1] > lp[0] else FloatDistribution(lp[0], lp[1])}
+    return {"total": FloatDistribution(2 * kit.w_min, kit.w_max, log=True)}
 
 
 def search(kit, slots, goal, trial_count, seed, copies, folder, progress=None):
@@ -453,12 +514,11 @@ def search(kit, slots, goal, trial_count, seed, copies, folder, progress=None):
     sampler = TPESampler(seed=seed, multivariate=True,
                          constraints_func=lambda frozen: frozen.user_attrs["constraints"])
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    space = distributions(kit, goal)
-    # the pass 0 size, and the same with 1.5 times the area, since a sigma from 40 copies is good to
-    # about 11 %
+    space = distributions(kit)
+    # the pass 0 size, and the same with 1.5 times the area, whose sigma share is safer
     for scale in STARTS:
         total = min(max(goal.start_total * scale, space["total"].low), space["total"].high)
-        study.enqueue_trial({"total": total, "ln": goal.family.ln, "lp": goal.family.lp})
+        study.enqueue_trial({"total": total})
 
     trials = []
     batch_number = 0
@@ -467,10 +527,8 @@ def search(kit, slots, goal, trial_count, seed, copies, folder, progress=None):
         asked = [study.ask(space) for _ in range(min(BATCH, trial_count - len(trials)))]
         batch = []
         for item in asked:
-            trial = Trial(item.number, item.params["total"], kit.snap(item.params["ln"]),
-                          kit.snap(item.params["lp"]))
-            x = goal.start_x + math.log(trial.lp_um / goal.family.lp) - math.log(trial.ln_um / goal.family.ln)
-            trial.cell = cell_at(kit, goal, trial.total_um, x, trial.ln_um, trial.lp_um)
+            trial = Trial(item.number, item.params["total"], goal.family.ln, goal.family.lp)
+            trial.cell = cell_at(kit, goal, trial.total_um, goal.start_x, trial.ln_um, trial.lp_um)
             batch.append(trial)
         # an end cell's drift is held against its own first trial, the family's cell as pass 0 sized it
         forced = (0,) if goal.anchor and batch_number == 1 else ()
@@ -508,7 +566,7 @@ class Plan:
     sigma_limits: list
     widths: list
     height: float
-    lengths: list = None
+    delay_limits: list = None
 
     @property
     def count(self):
@@ -518,16 +576,37 @@ class Plan:
         values = self.thresholds[point]
         return (values[-1] - values[0]) / (len(values) - 1)
 
-    def family_of(self, cell):
-        if self.lengths is None:
-            return self.family
-        ln, lp = self.lengths[cell - 1]
-        return replace(self.family, ln=ln, lp=lp)
-
     def slope(self, cell):
         values = self.thresholds[PLACEMENT]
         low, high = max(0, cell - 2), min(self.count - 1, cell)
         return (values[high] - values[low]) / (self.xs[high] - self.xs[low])
+
+    def limits(self, cell):
+        if self.delay_limits is None:
+            return DELAY_LIMIT_NS, DELAY_LIMIT_NS
+        return self.delay_limits[cell - 1]
+
+    def share(self, lower):
+        """The swap probability of cells lower and lower + 1 at their sigma shares and one LSB apart."""
+        first, second = self.sigma_limits[lower - 1], self.sigma_limits[lower]
+        return float(special.ndtr(-self.lsb(PLACEMENT) / math.sqrt(first ** 2 + second ** 2)))
+
+
+def encoder_limits(rows, count):
+    """Each cell's rising and falling delay limit: the settle time less its own encoder path and the margin.
+
+    rows maps the thermometer input k to its (rising, falling) encoder delay in ns."""
+    missing = [k for k in range(1, count + 1) if k not in rows]
+    if missing:
+        raise ArumError(f"the encoder delay table has no row for input t{missing[0]}")
+    limits = []
+    for k in range(1, count + 1):
+        pair = tuple(SETTLE_NS - value - OUTPUT_MARGIN_NS for value in rows[k])
+        if min(pair) <= 0:
+            raise ArumError(f"the encoder takes {max(rows[k]):.3f} ns from t{k}, which leaves cell {k} no delay "
+                            f"inside {SETTLE_NS} ns")
+        limits.append(pair)
+    return limits
 
 
 @dataclass
@@ -549,19 +628,19 @@ def others(plan, cell):
     return sum(w for k, w in enumerate(plan.widths, start=1) if k != cell)
 
 
-def end_goal(plan, cell, hold_lengths=False):
+def end_goal(plan, cell):
     index = cell - 1
     lsb = {p: plan.lsb(p) for p in plan.points}
     ss = plan.thresholds[DELAY_POINT]
-    return Goal(cell=cell, family=plan.family_of(cell), points=plan.points,
+    return Goal(cell=cell, family=plan.family, points=plan.points,
                 target=plan.low if cell == 1 else plan.high, lsb=lsb,
                 centres={p: plan.thresholds[p][index] for p in plan.points},
                 sigma_limit=plan.sigma_limits[index],
-                delay_span=(ss[0] - lsb[DELAY_POINT], ss[-1] + lsb[DELAY_POINT]),
+                delay_span=bench_span(ss[0], ss[-1], plan.count),
                 start_x=plan.xs[index], start_total=plan.totals[index], slope=plan.slope(cell),
-                others_width=others(plan, cell), height=plan.height,
+                others_width=others(plan, cell), height=plan.height, delay_limits=plan.limits(cell),
                 reference={p: plan.thresholds[p][index] for p in plan.points}, anchor=True,
-                hold_lengths=hold_lengths)
+                own_end="low" if cell == 1 else "high")
 
 
 def lines_of(first, last, points, count):
@@ -573,25 +652,37 @@ def on_line(lines, cell):
     return {p: a + b * (cell - 1) for p, (a, b) in lines.items()}
 
 
-def inner_goal(plan, cell, lines, below=None, above=None, hold_lengths=False):
+def neighbours(plan, cell, below, below_sigma, above=None, above_sigma=None):
+    """The pairs that cell closes: with the cell below, and for the cell under the last also with the last."""
+    found = [Pair(below[PLACEMENT], below_sigma, plan.share(cell - 1))]
+    if above is not None:
+        found.append(Pair(above[PLACEMENT], above_sigma, plan.share(cell), above=True))
+    return tuple(found)
+
+
+def inner_goal(plan, cell, lines, below=None, above=None, below_sigma=None, above_sigma=None):
     index = cell - 1
     line = on_line(lines, cell)
     lsb = {p: b for p, (_, b) in lines.items()}
     ss_first, ss_lsb = lines[DELAY_POINT]
-    return Goal(cell=cell, family=plan.family_of(cell), points=plan.points, target=line[PLACEMENT], lsb=lsb,
+    below = below if below is not None else on_line(lines, cell - 1)
+    below_sigma = below_sigma if below_sigma is not None else plan.sigma_limits[index - 1]
+    return Goal(cell=cell, family=plan.family, points=plan.points, target=line[PLACEMENT], lsb=lsb,
                 centres=line, sigma_limit=plan.sigma_limits[index],
-                delay_span=(ss_first - ss_lsb, ss_first + plan.count * ss_lsb),
+                delay_span=bench_span(ss_first, ss_first + (plan.count - 1) * ss_lsb, plan.count),
                 start_x=plan.xs[index], start_total=plan.totals[index], slope=plan.slope(cell),
-                others_width=others(plan, cell), height=plan.height, line=line,
-                below=below if below is not None else on_line(lines, cell - 1), above=above,
-                hold_lengths=hold_lengths)
+                others_width=others(plan, cell), height=plan.height, delay_limits=plan.limits(cell), line=line,
+                below=below, above=above,
+                pairs=neighbours(plan, cell, below, below_sigma, above, above_sigma))
 
 
 def complete(kit, slots, goal, trial, folder, copies, seed):
     """Every figure of a chosen trial that staging left out, so that a cell that misses still has them."""
     if trial.message:
         return
-    if trial.delay_ns is None:
+    if DELAY_POINT not in trial.thresholds:
+        delay_point(kit, slots, goal, [trial], folder)
+    if trial.delay_ns is None and not trial.message:
         delays(kit, slots, goal, [trial], os.path.join(folder, "delay"))
     missing = [p for p in goal.points if p not in trial.thresholds]
     if missing and not trial.message:
@@ -618,11 +709,11 @@ def pick(kit, slots, goal, trials, folder, copies, seed):
 
 
 def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, cells=None, fixed=None,
-        hold_lengths=False, slots=None):
+        fixed_sigmas=None, slots=None):
     """Pass 1 and pass 2: the chosen trial of every cell, in cell order, and the ngspice run count.
 
     cells limits the sizing to those inner cells, held against the others of fixed (a list of Sized
-    thresholds by cell) instead of sizing them."""
+    thresholds by cell) and fixed_sigmas (their sigmas in volts) instead of sizing them."""
     say = say or (lambda text: None)
     slots = slots or Slots(kit, jobs)
     count = plan.count
@@ -646,7 +737,7 @@ def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, ce
     # pass 1
     if cells is None:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            goals = [end_goal(plan, 1, hold_lengths), end_goal(plan, count, hold_lengths)]
+            goals = [end_goal(plan, 1), end_goal(plan, count)]
             for goal, trials in zip(goals, spice.gather([pool.submit(study, goal) for goal in goals])):
                 done[goal.cell] = Sized(goal, choose(goal, trials), trials)
         first, last = (done[1], done[count])
@@ -669,17 +760,27 @@ def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, ce
             raise spice.SpiceError(f"cell {cell} was not sized, so the cells above it have no cell below")
         return fixed[cell]
 
+    def sigma_of(cell):
+        if cell in done:
+            return done[cell].chosen.sigma_v
+        return fixed_sigmas[cell]
+
     def second(cell):
-        above = thresholds_of(count) if cell == count - 1 else None
-        if cells is not None and cell + 1 not in inner:
-            above = fixed[cell + 1]
-        told_below = fixed[cell - 1] if cells is not None and cell - 1 not in inner else None
+        above = above_sigma = None
+        if cell == count - 1 or (cells is not None and cell + 1 not in inner):
+            above, above_sigma = thresholds_of(cell + 1), sigma_of(cell + 1)
+        told_below = told_sigma = None
+        if cells is not None and cell - 1 not in inner:
+            told_below, told_sigma = fixed[cell - 1], fixed_sigmas[cell - 1]
         try:
-            goal = inner_goal(plan, cell, lines, below=told_below, above=above, hold_lengths=hold_lengths)
+            goal = inner_goal(plan, cell, lines, below=told_below, above=above, below_sigma=told_sigma,
+                              above_sigma=above_sigma)
             trials = study(goal)
             if cell - 1 in inner:
                 events[cell - 1].wait()
-            final = replace(goal, below=thresholds_of(cell - 1))
+            below = thresholds_of(cell - 1)
+            final = replace(goal, below=below,
+                            pairs=neighbours(plan, cell, below, sigma_of(cell - 1), above, above_sigma))
             chosen = choose(final, trials)
             with lock:
                 done[cell] = Sized(final, chosen, trials)

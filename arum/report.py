@@ -107,8 +107,8 @@ def write(path, options, outcome, points):
                   f"27 C, the sigma limits below keep the summed swap probability of the 30 pairs at "
                   f"{outcome.split.total * 100:.2f}% (budget {YIELD_BUDGET * 100:g}%) with the least summed "
                   f"gate area. Each coefficient is sigma times the square root of the cell's gate area "
-                  f"(both inverters), from {options.mc} fixed-seed mismatch runs (seeds {options.seed} to "
-                  f"{options.seed + options.mc - 1}) of the shorted inverter at the least size and at four "
+                  f"(both inverters), from {options.copies} fixed-seed mismatch runs (seeds {options.seed} to "
+                  f"{options.seed + options.copies - 1}) of the shorted inverter at the least size and at four "
                   f"times its widths. The split uses the coefficient at the larger size.", ""]
         rows = []
         for k, coefficient in enumerate(outcome.coefficients):
@@ -156,7 +156,7 @@ def predicted_figures(rows, points):
 def cells_section(options, outcome, points, path):
     from . import plots, strap
     from .optimizer import worst
-    from .passes import DELAY_LIMIT_NS, INL_LSB, PLACEMENT_LSB, STEP_LSB
+    from .passes import BENCH_GRID_V, DELAY_LIMIT_NS, INL_LSB, OUTPUT_MARGIN_NS, PLACEMENT_LSB, SETTLE_NS, STEP_LSB
     from .sizes import gray_order
 
     kit = options.kit
@@ -182,15 +182,29 @@ def cells_section(options, outcome, points, path):
              f"2 to 30 were then sized against those lines and against the cell below as built, and cell 30 also "
              f"against cell 31. Each cell's study ran {options.trials} trials of Optuna's TPE sampler (seeded "
              f"with {options.seed} plus the cell number, multivariate, with the constraints told) over the total "
-             f"width and the two lengths, in batches of up to 32. The width ratio of each trial was solved at "
-             f"tt, 27 C by up to three secant steps of DC sweeps of the whole cell. A trial is feasible when its "
+             f"width at the family's two lengths, in batches of up to 32. The width ratio of each trial was solved "
+             f"at tt, 27 C by up to three secant steps of DC sweeps of the whole cell. A trial is feasible when its "
              f"threshold at tt, 27 C lies within {PLACEMENT_LSB} LSB of its target, every other point lies within "
              f"{INL_LSB} LSB of the line and every step within {STEP_LSB} LSB of that point's LSB, its mismatch "
-             f"sigma (from {options.mc} copies at tt, 27 C, seed {options.seed}) is within its share of the yield "
-             f"budget, its slower edge at {DELAY_POINT.name} is at most {DELAY_LIMIT_NS} ns, and the columns "
-             f"fit {footprints.BUDGET_UM2:g} um2. Only trials within the placement and delay limits went on to "
-             "the other points and to the mismatch runs. The delay limit is the end-cell item of the timing "
-             "budget for every cell, because no encoder delay table exists yet.", "",
+             f"sigma (from {options.copies} copies at tt, 27 C, seed {options.seed}) keeps the swap probability "
+             "of each pair it closes within that pair's share of the yield budget at the step as placed, its "
+             f"delay at {DELAY_POINT.name} meets its limit on both edges, and the columns fit "
+             f"{footprints.BUDGET_UM2:g} um2.", "",
+             f"The delay bench steps ``vin`` between T1 - 1 LSB + {BENCH_GRID_V * 1000:g} mV and T31 + 1 LSB at "
+             f"{DELAY_POINT.name}, the levels of the full-scale step bench, taken from the end cells as sized in "
+             "pass 1. Pass 1 itself steps to the candidate's own threshold at that point on its own end and to "
+             "the window's other end. Each trial's threshold at that point comes from a DC sweep of its batch "
+             "before the transient. "
+             + (f"Each cell's limit on each edge is {SETTLE_NS} ns less the encoder's delay from its own "
+                f"thermometer input on that edge ({outcome.encoder_table}) less {OUTPUT_MARGIN_NS} ns."
+                if outcome.encoder_table else
+                f"No encoder delay table was found, so every cell is held to the end-cell item of "
+                f"{DELAY_LIMIT_NS} ns on both edges.")
+             + " Only trials within the placement and delay limits went on to the other points and to the "
+             "mismatch copies, except in a batch where no trial met its delay limit, which went on whole. Among "
+             "trials that miss, the fixed order is placement, corner tracking, mismatch and footprint, then the "
+             "smaller gate area, then delay, so that a cell whose delay limit is out of reach is not widened "
+             "for it.", "",
              f"Passes 1 and 2 took {outcome.pass_seconds / 60:.1f} minutes and {outcome.pass_runs} ngspice and "
              f"Magic runs for {trials} trials. {feasible} of {count} cells have a feasible trial.", "",
              grid(("figure", "value"), [
@@ -220,16 +234,33 @@ def cells_section(options, outcome, points, path):
                       f"{row.cell.gate_area_um2:.2f}", f"{row.vth[PLACEMENT]:.4f}",
                       f"{line_worst[1]:.3f} ({line_worst[0].tag})",
                       f"{step_worst[1]:.3f} ({step_worst[0].tag})" if step_worst else "",
-                      f"{row.sigma_mv:.2f}/{row.sigma_limit_mv:.2f}", f"{row.delay_ns:.3f}",
+                      f"{row.sigma_mv:.2f}/{row.sigma_limit_mv:.2f}", f"{row.delay_ns:.3f}/{row.delay_limit_ns:.3f}",
                       f"{row.idd_mid_ua:.1f}", f"{row.footprint_um2:.1f}",
                       f"{feasible_trials}/{len(item.trials)}" if item else "kept", row.status))
     lines += ["The cells as sized. INL is the distance from the endpoint line and DNL the step from the cell "
-              "below less one LSB, both worst over the points with the point's tag, in LSB.", "",
+              "below less one LSB, both worst over the points with the point's tag, in LSB. The delay is that "
+              "of the edge nearest its limit, or furthest past it.", "",
               grid(("cell", "nfet W/L x fingers", "pfet W/L x fingers", "gate (um2)", "tt, 27 C (V)",
-                    "INL", "DNL", "sigma/limit (mV)", "delay (ns)", "idd (uA)", "column (um2)",
+                    "INL", "DNL", "sigma/limit (mV)", "delay/limit (ns)", "idd (uA)", "column (um2)",
                     "feasible trials", "status"), table), "",
               f".. image:: {os.path.basename(cells_path(path))}", "",
               "The figure shows each cell's gate area and its predicted threshold error (INL) at every point.", ""]
+    if outcome.rate is not None:
+        lines += ["Yield of the sized cells", "------------------------", "",
+                  f"At the steps as placed at tt, 27 C and the sigmas as measured, the 30 pairs sum to "
+                  f"{outcome.swap_total * 100:.2f}% of swap probability (budget {YIELD_BUDGET * 100:g}%), and a "
+                  f"run has a missing code with probability {outcome.rate * 100:.2f}%.", ""]
+        if outcome.block is not None:
+            missing = [item for item in outcome.block.runs if item.missing]
+            lines += [f"The Monte Carlo of the sized schematic (the DC ramp of the 31 cells and the encoder at "
+                      f"tt, 27 C with the kit's mismatch models, {outcome.block.count} runs, seeds {options.seed} "
+                      f"to {options.seed + outcome.block.count - 1}) gave {outcome.block.clean} runs without a "
+                      f"missing code, against {outcome.block.count * (1 - outcome.rate):.1f} predicted."
+                      + ("" if not missing else " The runs with a missing code: "
+                         + ", ".join(f"seed {item.seed} (code {', '.join(str(c) for c in item.missing)})"
+                                     for item in missing) + "."), ""]
+        else:
+            lines += ["The Monte Carlo of the sized block was not run (``--mc 0``).", ""]
     plots.cells(rows, inl, cells_path(path), f"sized cells, {options.trials} trials a cell")
     return lines
 

@@ -34,7 +34,8 @@ class Point:
         return f"{self.process}_{'m' if self.temp < 0 else ''}{abs(self.temp):g}"
 
 
-def nine_points(kit):
+def sizing_points(kit):
+    """Every process corner of the kit at every temperature, the skewed ones included."""
     return tuple(Point(c.process, t) for c in kit.corners for t in kit.temps)
 
 

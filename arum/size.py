@@ -9,6 +9,7 @@ from . import scan, window
 from .errors import UsageError
 
 YIELD_BUDGET = 0.03
+LEAST_COPIES = 200
 DELAY_POINT = scan.Point("ss", 125)
 PLACEMENT = scan.Point("tt", 27)
 CURRENT_POINT = scan.Point("ff", 125)
@@ -22,6 +23,7 @@ class Options:
     fixed: bool = False
     points: tuple = None
     mc: int = 40
+    copies: int = LEAST_COPIES
     seed: int = 7
     jobs: int = 1
     work: str = os.path.join("runs", "size")
@@ -29,9 +31,8 @@ class Options:
     length_step: float = scan.LENGTH_STEP
     command: str = "arum size"
     last_pass: int = 2
-    trials: int = 64
+    trials: int = 200
     output: str = None
-    hold_lengths: bool = False
 
 
 @dataclass
@@ -61,6 +62,10 @@ class Outcome:
     pass_seconds: float = 0.0
     pass_runs: int = 0
     rows: list = field(default_factory=list)
+    encoder_table: str = None
+    block: object = None
+    rate: float = None
+    swap_total: float = None
 
 
 def check(options):
@@ -73,8 +78,11 @@ def check(options):
     if options.last_pass not in (0, 2):
         raise UsageError(f"--pass {options.last_pass}: give 0 to stop after the family and window, or 2 to "
                          "size every cell")
-    if not isinstance(options.mc, int) or options.mc < 2:
-        raise UsageError(f"--mc {options.mc}: at least 2 mismatch runs are needed for a sigma")
+    if isinstance(options.copies, bool) or not isinstance(options.copies, int) or options.copies < LEAST_COPIES:
+        raise UsageError(f"--copies {options.copies}: at least {LEAST_COPIES} mismatch copies are needed, because "
+                         "a sigma from fewer is too uncertain for the yield split")
+    if isinstance(options.mc, bool) or not isinstance(options.mc, int) or options.mc < 0:
+        raise UsageError(f"--mc {options.mc}: give the count of whole-block Monte Carlo runs, or 0 for none")
     if options.jobs < 1:
         raise UsageError(f"--jobs {options.jobs}: at least one ngspice run is needed")
     if not 0.01 <= options.length_step <= 0.5 or abs(options.length_step / kit.grid
@@ -90,7 +98,7 @@ def check(options):
                              f"{kit.vdd:g} V")
     if options.fixed and options.span is None:
         raise UsageError("--fixed-range needs a range, given as --fixed-range LOW:HIGH or with --range")
-    points = options.points or scan.nine_points(kit)
+    points = options.points or scan.sizing_points(kit)
     for needed in (PLACEMENT, DELAY_POINT):
         if needed not in points:
             raise UsageError(f"--points must hold {needed.process}:{needed.temp:g}, where the window is "
@@ -244,11 +252,13 @@ def run(options, out=None):
     by_scale = [[scan.cell_size(kit, chosen.family, chosen.xs[k], scale=fitting(kit, chosen.xs[k], scale),
                                 cell=k + 1)
                  for k in range(count)] for scale in mismatch.SCALES]
-    say(f"mismatch: {options.mc} runs at tt, 27 C, seeds {options.seed} to {options.seed + options.mc - 1}", out)
-    outcome.coefficients = mismatch.run(kit, by_scale, options.mc, os.path.join(work, "mismatch"),
-                                        seed=options.seed, jobs=options.jobs,
-                                        progress=progress_counter(options.mc, "mismatch", out, started))
-    outcome.runs += options.mc
+    groups = mismatch.groups_needed(by_scale, options.copies)
+    say(f"mismatch: {options.copies} copies of every cell at tt, 27 C, in {groups} ngspice runs, seeds "
+        f"{options.seed} to {options.seed + groups - 1}", out)
+    outcome.coefficients = mismatch.copy_coefficients(kit, by_scale, options.copies, os.path.join(work, "mismatch"),
+                                                      seed=options.seed, jobs=options.jobs,
+                                                      progress=progress_counter(groups, "mismatch", out, started))
+    outcome.runs += groups
 
     # yield split
     outcome.least_areas = [item.gate_area_um2 for item in by_scale[0]]
@@ -284,7 +294,27 @@ def run(options, out=None):
     return status
 
 
-def plan_of(outcome, points):
+def encoder_table(kit):
+    return os.path.join("designs", kit.folder, "encoder_delay.csv")
+
+
+def delay_limits(kit, count, out):
+    """Each cell's (rising, falling) delay limit from the encoder delay table, or the end-cell item without one."""
+    from . import encoder_timing, passes
+
+    path = encoder_table(kit)
+    if not os.path.exists(path):
+        say(f"delay limits: no encoder delay table {path}, so every cell is held to the end-cell item of "
+            f"{passes.DELAY_LIMIT_NS} ns", out)
+        return None, None
+    limits = passes.encoder_limits(encoder_timing.read_csv(path), count)
+    say(f"delay limits: {passes.SETTLE_NS} ns less each cell's encoder path from {path} and "
+        f"{passes.OUTPUT_MARGIN_NS} ns, {min(min(pair) for pair in limits):.3f} ns to "
+        f"{max(max(pair) for pair in limits):.3f} ns", out)
+    return limits, path
+
+
+def plan_of(outcome, points, limits=None):
     from .passes import Plan
 
     chosen = outcome.chosen.window
@@ -296,7 +326,7 @@ def plan_of(outcome, points):
                 totals=[item.wn_um + item.wp_um for item in outcome.predicted],
                 sigma_limits=[float(s) for s in outcome.split.sigmas],
                 widths=[outcome.footprint.widths_um[k] for k in range(1, count + 1)],
-                height=outcome.footprint.height_um)
+                height=outcome.footprint.height_um, delay_limits=limits)
 
 
 def cells_pass(options, outcome, points, work, out):
@@ -305,17 +335,17 @@ def cells_pass(options, outcome, points, work, out):
 
     kit = options.kit
     started = time.monotonic()
-    plan = plan_of(outcome, points)
-    say(f"passes 1 and 2: {plan.count} cells of {options.trials} trials, {options.mc} mismatch copies", out)
-    outcome.sized, slots = passes.run(kit, plan, options.trials, options.seed, options.mc, options.jobs,
-                                      os.path.join(work, "cells"), say=lambda text: say(text, out),
-                                      hold_lengths=options.hold_lengths)
+    limits, outcome.encoder_table = delay_limits(kit, len(outcome.chosen.window.xs), out)
+    plan = plan_of(outcome, points, limits)
+    say(f"passes 1 and 2: {plan.count} cells of {options.trials} trials, {options.copies} mismatch copies", out)
+    outcome.sized, slots = passes.run(kit, plan, options.trials, options.seed, options.copies, options.jobs,
+                                      os.path.join(work, "cells"), say=lambda text: say(text, out))
     return finish(options, outcome, plan, slots, work, out, started)
 
 
 def finish(options, outcome, plan, slots, work, out, started, kept=None):
     """Static current, built footprint and the sizes file; kept holds the rows of cells not sized here."""
-    from . import cellsweep, footprint, sizes
+    from . import cellsweep, footprint, passes, sizes
 
     kit = options.kit
     count = plan.count
@@ -329,10 +359,11 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
         trial = item.chosen
         cell = replace(trial.cell, target_v=round(item.goal.target, 6),
                        vth_tt_v=round(trial.thresholds[PLACEMENT].volts, 6))
+        delay, limit = trial.binding_edge(item.goal.delay_limits)
         rows[k] = sizes.Sized(cell=cell, vth={p: round(t.volts, 6) for p, t in trial.thresholds.items()},
-                              sigma_mv=trial.sigma_v * 1000, sigma_limit_mv=item.goal.sigma_limit * 1000,
-                              delay_ns=trial.delay_ns, delay_limit_ns=item.goal.delay_limit,
-                              idd_mid_ua=0.0, footprint_um2=1.0,
+                              sigma_mv=trial.sigma_v * 1000,
+                              sigma_limit_mv=passes.sigma_limit(item.goal, trial) * 1000,
+                              delay_ns=delay, delay_limit_ns=limit, idd_mid_ua=0.0, footprint_um2=1.0,
                               status="feasible" if item.feasible else trial.violations.first)
     cells = [rows[k].cell for k in range(1, count + 1)]
 
@@ -354,6 +385,7 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
     output = options.output or os.path.join("designs", kit.folder, "sizes.csv")
     sizes.write(output, cells, options.command, sized=outcome.rows, kit=kit)
     say(f"passes 1 and 2: {output}, {slots.runs} ngspice and Magic runs, {outcome.pass_seconds:.0f} s", out)
+    block_monte_carlo(options, outcome, cells, work, out)
     missed = sorted(k for k, item in outcome.sized.items() if not item.feasible)
     for k in missed:
         trial = outcome.sized[k].chosen
@@ -363,6 +395,31 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
         say(f"arum size: the columns hold {outcome.built.total_um2:.1f} um2, over {footprint.BUDGET_UM2:g} um2",
             out)
     return 1 if missed or outcome.built_conflict else 0
+
+
+def block_monte_carlo(options, outcome, cells, work, out):
+    """The swap prediction of the sized cells and, with --mc, the whole block's Monte Carlo beside it."""
+    from . import blockmc, budget
+
+    sigmas = [row.sigma_mv / 1000 for row in outcome.rows]
+    steps = budget.steps_of([row.vth[PLACEMENT] for row in outcome.rows])
+    outcome.swap_total = budget.placed_total(sigmas, steps)
+    outcome.rate = budget.missing_rate(sigmas, steps)
+    say(f"yield: the sized sigmas at the placed steps sum to {outcome.swap_total * 100:.2f}% of swap probability, "
+        f"a run with a missing code {outcome.rate * 100:.2f}% of the time", out)
+    if not options.mc:
+        say("block Monte Carlo: not run (--mc 0)", out)
+        return
+    started = time.monotonic()
+    say(f"block Monte Carlo: {options.mc} runs of the sized schematic at tt, 27 C, seeds {options.seed} to "
+        f"{options.seed + options.mc - 1}", out)
+    outcome.block = blockmc.run(options.kit, cells, options.mc, options.seed, os.path.join(work, "block_mc"),
+                                jobs=options.jobs,
+                                progress=progress_counter(options.mc, "block Monte Carlo", out, started))
+    outcome.runs += options.mc
+    expected = options.mc * (1 - outcome.rate)
+    say(f"block Monte Carlo: {outcome.block.clean} of {outcome.block.count} runs without a missing code, "
+        f"{expected:.1f} predicted", out)
 
 
 def resize(options, source, numbers, out=None):
@@ -382,22 +439,29 @@ def resize(options, source, numbers, out=None):
     started = time.monotonic()
     outcome = Outcome()
     slots = passes.Slots(kit, options.jobs)
-    drawn = slots.call(footprint.columns, kit, [r.cell for r in rows], os.path.join(work, "resize_footprint"))
-    points = (PLACEMENT,) + tuple(p for p in scan.nine_points(kit) if p != PLACEMENT)
     first = rows[0].cell
-    plan = passes.Plan(family=scan.Family(first.nfet, first.ln_um, first.pfet, first.lp_um), points=points,
+    family = (first.nfet, first.ln_um, first.pfet, first.lp_um)
+    mixed = [r.cell.cell for r in rows if (r.cell.nfet, r.cell.ln_um, r.cell.pfet, r.cell.lp_um) != family]
+    if mixed:
+        raise UsageError(f"{source}: cell {mixed[0]} does not use the family of cell 1, and every cell of a design "
+                         "uses one nfet and one pfet at one length each, so the file must be sized again whole")
+    drawn = slots.call(footprint.columns, kit, [r.cell for r in rows], os.path.join(work, "resize_footprint"))
+    points = (PLACEMENT,) + tuple(p for p in scan.sizing_points(kit) if p != PLACEMENT)
+    limits, outcome.encoder_table = delay_limits(kit, count, out)
+    plan = passes.Plan(family=scan.Family(*family), points=points,
                        low=rows[0].vth[PLACEMENT], high=rows[-1].vth[PLACEMENT],
                        thresholds={p: [r.vth[p] for r in rows] for p in points},
                        xs=[passes.ratio_x(r.cell) for r in rows],
                        totals=[r.cell.wn_um + r.cell.wp_um for r in rows],
                        sigma_limits=[r.sigma_limit_mv / 1000 for r in rows],
                        widths=[drawn.widths_um[k] for k in range(1, count + 1)], height=drawn.height_um,
-                       lengths=[(r.cell.ln_um, r.cell.lp_um) for r in rows])
+                       delay_limits=limits)
     fixed = {r.cell.cell: dict(r.vth) for r in rows}
+    fixed_sigmas = {r.cell.cell: r.sigma_mv / 1000 for r in rows}
     say(f"arum size: cells {', '.join(str(k) for k in numbers)} of {source}, {options.trials} trials each", out)
-    outcome.sized, used = passes.run(kit, plan, options.trials, options.seed, options.mc, options.jobs,
+    outcome.sized, used = passes.run(kit, plan, options.trials, options.seed, options.copies, options.jobs,
                                      os.path.join(work, "cells"), say=lambda text: say(text, out),
-                                     cells=sorted(numbers), fixed=fixed, slots=slots)
+                                     cells=sorted(numbers), fixed=fixed, fixed_sigmas=fixed_sigmas, slots=slots)
     kept = {r.cell.cell: r for r in rows if r.cell.cell not in numbers}
     options.output = options.output or source
     return finish(options, outcome, plan, used, work, out, started, kept=kept)

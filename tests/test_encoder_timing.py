@@ -393,3 +393,62 @@ def test_bench_walks_every_input_by_its_own_number():
     inputs, outputs = encoder_timing.columns(5)
     assert written.group(1) == encoder_timing.WAVEFORM_FILE
     assert written.group(2).replace("\n+", " ").split() == [*inputs, *outputs, "vdd"]
+
+
+# delay table for the sizing
+
+def test_delay_csv_round_trip(tmp_path):
+    def delay(k, rising, bit):
+        return (1.0 + 0.01 * k if rising else 0.6 + 0.02 * k) * 1e-9
+
+    folder = run_folder(tmp_path, delay)
+    written = tmp_path / "encoder_delay.csv"
+    assert encoder_timing.main(["--waveform", str(folder / "encoder_delay.txt"), "--csv", str(written),
+                                "--config", "benches/encoder_delay.toml", "--bench", "encoder_delay"]) == 0
+    lines = written.read_text().splitlines()
+    assert lines[0].startswith("# written by: python3 -m arum.encoder_timing --config benches/encoder_delay.toml")
+    assert "ss, 1.8 V, 125 C" in lines[0]
+    rows = encoder_timing.read_csv(str(written))
+    assert rows[1] == pytest.approx((1.01, 0.62), abs=1e-4)
+    assert rows[31] == pytest.approx((1.31, 1.22), abs=1e-4)
+
+
+def test_committed_delay_table_matches_the_encoder_document():
+    rows = encoder_timing.read_csv(os.path.join(ROOT, "designs", "sky130", "encoder_delay.csv"))
+    with open(os.path.join(ROOT, "doc", "encoder_delay_sky130.rst")) as handle:
+        text = handle.read()
+    found = re.findall(r"(?m)^   \* - t(\d+)\n     - \**([\d.]+)\**\n     - d\d\n     - \**([\d.]+)\**\n", text)
+    assert len(found) == 31
+    for k, rise, fall in found:
+        assert rows[int(k)] == pytest.approx((float(rise), float(fall)), abs=6e-4)
+
+
+def delay_table(tmp_path, lines):
+    path = tmp_path / "delays.csv"
+    path.write_text("\n".join(["# written by: test case", "input,rise_ns,fall_ns"] + lines) + "\n")
+    return str(path)
+
+
+GOOD = [f"t{k},0.5,0.6" for k in range(1, 32)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows[:-1], "t31 is missing"),
+    (lambda rows: rows + ["t31,0.5,0.6"], "t31 is repeated"),
+    (lambda rows: rows[:3] + ["t4,abc,0.6"] + rows[4:], "is not INPUT,RISE_NS,FALL_NS"),
+    (lambda rows: rows[:3] + ["t4,0.5"] + rows[4:], "is not INPUT,RISE_NS,FALL_NS"),
+    (lambda rows: rows[:3] + ["t4,-0.1,0.6"] + rows[4:], "above 0 ns"),
+    (lambda rows: rows[:3] + ["t4,nan,0.6"] + rows[4:], "above 0 ns"),
+])
+def test_a_garbled_delay_table_is_refused(tmp_path, change, message):
+    with pytest.raises(encoder_timing.WaveformError, match=message):
+        encoder_timing.read_csv(delay_table(tmp_path, change(list(GOOD))))
+
+
+def test_a_delay_table_without_its_header_is_refused(tmp_path):
+    path = tmp_path / "delays.csv"
+    path.write_text("\n".join(["input,rise_ns,fall_ns"] + GOOD) + "\n")
+    with pytest.raises(encoder_timing.WaveformError, match="not an encoder delay table"):
+        encoder_timing.read_csv(str(path))
+    with pytest.raises(encoder_timing.WaveformError, match="cannot read"):
+        encoder_timing.read_csv(str(tmp_path / "none.csv"))

@@ -83,12 +83,32 @@ def test_an_unmeasured_constraint_ranks_behind_a_measured_miss():
         assert choose(trials) is missed
 
 
-def test_every_trial_misses_delay():
+def test_every_trial_misses_delay_and_the_wider_one_is_faster():
     trials = [candidate(0, 1.0, delay=0.30), candidate(1, 8.0, delay=0.05), candidate(2, 2.0, delay=0.20)]
     for order in (trials, trials[::-1]):
         chosen = choose(order)
-        assert chosen is trials[1]
+        assert chosen is trials[0]
         assert chosen.violations.first == "delay"
+
+
+def test_footprint_ranks_ahead_of_delay():
+    over_budget = candidate(0, 1.0, footprint=0.01)
+    slow = candidate(1, 6.0, delay=2.0)
+    for trials in both_orders(over_budget, slow):
+        assert choose(trials) is slow
+
+
+def test_mismatch_ranks_ahead_of_area_among_delay_misses():
+    small = candidate(0, 1.0, delay=0.3, mismatch=0.01)
+    large = candidate(1, 5.0, delay=0.4)
+    for trials in both_orders(small, large):
+        assert choose(trials) is large
+
+
+def test_equal_areas_that_miss_delay_go_to_the_faster():
+    fast, slow = candidate(3, 2.0, delay=0.1), candidate(1, 2.0, delay=0.2)
+    for trials in both_orders(fast, slow):
+        assert choose(trials) is fast
 
 
 def test_equal_violations_go_to_the_smaller_area():
@@ -115,7 +135,7 @@ def test_told_is_finite():
     told = violations.told()
     assert len(told) == len(ORDER)
     assert all(math.isfinite(value) for value in told)
-    assert told == [0.4, 0.0, 0.0, -0.2, 0.0]
+    assert told == [0.4, 0.0, 0.0, 0.0, -0.2]
 
 
 # worst

@@ -11,7 +11,7 @@ KIT = kits.get("sky130")
 LVT_N = "sky130_fd_pr__nfet_01v8_lvt"
 LVT_P = "sky130_fd_pr__pfet_01v8_lvt"
 FAMILY = scan.Family(LVT_N, 0.3, LVT_P, 0.35)
-POINTS = (PLACEMENT,) + tuple(p for p in scan.nine_points(KIT) if p != PLACEMENT)
+POINTS = (PLACEMENT,) + tuple(p for p in scan.sizing_points(KIT) if p != PLACEMENT)
 
 # endpoint line of every point, each with its own start and LSB
 START = {p: 0.63 + 0.004 * k for k, p in enumerate(POINTS)}
@@ -114,7 +114,7 @@ def test_placement_limit(offset, holds):
 
 
 @pytest.mark.parametrize("rise, fall", [(1.30, 1.00), (1.00, 1.30), (1.24, 0.50), (0.50, 1.24)])
-def test_delay_limit_takes_the_slower_edge(rise, fall):
+def test_delay_limit_takes_the_slower_edge_without_an_encoder_table(rise, fall):
     trial = Trial(0, 1.26, 0.3, 0.35, rise=celldelay.Delay("r0", rise, "ok"),
                   fall=celldelay.Delay("f0", fall, "ok"))
     found = passes.judge(goal(16), trial)
@@ -126,33 +126,145 @@ def test_a_failed_trial_is_not_judged():
     assert passes.judge(goal(16), Trial(0, 1.26, 0.3, 0.35, message="out of bin")) is None
 
 
-# length band
+# one length pair
 
-@pytest.mark.parametrize("name, length, ends", [("pfet_01v8_lvt", 0.35, (0.35, 0.56)),
-                                                ("nfet_01v8_lvt", 0.3, (0.24, 0.48))])
-def test_length_band(name, length, ends):
-    flavour = KIT.flavour(name)
-    low, high = passes.band(KIT, flavour, length)
-    assert (low, high) == ends
-
-    count = round((high - low) / KIT.grid) + 1
-    for k in range(count):
-        searched = KIT.snap(low + k * KIT.grid)
-        assert bins.on_grid(searched, KIT.grid)
-        assert 0.8 * length - 1e-9 <= searched <= 1.6 * length + 1e-9
-        for width in (0.42, 1.0, 4.0):
-            bins.check(KIT, flavour.name, width, searched, 1)
+def test_the_search_holds_the_family_lengths():
+    space = passes.distributions(KIT)
+    assert set(space) == {"total"}
+    assert space["total"].low == pytest.approx(2 * KIT.w_min)
+    assert space["total"].high == pytest.approx(KIT.w_max)
 
 
-def test_length_band_stops_at_the_least_length():
-    flavour = KIT.flavour("pfet_01v8_lvt")
-    low, _ = passes.band(KIT, flavour, 0.35)
-    with pytest.raises(bins.BinError):
-        bins.check(KIT, flavour.name, 1.0, KIT.snap(low - KIT.grid), 1)
+# delay bench levels
+
+def own_trial(ss_volts, rise=None, fall=None):
+    found = {passes.DELAY_POINT: Threshold(ss_volts, "ok")}
+    trial = Trial(0, 1.26, 0.3, 0.35, thresholds=found)
+    if rise is not None:
+        trial.rise, trial.fall = celldelay.Delay("r0", rise, "ok"), celldelay.Delay("f0", fall, "ok")
+    return trial
 
 
-def test_held_length_band():
-    assert passes.band(KIT, KIT.flavour("nfet_01v8_lvt"), 0.3, hold=True) == (0.3, 0.3)
+def test_bench_span_from_the_end_cells():
+    low, high = passes.bench_span(0.60, 1.20, 31)
+    assert low == pytest.approx(0.60 - 0.02 + 0.001, abs=1e-12)
+    assert high == pytest.approx(1.20 + 0.02, abs=1e-12)
+
+
+@pytest.mark.parametrize("own", [0.595, 0.605])
+def test_cell_1_steps_below_its_own_threshold(own):
+    # the window puts cell 1 at 0.600 V at the delay point; its own threshold lies either side
+    target = goal(1)
+    target.delay_span = passes.bench_span(0.60, 1.20, 31)
+    target.own_end = "low"
+    lsb = LSB[passes.DELAY_POINT]
+    low, high = passes.delay_span(target, own_trial(own))
+    assert low == pytest.approx(own - lsb + 0.001, abs=1e-12)
+    assert high == pytest.approx(1.20 + 0.02, abs=1e-12)
+    assert own - low == pytest.approx(lsb - 0.001, abs=1e-12)
+
+
+@pytest.mark.parametrize("own", [1.195, 1.205])
+def test_cell_31_steps_above_its_own_threshold(own):
+    target = goal(31)
+    target.delay_span = passes.bench_span(0.60, 1.20, 31)
+    target.own_end = "high"
+    lsb = LSB[passes.DELAY_POINT]
+    low, high = passes.delay_span(target, own_trial(own))
+    assert high == pytest.approx(own + lsb, abs=1e-12)
+    assert low == pytest.approx(0.60 - 0.02 + 0.001, abs=1e-12)
+
+
+def test_an_inner_cell_keeps_the_bench_levels():
+    target = goal(16)
+    target.delay_span = passes.bench_span(0.60, 1.20, 31)
+    assert passes.delay_span(target, own_trial(0.9)) == target.delay_span
+
+
+@pytest.mark.parametrize("rise, fall, limits, excess", [
+    (1.001, 0.5, (1.0, 0.8), 0.001),
+    (0.999, 0.5, (1.0, 0.8), -0.001),
+    (0.5, 0.801, (1.0, 0.8), 0.001),
+    (0.5, 0.799, (1.0, 0.8), -0.001),
+    (0.9, 0.9, (1.0, 0.8), 0.1),
+    (0.9, 0.9, (0.8, 1.0), 0.1),
+])
+def test_delay_limit_of_each_edge(rise, fall, limits, excess):
+    target = goal(16)
+    target.delay_limits = limits
+    found = passes.judge(target, own_trial(0.9, rise, fall))
+    assert found["delay"] == pytest.approx(excess, abs=1e-12)
+    assert (found["delay"] <= 0) == (excess < 0)
+
+
+def test_encoder_limits():
+    rows = {k: (0.5 + 0.01 * k, 0.7 - 0.01 * k) for k in range(1, 32)}
+    limits = passes.encoder_limits(rows, 31)
+    assert limits[0] == pytest.approx((2.0 - 0.51 - 0.15, 2.0 - 0.69 - 0.15))
+    assert limits[30] == pytest.approx((2.0 - 0.81 - 0.15, 2.0 - 0.39 - 0.15))
+
+
+def test_encoder_limits_refuse_a_missing_input_and_a_path_over_budget():
+    rows = {k: (0.5, 0.5) for k in range(1, 31)}
+    with pytest.raises(passes.ArumError, match="t31"):
+        passes.encoder_limits(rows, 31)
+    rows[31] = (0.5, 1.86)
+    with pytest.raises(passes.ArumError, match="cell 31"):
+        passes.encoder_limits(rows, 31)
+
+
+# sigma from the pairs as placed
+
+def pair_goal(step_below, pairs):
+    target = goal(16)
+    target.pairs = pairs
+    trial = Trial(0, 1.26, 0.3, 0.35, thresholds={PLACEMENT: Threshold(0.9 + step_below, "ok")})
+    return target, trial
+
+
+def hand_sigma(step, other, probability):
+    from scipy import special
+    z = -special.ndtri(probability)
+    return math.sqrt((step / z) ** 2 - other ** 2)
+
+
+def test_allowed_sigma_at_the_placed_step():
+    pair = passes.Pair(0.9, 0.004, 0.001)
+    for step in (0.0170, 0.0190):
+        target, trial = pair_goal(step, (pair,))
+        assert passes.sigma_limit(target, trial) == pytest.approx(hand_sigma(step, 0.004, 0.001), rel=1e-9)
+    narrow, wide = (passes.sigma_limit(*pair_goal(s, (pair,))) for s in (0.0170, 0.0190))
+    assert narrow < wide
+
+
+def test_the_tighter_pair_sets_the_sigma_in_both_orders():
+    below = passes.Pair(0.9, 0.004, 0.001)
+    above = passes.Pair(0.9 + 0.018 + 0.015, 0.003, 0.001, above=True)
+    for pairs in ((below, above), (above, below)):
+        target, trial = pair_goal(0.018, pairs)
+        assert hand_sigma(0.015, 0.003, 0.001) < hand_sigma(0.018, 0.004, 0.001)
+        assert passes.sigma_limit(target, trial) == pytest.approx(hand_sigma(0.015, 0.003, 0.001), rel=1e-9)
+
+
+def test_a_swapped_pair_allows_no_sigma():
+    target, trial = pair_goal(-0.001, (passes.Pair(0.9, 0.004, 0.001),))
+    assert passes.sigma_limit(target, trial) == 0.0
+    trial.sigma_v = 0.0001
+    assert passes.judge(target, trial)["mismatch"] > 0
+
+
+@pytest.mark.parametrize("delta, holds", [(-1e-6, True), (1e-6, False)])
+def test_mismatch_just_past_the_pair_limit(delta, holds):
+    pair = passes.Pair(0.9, 0.004, 0.001)
+    target, trial = pair_goal(0.0185, (pair,))
+    trial.sigma_v = hand_sigma(0.0185, 0.004, 0.001) + delta
+    assert (passes.judge(target, trial)["mismatch"] <= 0) == holds
+
+
+def test_an_end_cell_keeps_its_share():
+    target, trial = pair_goal(0.0185, ())
+    trial.sigma_v = 0.0041
+    assert passes.judge(target, trial)["mismatch"] == pytest.approx(0.1, abs=1e-9)
 
 
 # drawn widths
@@ -227,3 +339,58 @@ def test_batch_with_a_cell_that_never_crosses_and_one_out_of_bin(tmp_path):
     assert never.violations.first == "placement"
     assert never.rise is None and never.sigma_v is None and never.column is None
     assert slots.runs == passes.SECANT_STEPS
+
+
+# staging without ngspice
+
+def staged(monkeypatch, delays_ns):
+    """evaluate() with every measure replaced, each trial's delay given, and the trials that went on."""
+    went_on = []
+
+    def solve(kit, slots, goal, trials, folder):
+        for trial in trials:
+            trial.thresholds[PLACEMENT] = Threshold(goal.target, "ok")
+
+    def point(kit, slots, goal, trials, folder):
+        for trial in trials:
+            trial.thresholds[passes.DELAY_POINT] = Threshold(goal.centres[passes.DELAY_POINT], "ok")
+
+    def timed(kit, slots, goal, trials, folder):
+        for trial in trials:
+            trial.rise = celldelay.Delay("r", delays_ns[trial.number], "ok")
+            trial.fall = celldelay.Delay("f", delays_ns[trial.number], "ok")
+
+    def others(kit, slots, goal, trials, folder):
+        went_on.extend(t.number for t in trials)
+        for trial in trials:
+            for p in goal.points:
+                trial.thresholds.setdefault(p, Threshold(goal.centres[p], "ok"))
+
+    def sigma(kit, slots, trials, copies, seed, folder):
+        for trial in trials:
+            trial.sigma_v = 0.001
+
+    monkeypatch.setattr(passes, "solve_ratio", solve)
+    monkeypatch.setattr(passes, "delay_point", point)
+    monkeypatch.setattr(passes, "delays", timed)
+    monkeypatch.setattr(passes, "corners", others)
+    monkeypatch.setattr(passes, "sigmas", sigma)
+    monkeypatch.setattr(passes, "columns", lambda kit, slots, trials, folder: None)
+    trials = [Trial(k, 1.26, 0.3, 0.35, cell=cell(0.42, 0.3, 0.84, 0.35)) for k in range(len(delays_ns))]
+    target = goal(16, below=thresholds(15, 0.0))
+    target.delay_limits = (1.0, 1.0)
+    passes.evaluate(KIT, None, target, trials, "unused", copies=200, seed=7)
+    return trials, went_on
+
+
+def test_only_trials_within_the_delay_limit_go_on(monkeypatch):
+    trials, went_on = staged(monkeypatch, [0.999, 1.001, 0.5])
+    assert went_on == [0, 2]
+    assert trials[1].violations["delay"] == pytest.approx(0.001, abs=1e-12)
+    assert trials[1].violations["tracking"] is None
+
+
+def test_a_batch_that_misses_the_delay_limit_goes_on_whole(monkeypatch):
+    trials, went_on = staged(monkeypatch, [1.2, 1.001])
+    assert went_on == [0, 1]
+    assert all(t.violations["tracking"] is not None and t.violations["mismatch"] is not None for t in trials)

@@ -18,7 +18,9 @@ def size_command(tmp_path, *extra):
 
 @pytest.mark.parametrize("arguments, message", [
     (["--kit", "nokit"], "unknown kit 'nokit'"),
-    (["--mc", "0"], "--mc 0: at least 2 mismatch runs"),
+    (["--mc", "-1"], "--mc -1: give the count of whole-block Monte Carlo runs"),
+    (["--copies", "199"], "--copies 199: at least 200 mismatch copies"),
+    (["--copies", "0"], "--copies 0: at least 200 mismatch copies"),
     (["--family", "sg13_lv_nmos:0.5:pfet_01v8_lvt:0.35"], "sg13_lv_nmos is a device of kit ihp-sg13g2"),
     (["--range", "0.2:1.85"], "--range 0.2:1.85: both ends must lie between the rails"),
     (["--fixed-range=-0.1:1.0"], "both ends must lie between the rails"),
@@ -57,7 +59,7 @@ def test_sg13g2_has_no_delay_bench_yet(tmp_path, capsys):
 
 def test_short_scan_of_one_family_at_three_points(tmp_path, capsys):
     code = cli.main(size_command(tmp_path, "--family", FAMILY, "--points", "tt:27,ss:125,ff:-40",
-                                 "--mc", "3", "--jobs", "4", "--pass", "0"))
+                                 "--jobs", "4", "--pass", "0"))
     printed = capsys.readouterr().out
     assert code == 0, printed
     assert "chosen: nfet_01v8_lvt 0.5 / pfet_01v8_lvt 0.35 um" in printed
@@ -141,7 +143,7 @@ def test_mismatch_needs_two_runs(tmp_path):
 
 def test_a_held_window_that_misses_the_limits_exits_1(tmp_path, capsys):
     code = cli.main(size_command(tmp_path, "--family", FAMILY, "--fixed-range", "0.77:1.32",
-                                 "--points", "tt:27,ss:125,ff:-40", "--mc", "3", "--jobs", "4", "--pass", "0"))
+                                 "--points", "tt:27,ss:125,ff:-40", "--jobs", "4", "--pass", "0"))
     printed = capsys.readouterr().out
     assert code == 1, printed
     assert "window held by --fixed-range: nfet_01v8_lvt 0.5 / pfet_01v8_lvt 0.35 um, 0.77 V to 1.32 V" in printed
@@ -180,7 +182,7 @@ DESIGN_SIZES = os.path.join(os.path.dirname(CASES), "..", "designs", "sky130", "
 
 def resize_cell_16(folder):
     output = folder / "sizes.csv"
-    code = cli.main(["size", "--kit", "sky130", "--cell", "16", "--trials", "20", "--jobs", "4",
+    code = cli.main(["size", "--kit", "sky130", "--cell", "16", "--trials", "20", "--jobs", "4", "--mc", "0",
                      "--sizes", DESIGN_SIZES, "--output", str(output), "--work", str(folder / "runs")])
     return code, output
 

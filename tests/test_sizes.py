@@ -146,7 +146,7 @@ def sized_cells():
     entries = []
     for item, (sigma, delay, idd, footprint, status) in zip(plain_cells(3), measured):
         vth = {point: round(item.vth_tt_v + 0.0723456 * (offset - 1), 6)
-               for offset, point in enumerate(scan.nine_points(SKY130))}
+               for offset, point in enumerate(scan.sizing_points(SKY130))}
         vth[scan.Point("tt", 27)] = item.vth_tt_v
         entries.append(sizes.Sized(cell=item, vth=vth, sigma_mv=sigma, sigma_limit_mv=3.2, delay_ns=delay,
                                    delay_limit_ns=1.1, idd_mid_ua=idd, footprint_um2=footprint, status=status))
@@ -154,8 +154,10 @@ def sized_cells():
 
 
 def test_sized_columns_of_sky130():
-    assert sizes.sized_columns(SKY130)[:8] == ["vth_tt_m40_v", "vth_tt_125_v", "vth_ss_m40_v", "vth_ss_27_v",
-                                               "vth_ss_125_v", "vth_ff_m40_v", "vth_ff_27_v", "vth_ff_125_v"]
+    assert sizes.sized_columns(SKY130)[:14] == ["vth_tt_m40_v", "vth_tt_125_v", "vth_ss_m40_v", "vth_ss_27_v",
+                                               "vth_ss_125_v", "vth_ff_m40_v", "vth_ff_27_v", "vth_ff_125_v", "vth_sf_m40_v",
+                                                "vth_sf_27_v", "vth_sf_125_v", "vth_fs_m40_v", "vth_fs_27_v",
+                                                "vth_fs_125_v"]
 
 
 def test_sized_round_trip(tmp_path):

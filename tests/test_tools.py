@@ -34,7 +34,7 @@ def tools(monkeypatch, folder, **programs):
 
 def size_pass_0(tmp_path):
     return ["size", "--kit", "sky130", "--family", FAMILY, "--points", "tt:27,ss:125", "--pass", "0",
-            "--mc", "3", "--jobs", "2", "--work", str(tmp_path / "runs"),
+            "--jobs", "2", "--work", str(tmp_path / "runs"),
             "--report", str(tmp_path / "doc" / "sizing.rst"), "--output", str(tmp_path / "sizes.csv")]
 
 

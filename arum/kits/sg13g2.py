@@ -7,6 +7,8 @@ CORNERS = (
     Corner("tt", "tt", 27),
     Corner("ss", "ss", 125),
     Corner("ff", "ff", -40),
+    Corner("sf", "sf", -40),
+    Corner("fs", "fs", 125),
 )
 
 KIT = Kit(

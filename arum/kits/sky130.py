@@ -17,6 +17,8 @@ CORNERS = (
     Corner("tt", "tt", 27),
     Corner("ss", "ss", 125),
     Corner("ff", "ff", -40),
+    Corner("sf", "sf", -40),
+    Corner("fs", "fs", 125),
 )
 
 # licon and mcon columns as the kit's device generator draws them and the tech file's cifoutput cuts
