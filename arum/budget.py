@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize, special
+from scipy import optimize, special, stats
 
 from .errors import ArumError, UsageError
 
@@ -169,3 +169,118 @@ def split(coefficients, lsb, budget=0.03, least_areas=None):
         grown = np.where(areas > least, areas * (1 + step), areas)
         step *= 2
     return result(grown)
+
+
+# placed thresholds
+
+def steps_of(thresholds):
+    """Nominal steps between neighbouring placed thresholds, in volts."""
+    try:
+        if isinstance(thresholds, (str, bytes)):
+            raise TypeError
+        thresholds = list(thresholds)
+    except TypeError:
+        raise UsageError(f"thresholds must be a list of numbers, not {thresholds!r}") from None
+    if len(thresholds) < 2:
+        raise UsageError(f"thresholds: {len(thresholds)} given, at least 2 cells are needed")
+    values = []
+    for cell, value in enumerate(thresholds, 1):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise UsageError(f"threshold {cell} is {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise UsageError(f"threshold {cell} is {number:g}, it must be finite")
+        values.append(number)
+    return np.diff(values)
+
+
+def placed_steps(steps, count):
+    try:
+        if isinstance(steps, (str, bytes)):
+            raise TypeError
+        steps = list(steps)
+    except TypeError:
+        raise UsageError(f"steps must be a list of numbers, not {steps!r}") from None
+    if len(steps) != count - 1:
+        raise UsageError(f"{len(steps)} steps given for {count} sigmas, one step is needed for each of "
+                         f"the {count - 1} pairs")
+    values = []
+    for pair, value in enumerate(steps, 1):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise UsageError(f"step of cells {pair}/{pair + 1} is {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise UsageError(f"step of cells {pair}/{pair + 1} is {number:g}, it must be finite")
+        if number <= 0:
+            raise UsageError(f"step of cells {pair}/{pair + 1} is {number * 1000:g} mV, so the two "
+                             "thresholds are already swapped as placed and the placement is broken")
+        values.append(number)
+    return np.array(values)
+
+
+def placed_pairs(sigmas, steps):
+    """Swap probability of each neighbour pair, each with its own nominal step."""
+    sigmas = series(sigmas, "sigma")
+    steps = placed_steps(steps, len(sigmas))
+    variance = sigmas ** 2
+    return special.ndtr(-steps / np.sqrt(variance[:-1] + variance[1:]))
+
+
+def placed_total(sigmas, steps):
+    return float(placed_pairs(sigmas, steps).sum())
+
+
+def largest_pairs(probabilities, count=3):
+    worst = sorted(range(len(probabilities)), key=lambda pair: -probabilities[pair])[:count]
+    return ", ".join(f"cells {pair + 1}/{pair + 2} {100 * probabilities[pair]:.3g} %" for pair in worst)
+
+
+def check_placed(sigmas, steps, budget=0.03):
+    probabilities = placed_pairs(sigmas, steps)
+    budget = fraction(budget)
+    summed = float(probabilities.sum())
+    if summed > budget:
+        raise BudgetError(f"code loss {100 * summed:.4g} % is over the {100 * budget:g} % budget "
+                          f"(largest: {largest_pairs(probabilities)})")
+    return summed
+
+
+def missing_rate(sigmas, steps):
+    """Share of runs with at least one swapped pair, taking the pairs as independent.
+
+    Neighbouring pairs share a cell, so they are not quite independent, but at swap probabilities of
+    a few tenths of a percent the difference is far below the spread of 40 runs."""
+    probabilities = placed_pairs(sigmas, steps)
+    return float(-np.expm1(np.log1p(-probabilities).sum()))
+
+
+# observed against predicted
+
+def count_interval(rate, runs, level=0.95):
+    """Central interval of the binomial count of runs with a missing code, runs independent at rate.
+
+    The ends are the binomial quantiles at (1 - level) / 2 and (1 + level) / 2, so each tail outside
+    holds at most (1 - level) / 2 of the probability."""
+    try:
+        rate = float(rate)
+    except (TypeError, ValueError):
+        raise UsageError(f"rate is {rate!r}, not a number") from None
+    if not 0 <= rate <= 1:
+        raise UsageError(f"rate {rate:g} is outside 0 to 1")
+    if isinstance(runs, bool) or not isinstance(runs, (int, np.integer)) or runs < 1:
+        raise UsageError(f"runs is {runs!r}, it must be a whole number of at least 1")
+    level = positive(level, "level")
+    if level >= 1:
+        raise UsageError(f"level {level:g} is outside 0 to 1")
+    low, high = stats.binom.interval(level, int(runs), rate)
+    return int(low), int(high)
+
+
+def count_agrees(rate, runs, observed, level=0.95):
+    """Whether the observed count of runs with a missing code lies in count_interval."""
+    low, high = count_interval(rate, runs, level)
+    if isinstance(observed, bool) or not isinstance(observed, (int, np.integer)) or not 0 <= observed <= runs:
+        raise UsageError(f"observed count {observed!r} is not a whole number from 0 to {runs}")
+    return low <= observed <= high
