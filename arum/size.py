@@ -99,6 +99,9 @@ def check(options):
     if options.fixed and options.span is None:
         raise UsageError("--fixed-range needs a range, given as --fixed-range LOW:HIGH or with --range")
     points = options.points or scan.sizing_points(kit)
+    if options.last_pass == 2 and set(points) != set(scan.sizing_points(kit)):
+        raise UsageError("--points is for a short scan with --pass 0; the sizes file holds every cell at all "
+                         f"{len(scan.sizing_points(kit))} points, so passes 1 and 2 run at all of them")
     for needed in (PLACEMENT, DELAY_POINT):
         if needed not in points:
             raise UsageError(f"--points must hold {needed.process}:{needed.temp:g}, where the window is "

@@ -35,7 +35,8 @@ def size_command(tmp_path, *extra):
      "vth_ss_125_v = 'abc' is not a valid value"),
     (["--cell", "16", "--family", FAMILY], "--cell sizes cells again against the others"),
     (["--width-only", "--family", FAMILY], "--width-only holds the plain devices"),
-    (["--points", "tt:27,ff:-40"], "must hold ss:125"),
+    (["--points", "tt:27,ff:-40", "--pass", "0"], "must hold ss:125"),
+    (["--points", "tt:27,ss:125,ff:-40"], "--points is for a short scan with --pass 0"),
     (["--length-step", "0.015"], "on the 10 nm grid"),
 ])
 def test_bad_input_exits_2_and_writes_nothing(arguments, message, tmp_path, capsys):
