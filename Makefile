@@ -19,7 +19,7 @@ layout: netlist
 	$(ARUM) layout --kit sky130 --sizes $(SIZES)
 
 sizing:
-	$(ARUM) size --kit sky130
+	$(ARUM) size --kit sky130 --trials 128
 
 signoff: all
 	signoff run signoff/tiq_sky130.toml
