@@ -6,7 +6,7 @@ VENV = $(HOME)/.venvs/arum-ladder
 ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
 ENCODER_PLOT ?= doc/encoder_delay_sky130.png
 
-.PHONY: all netlist layout sizing signoff encoder-delay contact-routes test venv clean
+.PHONY: all netlist layout sizing signoff encoder-delay contact-routes crossings test venv clean
 
 all: netlist layout
 
@@ -31,6 +31,10 @@ encoder-delay: all
 # both extraction routes of the cells in benches/contact_routes.toml, beside the deck resistors
 contact-routes: all
 	PYTHONPATH=$(CURDIR) python3 -m arum.contact_routes --sizes $(SIZES)
+
+# the supply and resistor crossings that the sign-off leaves out, on the layout of this tree
+crossings: all
+	PYTHONPATH=$(CURDIR) python3 -m arum.crossings
 
 test:
 	python3 -m pytest -q
