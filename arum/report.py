@@ -107,9 +107,9 @@ def write(path, options, outcome, points):
                   f"27 C, the sigma limits below keep the summed swap probability of the 30 pairs at "
                   f"{outcome.split.total * 100:.2f}% (budget {YIELD_BUDGET * 100:g}%) with the least summed "
                   f"gate area. Each coefficient is sigma times the square root of the cell's gate area "
-                  f"(both inverters), from {options.copies} fixed-seed mismatch runs (seeds {options.seed} to "
-                  f"{options.seed + options.copies - 1}) of the shorted inverter at the least size and at four "
-                  f"times its widths. The split uses the coefficient at the larger size.", ""]
+                  f"(both inverters), from {options.copies} mismatch copies of the shorted inverter at the least "
+                  f"size and at four times its widths, in decks of at most 3000 instances with fixed seeds from "
+                  f"{options.seed}. The split uses the coefficient at the larger size.", ""]
         rows = []
         for k, coefficient in enumerate(outcome.coefficients):
             cell = outcome.predicted[k]

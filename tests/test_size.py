@@ -221,3 +221,35 @@ def test_committed_sizes_are_one_family_placed_on_the_tt_line():
     for k, row in enumerate(rows):
         assert abs(row.vth[size.PLACEMENT] - (first + k * lsb)) <= 0.05 * lsb
         assert row.cell.wn_um / row.cell.fingers_n <= 4.0 and row.cell.wp_um / row.cell.fingers_p <= 4.0
+
+
+def test_block_monte_carlo_is_printed_beside_its_prediction(monkeypatch, capsys):
+    from arum import blockmc
+
+    rows = sizes.read_sized(os.path.join(CASES, "sized", "three_cells_sky130.csv"), KIT)
+    outcome = size.Outcome(rows=rows)
+    called = []
+
+    def fake(kit, cells, runs, seed, work, jobs=1, progress=None):
+        called.append((len(cells), runs, seed))
+        return blockmc.Summary((blockmc.Run(7, (), 0.3), blockmc.Run(8, (2,), 0.9)))
+
+    monkeypatch.setattr(blockmc, "run", fake)
+    options = size.Options(kit=KIT, mc=2, seed=7)
+    size.block_monte_carlo(options, outcome, [r.cell for r in rows], "unused", None)
+    printed = capsys.readouterr().out
+    assert called == [(3, 2, 7)]
+    assert outcome.block.clean == 1
+    assert 0 < outcome.rate < 1 and outcome.swap_total >= outcome.rate
+    assert f"1 of 2 runs without a missing code, {2 * (1 - outcome.rate):.1f} predicted" in printed
+
+
+def test_no_block_monte_carlo_with_mc_0(monkeypatch, capsys):
+    from arum import blockmc
+
+    rows = sizes.read_sized(os.path.join(CASES, "sized", "three_cells_sky130.csv"), KIT)
+    outcome = size.Outcome(rows=rows)
+    monkeypatch.setattr(blockmc, "run", lambda *args, **keywords: pytest.fail("ran with --mc 0"))
+    size.block_monte_carlo(size.Options(kit=KIT, mc=0), outcome, [r.cell for r in rows], "unused", None)
+    assert "not run (--mc 0)" in capsys.readouterr().out
+    assert outcome.block is None and outcome.rate is not None

@@ -61,7 +61,7 @@ The flow from the seed sizes to the sign-off of both kits is
 | `arum netlist --kit ihp-sg13g2` | `build/sg13g2/netlist/` with the 31 cells and `tiq_core.spice` |
 | `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/` |
 | `arum verify --kit KIT [--sizes FILE]` | the threshold of every cell at tt, 27 °C, bisected with `.op` runs to 0.05 mV and compared with `vth_tt_v` of the sizes file |
-| `arum size --kit sky130` | the device family and input window for all 31 cells, each cell's sigma limit, and the 31 cells sized over the nine points, in `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` with its plots |
+| `arum size --kit sky130` | the device family and input window for all 31 cells, each cell's sigma limit, and the 31 cells sized over the 15 points, in `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` with its plots |
 | `arum cal`, `arum views` | not built yet (the calibration sweep, and the xschem symbol, LEF, behavioural Verilog and datasheet) |
 
 Every command takes `--help`. The sizes file defaults to `designs/KIT/sizes.csv`, and `--output` writes elsewhere than the default. A netlist folder is written beside its place and moved in only when every file is written.
@@ -86,23 +86,31 @@ A row that fails the check stops the command with one line that names the file, 
 
 ## Sizing
 
-`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss and ff at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds four families, so the full scan is 720 ngspice runs of one thread each, sharing `--jobs` cores.
+`arum size --kit sky130` sizes the 31 cells in three passes. Pass 0 chooses the device family and the input window by simulation, because cells of two families side by side drift apart over the corners. For every pair of an nfet flavour (`nfet_01v8`, `nfet_01v8_lvt`) and a pfet flavour (`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), and every length from the flavour's least L to 0.5 µm in 50 nm steps, it sweeps the width ratio of a shorted inverter at tt, ss, ff, sf and fs at -40, 27 and 125 °C. The weaker device is at the least width and the stronger one goes up to 40 µm in fingers of at most 4 µm. Each run holds four families, so the full scan is 1200 ngspice runs of one thread each, sharing `--jobs` cores.
 
 Every deck of the sizing and of `arum verify` carries one resistor for every source and drain column of a finger, because the kit's transistor models hold no contact resistance. Its value is the licon resistance over the cut count that the kit's device generator draws, with the diffusion from the gate to the cuts, the mcon cuts and the metal1 column. The netlists of `arum netlist` stay without these resistors, for LVS. Pass 0 lumps the columns of a device into one drain and one source resistor, and samples both sides of every change of cut count, so that no curve is interpolated across a step of the resistance.
 
-The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps) are interpolated from the sweep. Windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB over the nine points go on to the end-cell delay bench at ss, 125 °C (`arum/templates/spice/cell_delay.spice.j2`, 1 LSB of overdrive, `and2b_1` and 5 fF on `t`). The window whose slower end cell is fastest wins, among those with at least 0.53 V of range at tt, 27 °C. On the chosen family, `--mc` fixed-seed runs at tt give the mismatch coefficient of each cell position at two sizes, and the 3% yield budget is split for the least summed gate area. The columns of the predicted sizes, as `arum layout` draws them, are summed against 2790 µm².
+The 31 thresholds of every window 0.52 V, 0.55 V or 0.60 V wide (in 10 mV steps) are interpolated from the sweep. Windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB over the 15 points go on to the end-cell delay bench at ss, 125 °C (`arum/templates/spice/cell_delay.spice.j2`, 1 LSB of overdrive, `and2b_1` and 5 fF on `t`). The window whose slower end cell is fastest wins, among those with at least 0.53 V of range at tt, 27 °C. On the chosen family, `--copies` mismatch copies at tt give the mismatch coefficient of each cell position at two sizes, and the 3% yield budget is split for the least summed gate area. The columns of the predicted sizes, as `arum layout` draws them, are summed against 2790 µm².
 
-Pass 1 sizes cells 1 and 31, whose thresholds fix the endpoint line of every point, and pass 2 sizes cells 2 to 30 against those lines, against the cell below as built, and cell 30 also against cell 31. Each cell is a seeded Optuna study (`TPESampler`, multivariate, with constraints) of `--trials` trials over the total width and both lengths (-20% to +60% of the family's, never under the flavour's least L), for the least gate area. The width ratio of each trial is solved at tt, 27 °C by secant steps of DC sweeps of the whole cell. A trial is feasible when it lies within 0.05 LSB of its target at tt, 27 °C, within 0.85 LSB of the line and 0.35 LSB of a step from its neighbours at every point, within its sigma share from `--mc` mismatch copies, within 1.25 ns at ss, 125 °C on its slower edge at its own overdrive, and when the columns fit 2790 µm². The pass writes `designs/KIT/sizes.csv` with the predicted threshold at every point, sigma, delay, static current at mid-scale and column area of every cell, and the sizing report with its cell table and plots.
+Pass 1 sizes cells 1 and 31, whose thresholds fix the endpoint line of every point, and pass 2 sizes cells 2 to 30 against those lines, against the cell below as built, and cell 30 also against cell 31. Every cell uses the family's nfet and pfet at the family's two lengths, so that a process skew moves every threshold by a smooth function of the width ratio. Each cell is a seeded Optuna study (`TPESampler`, multivariate, with constraints) of `--trials` trials over the total width, for the least gate area. The width ratio of each trial is solved at tt, 27 °C by secant steps of DC sweeps of the whole cell. A trial is feasible when:
+
+- it lies within 0.05 LSB of its target at tt, 27 °C, within 0.85 LSB of the line and 0.35 LSB of a step from its neighbours at every point;
+- its sigma from `--copies` mismatch copies keeps the swap probability of each pair that it closes within that pair's share of the 3% budget, at the pair's step as placed (pass 2 knows the cell below as built);
+- its delay at ss, 125 °C meets its limit on both edges. `vin` steps between the full-scale step bench's levels, T1 - 1 LSB + 1 mV and T31 + 1 LSB at ss, 125 °C, from the end cells of pass 1, and each trial's own threshold there comes from a DC sweep before the transient. Each cell's limit on an edge is 2.0 ns less the encoder's delay from its own input on that edge (`designs/sky130/encoder_delay.csv`, written by `make encoder-delay`) less 0.15 ns;
+- the columns fit 2790 µm².
+
+Among trials that miss, placement, corner tracking, mismatch and footprint rank first, then the smaller gate area, then delay, so a cell whose delay limit is out of reach is not widened for it. The pass writes `designs/KIT/sizes.csv` with the predicted threshold at every point, sigma, delay, static current at mid-scale and column area of every cell, and the sizing report with its cell table and plots. At the end it predicts the share of runs with a missing code from the sigmas and placed steps, and `--mc` runs the DC ramp of the sized schematic (31 cells and the encoder) with the kit's mismatch at tt, one fixed seed a run, and prints the count of clean runs beside the prediction.
 
 | option | use |
 |---|---|
 | `--family NFET:LN:PFET:LP` | scan one family only, such as `nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35` |
 | `--range LOW:HIGH` | windows must lie inside LOW to HIGH |
 | `--fixed-range LOW:HIGH` | hold the window; a held window that misses the INL or DNL limit gives exit 1 |
-| `--points tt:27,ss:125,ff:-40` | fewer points, for a short scan; tt:27 and ss:125 must be among them |
-| `--mc N`, `--seed S` | mismatch runs and copies (default 40) and the seed (default 7) |
+| `--points tt:27,ss:125,ff:-40` | fewer points, for a short scan with `--pass 0`; tt:27 and ss:125 must be among them |
+| `--copies N` | mismatch copies behind each sigma, at least 200 (default 200) |
+| `--mc N`, `--seed S` | whole-block Monte Carlo runs at the end (default 40, 0 for none) and the first seed (default 7) |
 | `--pass 0` | stop after the family, window, yield split and footprint |
-| `--trials N` | trials of each cell's study (default 64) |
+| `--trials N` | trials of each cell's study (default 200; `make sizing` uses 128) |
 | `--width-only` | the classic TIQ reference: plain devices at their least length, widths only |
 | `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given |
 | `--output FILE` | sizes file to write |
