@@ -400,17 +400,8 @@ def delay_point(kit, slots, goal, trials, folder):
 
 
 def mismatch_groups(trials, copies):
-    groups, current, size = [], [], 0
-    for trial in trials:
-        count = mismatch.instances(trial.cell, copies)
-        if current and size + count > MC_INSTANCES:
-            groups.append(current)
-            current, size = [], 0
-        current.append(trial)
-        size += count
-    if current:
-        groups.append(current)
-    return groups
+    return [[trials[k] for k in group]
+            for group in mismatch.grouped([t.cell for t in trials], copies, MC_INSTANCES)]
 
 
 def sigmas(kit, slots, trials, copies, seed, folder):

@@ -394,3 +394,15 @@ def test_a_batch_that_misses_the_delay_limit_goes_on_whole(monkeypatch):
     trials, went_on = staged(monkeypatch, [1.2, 1.001])
     assert went_on == [0, 1]
     assert all(t.violations["tracking"] is not None and t.violations["mismatch"] is not None for t in trials)
+
+
+# mismatch decks
+
+@pytest.mark.parametrize("copies, decks", [(500, 1), (501, 2)])
+def test_mismatch_groups_at_the_instance_limit(copies, decks):
+    # three cells of two fingers: 3 x 2 x 500 = 3000 instances fit one deck, 501 copies do not
+    trials = [Trial(k, 1.26, 0.3, 0.35, cell=cell(0.42, 0.3, 0.84, 0.35)) for k in range(3)]
+    assert all(t.cell.fingers_n + t.cell.fingers_p == 2 for t in trials)
+    groups = passes.mismatch_groups(trials, copies)
+    assert len(groups) == decks
+    assert [t for group in groups for t in group] == trials
