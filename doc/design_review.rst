@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. Row R19 comes from the second round of the design review of the architecture and is answered by the rebuilt encoder, and row R43 was found by the step bench on the extracted block. Rows R31, R32, R33 and R36 come from the third round of the design review of the architecture and are answered by the layout, the sign-off configuration, the sizing decks and the handling of tool faults. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
+The plan was examined before design work from the requirements and the plan alone, by reading and hand calculation. Rows R1 to R9 come from that examination, with the missing model bin of R4 confirmed by a probe run. Rows R10 to R12 come from a second reading of the plan, and nothing was simulated for them. Rows R13 and R14 were found while the core was drawn and extracted. Row R17 was found by a schematic run of the seeded block, and the section Netlists and views of the arum-ladder architecture was changed for it. Rows R15, R16, R18 and R21 come from the second round of the design review of the architecture and are answered by pass 0 of ``arum size``. Rows R23 to R25 were found by the runs and tests of pass 0. Rows R20 and R22 come from the second round of the design review of the architecture and are answered by passes 1 and 2, and rows R26 to R29 were found while they were built and run. Row R19 comes from the second round of the design review of the architecture and is answered by the rebuilt encoder, and row R43 was found by the step bench on the extracted block. Rows R31, R32, R33 and R36 come from the third round of the design review of the architecture and are answered by the layout, the sign-off configuration, the sizing decks and the handling of tool faults, and rows R34, R35 and R37 to R42 from the same round are answered by passes 1 and 2 on one length pair at 15 points. A row whose part is not built yet says so in its last column, and its part stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,51 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - The sizing, seed and verify decks carry one resistor a column from the cut count that the generator draws, plus diffusion, mcon and metal1, and the LVS netlists stay without them. Pass 0 lumps the columns of an ``m`` instance. The deck value is within 2% of the ``.mag`` route in every column of cells 1, 13, 14, 16 and 31 (Contact resistance by extraction route). The sign-off judges the GDS route, so the end columns of even cut count carry up to 2.9 times the resistance that the sizing places the cells with. The dnl misses at sf and fs sit at code 10, between cells of different lengths (row R31), and no run has yet shown a row missed by the route difference alone, so no row carries a 'tool:' reason.
      - ``tests/test_contacts.py`` checks the cut rule against the GDS of generated devices, ``tests/test_contact_columns.py`` the threshold of a cell with odd cut counts from the decks against its RC extraction at tt, 27 °C and ff, 125 °C within 0.5 mV, and ``make contact-routes`` writes the comparison of both routes.
+   * - R34
+     - The end cells' delay bench took its levels from pass 0's interpolated thresholds, so cell 1 saw 1.29 LSB of overdrive and cell 31 1.52 LSB. Cell 1 was reported at 1.23 ns, inside the 1.25 ns item, and takes 1.46 ns at 1 LSB past its own threshold.
+     - serious
+     - Each batch runs a DC sweep at ss, 125 °C before its transient, and the transient steps between the step bench's own levels, T1 - 1 LSB + 1 mV and T31 + 1 LSB. In pass 1 the cell's own end of the span comes from its own threshold at that point, and the other end from the window.
+     - ``tests/test_passes.py`` places an end cell's own threshold either side of the interpolated one, for cell 1 and cell 31, and checks the levels, and judges delays just past and just inside each edge's limit. The run of ``make sizing`` on branch size15 measures every trial this way.
+   * - R35
+     - The yield split assumed a step of 1 LSB for every pair and took each sigma from 40 copies. Placement within 0.05 LSB still leaves steps 0.1 LSB apart, a step of 0.9 LSB turns the 3.00% split into 8%, and the least-area pick favours sigmas that came out low. The first sized block predicted about 0.6 runs in 40 with a missing code.
+     - serious
+     - A cell's mismatch limit is the largest sigma that keeps each pair it closes within that pair's share of the budget at the step as placed at tt, 27 °C, against the cell below as built (and cell 31 for cell 30). Sigma comes from at least 200 copies in one deck. The sizing ends with the predicted share of runs with a missing code and, with ``--mc``, the Monte Carlo of the sized schematic beside it.
+     - ``tests/test_budget_placed.py`` (unequal steps in both orders, a sum just past 3%, and the committed sizes' prediction against the sign-off's 40-run count within a binomial interval that sigma times 2 or divided by 2 leaves), ``tests/test_passes.py`` (the allowed sigma by hand, the tighter of two pairs in both orders, a swapped pair). The comparison with the sign-off's 40 runs of the re-sized block waits for its sign-off.
    * - R36
      - A missing ngspice, a run past its guard time or a Magic time-out was folded into the result. Pass 0 exited with 1 and 'no window meets the INL and DNL limits' and listed every stretch as without an operating point, and passes 1 and 2 counted failed trials, so the sizes depended on the speed of the machine.
      - serious
      - A tool fault (ngspice or Magic missing, killed, silent, past its hang guard, or a model library that cannot be opened) stops every command with exit 3 and one line that names the run and its folder, and nothing is written. ngspice's own failure lines still count against the stretch or trial.
      - ``tests/test_tools.py`` runs ``arum size --pass 0`` and a pass 2 batch with ngspice off PATH, silent, killed and past a hang guard shortened by the test, and ``arum layout`` with Magic missing, hung, silent and killed, each exit 3.
+   * - R37
+     - The delay transient of a batch ran before its DC sweep at ss, 125 °C, so a candidate's own threshold there was not known when its delay was measured.
+     - serious
+     - The DC sweep at ss, 125 °C is the second stage of every batch, ahead of the transient.
+     - As for R34, and ``tests/test_passes.py::test_only_trials_within_the_delay_limit_go_on``.
+   * - R38
+     - Every cell's falling step ended at T1 - 1 LSB, so cell 2, placed 0.65 LSB above cell 1 at ss, 125 °C, saw 1.65 LSB rather than 2 LSB, and the step bench's T1, found on a 1 mV grid, can leave cell 1 1 mV short of 1 LSB.
+     - serious
+     - The sizing steps between T1 - 1 LSB + 1 mV and T31 + 1 LSB at ss, 125 °C of pass 1's end cells, the levels the step bench gives each cell in the worst case of its grid.
+     - ``tests/test_passes.py::test_bench_span_from_the_end_cells``. The comparison of the step bench with cell delay plus encoder delay at one point is not built (row R43).
+   * - R39
+     - The plan added sf and fs to the sign-off while the kit module, pass 0's filter, pass 1's endpoint lines and pass 2's later stage ran at nine points.
+     - serious
+     - The kit's corners hold sf and fs, so every pass, the sizes file and the report run over tt, ss, ff, sf and fs at -40, 27 and 125 °C. A short scan with ``--points`` is refused for passes 1 and 2.
+     - Sizing on SKY130 gives the pass 0 table and the cell table over 15 points. ``tests/test_sizes.py`` reads and writes the 15 threshold columns.
+   * - R40
+     - ``--mc 40`` set the copies behind every candidate's sigma, so each sigma had an 11% standard error and the pick favoured low draws.
+     - serious
+     - ``--copies`` (at least 200, else exit 2) sets the copies, and ``--mc`` is the count of the whole-block Monte Carlo at the end. Pass 0's coefficients also come from ``--copies`` copies.
+     - ``tests/test_size.py`` refuses ``--copies 199`` with exit 2 and prints the Monte Carlo count beside its prediction.
+   * - R41
+     - With per-cell delay limits from the encoder table, a cell on a slow encoder path may have no trial that meets delay, and with delay ranked ahead of footprint the least-violation pick would drift to the 80 µm bound.
+     - serious
+     - Among trials that miss, placement, tracking, mismatch and footprint rank first, then gate area, then delay. A batch in which no placed trial meets its delay goes on whole to the other points and the mismatch copies, so such a cell is still sized on its other limits, and its delay shortfall is reported.
+     - ``tests/test_optimizer.py::test_every_trial_misses_delay_and_the_wider_one_is_faster`` and its neighbours, ``tests/test_passes.py::test_a_batch_that_misses_the_delay_limit_goes_on_whole``.
+   * - R42
+     - Pass 1 still searched lengths while the plan fixed them, and ``arum verify`` bisected decks without the contact resistors that set the sized thresholds.
+     - moderate
+     - Passes 1 and 2 search the total width only, at the family's lengths. Verify's decks carry the same contact-column resistors as the sizing decks.
+     - ``tests/test_passes.py::test_the_search_holds_the_family_lengths``. ``arum verify`` on the re-sized block waits for the re-sizing to finish.
    * - R43
      - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block cell 1 reaches vdd/2 1.889 ns after the falling step, against 1.460 ns in that bench at the step's own levels, and cell 31 1.187 ns against 0.818 ns on the rising step. The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay limit of the sizing is judged 0.4 ns too fast at the end cells.
      - serious
