@@ -181,7 +181,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The end cells' delay bench took its levels from pass 0's interpolated thresholds, so cell 1 saw 1.29 LSB of overdrive and cell 31 1.52 LSB. Cell 1 was reported at 1.23 ns, inside the 1.25 ns item, and takes 1.46 ns at 1 LSB past its own threshold.
      - serious
      - Each batch runs a DC sweep at ss, 125 °C before its transient, and the transient steps between the step bench's own levels, T1 - 1 LSB + 1 mV and T31 + 1 LSB. In pass 1 the cell's own end of the span comes from its own threshold at that point, and the other end from the window.
-     - ``tests/test_passes.py`` places an end cell's own threshold either side of the interpolated one, for cell 1 and cell 31, and checks the levels, and judges delays just past and just inside each edge's limit. The run of ``make sizing`` on branch size15 measures every trial this way.
+     - ``tests/test_passes.py`` places an end cell's own threshold either side of the interpolated one, for cell 1 and cell 31, and checks the levels, and judges delays just past and just inside each edge's limit. Sizing on SKY130 gives each cell's delay beside its limit.
    * - R35
      - The yield split assumed a step of 1 LSB for every pair and took each sigma from 40 copies. Placement within 0.05 LSB still leaves steps 0.1 LSB apart, a step of 0.9 LSB turns the 3.00% split into 8%, and the least-area pick favours sigmas that came out low. The first sized block predicted about 0.6 runs in 40 with a missing code.
      - serious
