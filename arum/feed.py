@@ -181,15 +181,17 @@ def effective(network, source, targets):
     return result
 
 
-def extracted(spice, res_ext, core_mag, adc_mag, net, reach=2):
+def extracted(spice, res_ext, core_mag, adc_mag, net, reach=4):
     """The strap piece over the last columns that is nearest the pin in resistance, and its distance from it.
 
-    Magic keeps a node only where branches meet, so the last column alone may hold no strap node. The
+    Magic keeps a node only where branches meet, so the last column alone may hold no strap node: on the
+    block sized at 8c0a31c the vss strap has none over its last two columns (cells 24 and 16, 9.9 um). The
     device terminals (t nodes) sit behind their contacts and are left out.
     """
     network = resistors(spice, net)
     places = positions(res_ext)
     placed = sorted(columns(core_mag), key=lambda column: column.x2)
+    reach = min(reach, len(placed))
     start = placed[-reach].x1
     _, y1, _, y2 = pin(adc_mag, net)
     inside = []

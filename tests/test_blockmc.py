@@ -88,7 +88,7 @@ def test_sweep_runs_10_lsb_past_the_end_cells():
     for end in (low, high):
         assert abs(end / step - round(end / step)) < 1e-6
     assert line(r"vin ") == f"vin vin 0 {low:.6f}"
-    assert (low, high) == pytest.approx((0.44725, 1.36425), abs=1e-9)
+    assert (low, high) == pytest.approx((0.43975, 1.44025), abs=1e-9)
 
 
 def test_codes_decoded_at_half_supply():
@@ -203,9 +203,9 @@ def test_sweep_of_another_span_stops(monkeypatch, tmp_path):
     real = stand_in(lambda seed: PLACED)
 
     def shifted(kit, deck, folder):
-        return real(kit, spice.Deck(deck.name, deck.text.replace("dc vin 0.447250", "dc vin 0.447000")), folder)
+        return real(kit, spice.Deck(deck.name, deck.text.replace("dc vin 0.439750", "dc vin 0.439500")), folder)
     monkeypatch.setattr(blockmc.spice, "run", shifted)
-    with pytest.raises(measure.SweepError, match="the bench sweeps 0.44725 V to 1.36425 V"):
+    with pytest.raises(measure.SweepError, match="the bench sweeps 0.43975 V to 1.44025 V"):
         blockmc.run(KIT, CELLS, 1, 7, str(tmp_path))
 
 

@@ -22,7 +22,8 @@ def case(name):
 
 
 def check(spice, net):
-    node, x_um, ohms = feed.extracted(case(spice), RES_EXT, CORE, ADC, net)
+    # the case is drawn for the last two of its columns
+    node, x_um, ohms = feed.extracted(case(spice), RES_EXT, CORE, ADC, net, reach=2)
     return node, ohms, feed.hand(ADC, net, x_um).ohms
 
 
@@ -119,5 +120,5 @@ def test_block_feed_matches_the_hand_figure(net):
     _, x_um, ohms = feed.extracted(spice, res_ext, os.path.join(mag, "tiq_core.mag"),
                                    os.path.join(mag, "tiq_adc.mag"), net)
     hand = feed.hand(os.path.join(mag, "tiq_adc.mag"), net, x_um)
-    assert x_um > 120
+    assert x_um > 100
     assert feed.agrees(hand.ohms, ohms), (net, hand, ohms)

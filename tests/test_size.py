@@ -199,7 +199,9 @@ def test_one_cell_sized_again_with_20_trials_finds_a_feasible_trial(resized, cap
     rows = {r.cell.cell: r for r in sizes.read_sized(str(output), KIT)}
     design = {r.cell.cell: r for r in sizes.read_sized(DESIGN_SIZES, KIT)}
     assert rows[16].status == "feasible"
-    assert abs(rows[16].vth[size.PLACEMENT] - design[16].vth[size.PLACEMENT]) < 0.05 * 0.0184
+    lsb = (design[31].vth[size.PLACEMENT] - design[1].vth[size.PLACEMENT]) / 30
+    assert abs(rows[16].vth[size.PLACEMENT] - rows[16].cell.target_v) <= 0.05 * lsb
+    assert rows[16].cell.target_v == design[16].cell.target_v
     assert all(rows[k].cell == design[k].cell for k in design if k != 16)
 
 

@@ -229,7 +229,7 @@ def test_sized_columns_out_of_kit_order(tmp_path):
 
 def test_sized_columns_of_another_kit():
     other = dataclasses.replace(SKY130, name="nokit", temps=(-40, 27, 85))
-    with pytest.raises(sizes.SizesError, match=r"no sized column vth_tt_85_v, vth_ss_85_v, vth_ff_85_v; .*\(kit nokit\)"):
+    with pytest.raises(sizes.SizesError, match=r"no sized column vth_tt_85_v, vth_ss_85_v, vth_ff_85_v, vth_sf_85_v, vth_fs_85_v; .*\(kit nokit\)"):
         sizes.read_sized(SIZED, other)
 
 
