@@ -165,8 +165,8 @@ The plan was examined before design work from the requirements and the plan alon
    * - R31
      - At the skewed corners sf and fs, neighbouring cells of different lengths or model bins move apart. Code 10 sits between cell 10 (pfet 2.32/0.35 µm) and cell 11 (pfet 3.72/0.55 µm, another bin), and its DNL is -0.799 LSB at sf, -40 °C, +0.543 LSB at fs, 27 °C and +0.728 LSB at fs, 125 °C after RC extraction, while the nine locked points stay within 0.5 LSB.
      - serious
-     - ``signoff/tiq_sky130.toml`` adds the corners ``sf`` and ``fs`` at 1.8 V, so the dnl, inl and missing-code rows hold at 15 points. The cure is one nfet length and one pfet length for all 31 cells, which needs the block sized again. The dnl row stays on ``signoff/pending`` with its three figures. While it misses, the sign-off cannot judge the ``mid_pfet_half`` fault on that row, so the fault is on ``signoff/pending`` as well.
-     - The ``dc`` rows of ``signoff run`` at sf and fs. DC transfer of the SKY130 quantizer gives all 15 points from ``signoff sim`` on commit 558a6c7.
+     - ``signoff/tiq_sky130.toml`` adds the corners ``sf`` and ``fs`` at 1.8 V, so the dnl, inl and missing-code rows hold at 15 points. All 31 cells now use one nfet length and one pfet length (``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at 0.4 µm), and the block was sized again at the 15 points. On its RC extraction the worst DNL is 0.375 LSB at ff, 125 °C and the worst INL 0.808 LSB at sf, -40 °C (``signoff run`` on commit 2cf4de7), so the dnl row is met, and the ``mid_pfet_half`` fault, re-drawn on cell 16's new pfet, is judged on it again.
+     - The ``dc`` rows of ``signoff run`` at sf and fs. DC transfer of the SKY130 quantizer gives all 15 points from ``signoff sim`` on commit 8c0a31c.
    * - R32
      - ``tiq_adc`` fed the core's ``vss`` from a met2 strip at its left edge through one via2, 3.7 Ω in series with all 31 cells. At ff, 125 °C the nfet sources of the mid cells rose 7.6 mV to 7.9 mV against the end cells, which was most of the INL miss of 1.058 LSB.
      - serious
@@ -186,7 +186,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The yield split assumed a step of 1 LSB for every pair and took each sigma from 40 copies. Placement within 0.05 LSB still leaves steps 0.1 LSB apart, a step of 0.9 LSB turns the 3.00% split into 8%, and the least-area pick favours sigmas that came out low. The first sized block predicted about 0.6 runs in 40 with a missing code.
      - serious
      - A cell's mismatch limit is the largest sigma that keeps each pair it closes within that pair's share of the budget at the step as placed at tt, 27 °C, against the cell below as built (and cell 31 for cell 30). Sigma comes from at least 200 copies in one deck. The sizing ends with the predicted share of runs with a missing code and, with ``--mc``, the Monte Carlo of the sized schematic beside it.
-     - ``tests/test_budget_placed.py`` (unequal steps in both orders, a sum just past 3%, and the committed sizes' prediction against the sign-off's 40-run count within a binomial interval that sigma times 2 or divided by 2 leaves), ``tests/test_passes.py`` (the allowed sigma by hand, the tighter of two pairs in both orders, a swapped pair). The comparison with the sign-off's 40 runs of the re-sized block waits for its sign-off.
+     - ``tests/test_budget_placed.py`` (unequal steps in both orders, a sum just past 3%, and the committed sizes' prediction against the sign-off's 40-run count within a binomial interval that sigma times 2 or divided by 2 leaves), ``tests/test_passes.py`` (the allowed sigma by hand, the tighter of two pairs in both orders, a swapped pair). On the re-sized block the sizing predicts 0.78 runs in 40 with a missing code, its own Monte Carlo of the schematic gave 39 of 40 clean, and the sign-off's Monte Carlo on the RC extraction gave 39 of 40 (``signoff run`` on commit 2cf4de7).
    * - R36
      - A missing ngspice, a run past its guard time or a Magic time-out was folded into the result. Pass 0 exited with 1 and 'no window meets the INL and DNL limits' and listed every stretch as without an operating point, and passes 1 and 2 counted failed trials, so the sizes depended on the speed of the machine.
      - serious
@@ -221,9 +221,9 @@ The plan was examined before design work from the requirements and the plan alon
      - Pass 1 still searched lengths while the plan fixed them, and ``arum verify`` bisected decks without the contact resistors that set the sized thresholds.
      - moderate
      - Passes 1 and 2 search the total width only, at the family's lengths. Verify's decks carry the same contact-column resistors as the sizing decks.
-     - ``tests/test_passes.py::test_the_search_holds_the_family_lengths``. ``arum verify`` on the re-sized block waits for the re-sizing to finish.
+     - ``tests/test_passes.py::test_the_search_holds_the_family_lengths``. ``arum verify --kit sky130`` on commit 2cf4de7 places every cell of the re-sized block within 0.5 mV of the sizes file (worst cell 29, -0.018 mV).
    * - R43
-     - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block cell 1 reaches vdd/2 1.889 ns after the falling step, against 1.460 ns in that bench at the step's own levels, and cell 31 1.187 ns against 0.818 ns on the rising step. The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay limit of the sizing is judged 0.4 ns too fast at the end cells.
+     - The cell delay bench of ``arum size`` simulates the schematic cell into ``and2b_1`` and 5 fF. In the extracted block sized on one length pair, cell 1 reaches vdd/2 2.110 ns after the falling step, against 1.653 ns in that bench at the step's own levels, and cell 31 1.856 ns against 1.462 ns on the rising step (``signoff run`` on commit 2cf4de7; the block before gave 1.889 ns against 1.460 ns and 1.187 ns against 0.818 ns). The bench has neither the contact resistance of the narrow devices nor the drawn ``t`` line, and the encoder now loads each cell with a ``nand2b_1`` or ``inv_4`` input, so every delay of the sizing is judged about 0.4 ns too fast at the end cells.
      - serious
      - None in this change. The cell delay bench must carry the contact resistance of review row R33 of the Design review of the architecture (third round), the cell's own encoder input and the extracted load of its ``t`` line, and its figure must be compared with the block at one point. It is listed in the ``arum:size:sky130`` row of ``signoff/pending``.
      - Full-scale step on SKY130 compares the cell bench, the encoder table and the block. The ``thermometer_fall_ns`` and ``thermometer_rise_ns`` figures of the step bench in ``signoff run`` give the block's side.

@@ -18,23 +18,23 @@ Thermometer bit `t_k` is high when `vin` is above threshold T_k. While the therm
 
 ## Status
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The runs so far end with SIGNOFF OPEN. The figures below are from `signoff run signoff/tiq_sky130.toml` in `.ci/run` on a clean clone of commit 3fbe53e, on the RC extraction of `tiq_adc`, and every open row is listed with its reason in `signoff/pending`. The limits are the specification's. The DC rows hold at the locked corners tt, ss and ff and at the project's own skewed corners sf and fs, each at -40, 27 and 125 °C (15 points).
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The runs so far end with SIGNOFF OPEN. The figures below are from `signoff run signoff/tiq_sky130.toml` on a checkout of commit 2cf4de7, on the RC extraction of `tiq_adc`, and every open row is listed with its reason in `signoff/pending`. The limits are the specification's. The DC rows hold at the locked corners tt, ss and ff and at the project's own skewed corners sf and fs, each at -40, 27 and 125 °C (15 points).
 
 | row | limit | figure | state |
 |---|---|---|---|
-| input_range | at least 0.5 V at tt, 27 °C | 0.5545 V | met |
-| dnl | at most 0.5 LSB at the 15 points | 0.495 LSB at ff, 125 °C (code 23) at the locked points, worst 0.799 LSB at sf, -40 °C (code 10) | open, 3 of 15 points fail, all at code 10 at sf and fs |
-| inl | at most 1 LSB at the same 15 points | 0.238 LSB at tt, 27 °C, worst 0.847 LSB at ff, 125 °C (code 14) | met |
+| input_range | at least 0.5 V at tt, 27 °C | 0.598 V | met |
+| dnl | at most 0.5 LSB at the 15 points | worst 0.375 LSB at ff, 125 °C | met |
+| inl | at most 1 LSB at the same 15 points | worst 0.808 LSB at sf, -40 °C | met |
 | missing_codes | none at the same 15 points | none | met |
-| mc_no_missing | at least 36 of 40 Monte Carlo runs at tt without a missing code | 38 of 40 | met |
-| settle | at most 2 ns at ss, 125 °C | 2.870 ns on the falling step, 2.112 ns on the rising step, `d0` last on both | open |
-| core_area | at most 4000 µm² | 1632.1 µm² | met |
-| idd_mid (stretch) | at most 1 mA at the same 15 points | worst 3.661 mA at ff, 125 °C | missed |
+| mc_no_missing | at least 36 of 40 Monte Carlo runs at tt without a missing code | 39 of 40 | met |
+| settle | at most 2 ns at ss, 125 °C | 3.074 ns on the falling step, 2.794 ns on the rising step, `d0` last on both | open |
+| core_area | at most 4000 µm² | 1412.6 µm² | met |
+| idd_mid (stretch) | at most 1 mA at the same 15 points | worst 2.094 mA at ff, 125 °C | missed |
 | capture_250msps (stretch) | no code error at 250 MS/s | not measured, because the capture bench is not built | printed as not measured |
 | DRC, LVS and PEX | pass | pass on `tiq_core`, `tiq_encoder` and `tiq_adc`, all three with RC extraction | met |
 | SG13G2, every row (stretch) | as for SKY130 | not measured, because there is no `tiq_adc` netlist for SG13G2 yet | open |
 
-The committed sizes come from `arum size --kit sky130`. All 31 cells use `nfet_01v8_lvt` with `pfet_01v8_lvt` at lengths of 0.26 µm to 0.55 µm, placed on the window 0.63 V to 1.18 V at tt, 27 °C, with 196.5 µm² of gate in 1632.1 µm² of columns (Sizing on SKY130, `doc/sizing_sky130.rst`). With the supply pins on the straps, the block after RC extraction meets the INL, missing-code and Monte Carlo rows, misses DNL at code 10 at three skewed points (DC transfer of the SKY130 quantizer, `doc/dc_sky130.rst`), and misses the settle row by 0.870 ns, because cell 1 alone takes 1.889 ns on the falling step (Full-scale step on SKY130, `doc/settle_sky130.rst`). The encoder takes at most 1.474 ns from any input, against 0.60 ns in the timing budget (Thermometer-to-binary encoder, `doc/encoder.rst`). Each open row is in `signoff/pending` with its reason.
+The committed sizes come from `arum size --kit sky130 --trials 128` (172 minutes on 8 cores). All 31 cells use `nfet_01v8_lvt` with `pfet_01v8_lvt`, both at 0.4 µm, placed on the window 0.64 V to 1.24 V at tt, 27 °C, with 163.7 µm² of gate in 1412.6 µm² of columns (Sizing on SKY130, `doc/sizing_sky130.rst`). After RC extraction the block meets the DC rows at all 15 points (DC transfer of the SKY130 quantizer, `doc/dc_sky130.rst`) and misses the settle row by 1.074 ns, because each end cell alone takes more than 2 ns in the block (cell 1 2.110 ns on the falling step) and the sizing found no size of cells 1 and 31 within their delay limits. The encoder takes at most 1.474 ns from any input, against 0.60 ns in the timing budget (Thermometer-to-binary encoder, `doc/encoder.rst`). Each open row is in `signoff/pending` with its reason.
 
 ## Set-up
 
