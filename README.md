@@ -34,7 +34,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The runs so 
 | DRC, LVS and PEX | pass | pass on `tiq_core`, `tiq_encoder` and `tiq_adc`, all three with RC extraction | met |
 | SG13G2, every row (stretch) | as for SKY130 | not measured, because there is no `tiq_adc` netlist for SG13G2 yet | open |
 
-The committed sizes come from `arum size --kit sky130 --trials 128` (172 minutes on 8 cores). All 31 cells use `nfet_01v8_lvt` with `pfet_01v8_lvt`, both at 0.4 µm, placed on the window 0.64 V to 1.24 V at tt, 27 °C, with 163.7 µm² of gate in 1412.6 µm² of columns (Sizing on SKY130, `doc/sizing_sky130.rst`). After RC extraction the block meets the DC rows at all 15 points (DC transfer of the SKY130 quantizer, `doc/dc_sky130.rst`) and misses the settle row by 1.074 ns, because each end cell alone takes more than 2 ns in the block (cell 1 2.110 ns on the falling step) and the sizing found no size of cells 1 and 31 within their delay limits. The encoder takes at most 1.474 ns from any input, against 0.60 ns in the timing budget (Thermometer-to-binary encoder, `doc/encoder.rst`). Each open row is in `signoff/pending` with its reason.
+The committed sizes come from `arum size --kit sky130 --trials 128` (172 minutes on 8 cores). All 31 cells use `nfet_01v8_lvt` with `pfet_01v8_lvt`, both at 0.4 µm, placed on the window 0.64 V to 1.24 V at tt, 27 °C, with 163.7 µm² of gate in 1412.6 µm² of columns (Sizing on SKY130, `doc/sizing_sky130.rst`). After RC extraction the block meets the DC rows at all 15 points (DC transfer of the SKY130 quantizer, `doc/dc_sky130.rst`) and misses the settle row by 1.074 ns, because each end cell alone takes more than 2 ns in the block (cell 1 2.110 ns on the falling step) and the sizing found no size of cells 1 and 31 within their delay limits. The encoder takes at most 1.474 ns from any input, against 0.60 ns in the timing budget (Thermometer-to-binary encoder, `doc/encoder.rst`). Each open row is in `signoff/pending` with its reason. Sizing against sign-off on SKY130 (`doc/prediction_sky130.rst`) sets every figure that the sizing predicts beside the signed-off one.
 
 ## Set-up
 
