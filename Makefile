@@ -7,7 +7,7 @@ ENCODER_TABLE ?= doc/encoder_delay_sky130.rst
 ENCODER_PLOT ?= doc/encoder_delay_sky130.png
 ENCODER_CSV ?= designs/sky130/encoder_delay.csv
 
-.PHONY: all netlist layout sizing signoff encoder-delay contact-routes crossings test venv clean
+.PHONY: all netlist layout sizing signoff status encoder-delay contact-routes crossings test venv clean
 
 all: netlist layout
 
@@ -36,6 +36,11 @@ contact-routes: all
 # the supply and resistor crossings that the sign-off leaves out, on the layout of this tree
 crossings: all
 	PYTHONPATH=$(CURDIR) python3 -m arum.crossings
+
+# the README's status table from the last whole sign-off run; RUN names that run
+status:
+	@test -n "$(RUN)" || { echo 'make status: RUN="..." must name the run of build/signoff/tiq_sky130/report.json'; exit 2; }
+	PYTHONPATH=$(CURDIR) python3 -m arum.status --report build/signoff/tiq_sky130/report.json --run "$(RUN)" --output README.md
 
 test:
 	python3 -m pytest -q
