@@ -66,7 +66,7 @@ The plan was examined before design work from the requirements and the plan alon
      - The crossing list never runs fast transistors with high R and C, which is the worst case for the supply straps (highest current and highest strap resistance).
      - moderate
      - The crossing study adds ff with high R and C, ss with low R and C, and ff at 125 °C and 1.62 V, on the extracted DC and step benches.
-     - Not built yet (``arum:crossings``).
+     - ``make crossings`` on commit 2cf4de7 (Crossings outside the sign-off corners) runs the DC ramp and the encoder delay bench with every extracted resistor scaled. At ff, 125 °C with R x 1.179 the worst DNL is -0.434 LSB and INL -0.566 LSB, and at ff, 125 °C and 1.62 V -0.338 LSB and -0.583 LSB. The step bench and the capacitor corners are not run (``arum:crossings``).
    * - R12
      - Pass 1 of the sizing asks for 0.53 V of range with cell 31 capped at 1.15 V, while cell 1 meets its delay only near 0.63 V, which leaves 0.52 V. A smaller LSB also slows cell 1 further.
      - serious
