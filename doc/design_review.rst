@@ -86,12 +86,12 @@ The plan was examined before design work from the requirements and the plan alon
      - Schematic netlists gave a device of several fingers as one instance with ``nf`` above 1. ngspice picks the model bin of such an instance by the width of one finger only under ``ngbehavior=hsa``, and the sign-off configuration unsets hsa, so the bin followed the total width. A schematic run of the seeded block at tt, 27 °C gave 0.4525 V of range, 2.75 LSB of DNL, 7.9 LSB of INL and 3 missing codes, against 0.599 V, 0.115 LSB, 0.096 LSB and none with hsa.
      - serious
      - Every netlist that the project writes holds one instance for each finger with ``nf=1`` (``ng=1`` on SG13G2), as the extraction does.
-     - ``tests/test_schematic_span.py`` runs ``tests/cases/span/dc_span.sp`` (``tiq_adc`` from 0.78 V to 1.08 V in 0.25 mV steps, transitions T13 to T27, with two to four pfet fingers in cells 22 to 27) by ``signoff sim`` at tt, 27 °C with hsa unset. Against the extraction without resistance (``tests/cases/span/span_c.toml``) the schematic agrees to 0.00 mV at all 15 transitions, where the netlist with ``nf`` above 1 was 5.25 mV off at T22 and 12.5 mV off at T23. Against the RC extraction (``tests/cases/span/span_rc.toml``) it agrees within 0.51 mV from T13 to T19 (0.78 V to 0.92 V). T21 to T25 sit 1.25 mV to 1.75 mV above the schematic because of wiring resistance. That case is marked as an expected failure in the test and is a listed miss in the ``arum:size:sky130`` row of ``signoff/pending``, to be bounded by the strap width of row R22 of the Design review of the architecture (second round). LVS of ``tiq_core`` and ``tiq_adc`` in ``signoff run`` passes with the per-finger netlists.
+     - ``tests/test_schematic_span.py`` runs ``tests/cases/span/dc_span.sp`` (``tiq_adc`` from 0.78 V to 1.08 V in 0.25 mV steps, transitions T13 to T27, with two to four pfet fingers in cells 22 to 27) by ``signoff sim`` at tt, 27 °C with hsa unset. Against the extraction without resistance (``tests/cases/span/span_c.toml``) the schematic agrees to 0.00 mV at all 15 transitions, where the netlist with ``nf`` above 1 was 5.25 mV off at T22 and 12.5 mV off at T23. Against the RC extraction (``tests/cases/span/span_rc.toml``) it agrees within 0.51 mV from T13 to T19 (0.78 V to 0.92 V). T21 to T25 sit 1.25 mV to 1.75 mV above the schematic, because the RC extraction holds the contact columns of every source and drain, which the schematic netlist leaves out for LVS (row R33 of the Design review of the architecture, third round), and when the case was written also the single via on the core's ground (row R32 there). That case is marked as an expected failure in the test and is a listed miss in the ``arum:size:sky130`` row of ``signoff/pending``. LVS of ``tiq_core`` and ``tiq_adc`` in ``signoff run`` passes with the per-finger netlists.
    * - R15
      - Cells of two device families side by side drift apart over the corners. The seeded block changes length or flavour at codes 6, 14 and 25 and gives 1.58 LSB of DNL and 4.57 LSB of INL at ss, -40 °C after extraction.
      - serious
-     - Every cell uses one family (one nfet flavour and length, one pfet flavour and length), chosen by simulation. Pass 0 of ``arum size`` scans 320 families (two nfet and three pfet flavours, lengths from each flavour's least L to 0.5 µm in 50 nm steps) at the nine points and keeps the windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB.
-     - The run ``arum size --kit sky130 --pass 0`` in Sizing on SKY130: 393 of 3411 windows pass, in 16 families, every one of them with ``pfet_01v8_lvt``. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. On the block sized in one family by passes 1 and 2, the ``dc`` rows of ``signoff run`` give at most 0.463 LSB of DNL and no missing code at the nine points, and INL of 1.063 LSB at ff, 125 °C (row R30), 1.058 LSB with the rebuilt encoder.
+     - Every cell uses one family, which is one nfet flavour at one length and one pfet flavour at one length, chosen by simulation. Pass 0 of ``arum size`` scans 320 families (two nfet and three pfet flavours, lengths from each flavour's least L to 0.5 µm in 50 nm steps) at the 15 points and keeps the windows whose worst INL is at most 0.85 LSB and worst DNL at most 0.35 LSB. The committed block uses ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``, both at L = 0.4 µm, in all 31 cells.
+     - Pass 0 of ``arum size --kit sky130 --trials 128`` in Sizing on SKY130: 209 of 3498 windows pass at the 15 points. ``tests/test_window.py`` checks the DNL and INL arithmetic by hand, and ``tests/test_scan.py`` compares the interpolated thresholds with the drawn cells at ss, 125 °C within 1 mV. On the block sized in one family at one length pair, the ``dc`` rows of ``signoff run`` on commit 2cf4de7 give at most 0.375 LSB of DNL, 0.808 LSB of INL and no missing code at the 15 points.
    * - R16
      - In the ``nfet_01v8_lvt``/``pfet_01v8_lvt`` family a window that starts near 0.53 V gives cell 1 a width ratio near 75, and it takes 5.8 ns at ss, 125 °C with 1 LSB of overdrive.
      - serious
@@ -145,8 +145,8 @@ The plan was examined before design work from the requirements and the plan alon
    * - R27
      - No encoder delay table exists yet, so a cell's delay limit cannot be the settle budget less its own encoder path less 0.15 ns.
      - moderate
-     - Every cell is held to the end-cell item of the timing budget, 1.25 ns at ss, 125 °C on its slower edge at its own overdrive, which is tighter than the per-cell limit for every cell whose encoder path is under 0.60 ns.
-     - The delay column of Sizing on SKY130. The per-cell limits wait for the encoder delay table and the step bench.
+     - Each cell's limit on each edge is now 2.0 ns less its own encoder path from the encoder delay table (``make encoder-delay``) less 0.15 ns, and the end-cell item of the timing budget holds only where no table exists.
+     - ``tests/test_passes.py`` (``test_encoder_limits``, ``test_delay_limit_of_each_edge`` just past and inside each edge's limit, and the limit without a table), and the delay column of Sizing on SKY130.
    * - R28
      - Pass 2 sizes every cell in parallel, because each cell's measures do not depend on the cell below. The sampler is therefore told the step against the endpoint line at the cell below, not against the cell below as built, which is known only when that cell is finished.
      - minor
@@ -158,7 +158,7 @@ The plan was examined before design work from the requirements and the plan alon
      - Each study starts from the pass 0 size and from the same with 1.5 times the area. The yield is scored on the signed-off block by the 40 Monte Carlo runs of ``signoff run``, not by the sizing's own sigmas.
      - The ``mc_no_missing`` row of ``signoff run`` on the sized block.
    * - R30
-     - The RC extraction puts the diffusion and contact resistance of each device's source and drain in series with it, 640 Ω at the 0.62 µm pfet of cell 1 and 225 Ω at the 0.57 µm nfet of cell 31, about inversely with the width. The sized cells draw up to 0.3 mA each, so an operating point of the extracted ``tiq_core`` at tt, 27 °C with ``vin`` at 0.85 V puts 8.9 mV across one such resistor. The extracted thresholds sit 0 mV to 13 mV above those of the sizing's decks at ff, 125 °C and up to 9 mV at tt, 27 °C, most in cells 11 to 16, which raises the worst INL from 0.77 LSB in the sizing to 1.06 LSB at ff, 125 °C, over the INL row. The straps are not the cause: the drop along them is 0.5 mV in the same operating point.
+     - The RC extraction puts the diffusion and contact resistance of each device's source and drain in series with it, 640 Ω at the 0.62 µm pfet of cell 1 and 225 Ω at the 0.57 µm nfet of cell 31, about inversely with the width. The sized cells draw up to 0.3 mA each, so an operating point of the extracted ``tiq_core`` at tt, 27 °C with ``vin`` at 0.85 V puts 8.9 mV across one such resistor. The extracted thresholds sit 0 mV to 13 mV above those of the sizing's decks at ff, 125 °C and up to 9 mV at tt, 27 °C, most in cells 11 to 16, which raises the worst INL from 0.77 LSB in the sizing to 1.06 LSB at ff, 125 °C, over the INL row. The figures are from the sign-off of the first sized block and the runs on its RC extraction recorded with it in commit d82a47d, before the supply feed was mended. The extraction of that block also held the single via2 on the core's ``vss`` of row R32, which put 3.7 Ω in series with all 31 cells and lifted the nfet sources of the mid cells 7.6 mV to 7.9 mV against the end cells at ff, 125 °C. Row R33 measured the contact columns as the cause of the rest.
      - serious
      - The sizing decks now carry the series resistance of each column (row R33), and the supply feed was mended (row R32), after which INL is 0.847 LSB at ff, 125 °C on the same sizes. The committed sizes were placed without the resistors and are sized again by the next change.
      - ``tests/test_contact_columns.py``, and the inl row of ``signoff run``.

@@ -75,8 +75,9 @@ def test_schematic_matches_the_rc_extraction_from_0v78_to_0v92():
     assert within(shown), shown
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in the arum:size:sky130 row of signoff/pending: the wiring resistance "
-                                       "of the RC extraction moves T21 to T25 up by 1.25 mV to 1.75 mV")
+@pytest.mark.xfail(strict=True, reason="listed miss in the arum:size:sky130 row of signoff/pending: the contact columns "
+                                       "of the RC extraction, which the schematic leaves out, move T21 to T25 "
+                                       "up by 1.25 mV to 1.75 mV")
 def test_schematic_matches_the_rc_extraction_from_0v92_to_1v08():
     shown = differences(transitions(RC), HIGH)
     assert within(shown), shown

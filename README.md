@@ -1,6 +1,6 @@
 # arum-ladder
 
-arum-ladder sizes, draws and signs off a 5-bit threshold-inverter-quantization (TIQ) flash quantizer on SKY130 and SG13G2. Each of the 31 comparators is a pair of identical cascaded inverters whose switching point is set by the strength ratio of its nfet and pfet, so the quantizer needs no resistor ladder. An encoder of sky130_fd_sc_hd cells turns the 31 thermometer bits into a Gray code and then into binary. The `arum` command extracts device parameters from ngspice, computes the ratio of every cell, writes the sizes to `designs/KIT/sizes.csv`, and builds every netlist and the SKY130 layout from that file.
+arum-ladder sizes, draws and signs off a 5-bit threshold-inverter-quantization (TIQ) flash quantizer on SKY130 and SG13G2. Each of the 31 comparators is a pair of identical cascaded inverters whose switching point is set by the strength ratio of its nfet and pfet, so the quantizer needs no resistor ladder. An encoder of sky130_fd_sc_hd cells turns the 31 thermometer bits into a Gray code and then into binary. The `arum` command extracts device parameters from ngspice, computes the ratio of every cell, writes the sizes to `designs/KIT/sizes.csv`, and builds every netlist and the SKY130 layout from that file. Today SKY130 is sized, laid out and run through the sign-off. SG13G2 has seed sizes at 1.2 V (`designs/sg13g2/sizes.csv`, from `arum seed`) and the netlists of its 31 cells and `tiq_core`, but no encoder, no `tiq_adc`, no layout and no sizing over corners, so none of its rows is measured.
 
 The top cell `tiq_adc` contains `tiq_core` (the cells `tiq_cell_01` to `tiq_cell_31` on one input) and `tiq_encoder`.
 
@@ -153,6 +153,18 @@ The encoder delay bench (`benches/encoder_delay.sp` with its own configuration `
 `make contact-routes` writes the resistance of every column of the cells in `benches/contact_routes.toml` from `signoff extract`, from Magic's extraction of the cell's own view and from the decks, in Contact resistance by extraction route (`doc/contact_routes_sky130.rst`).
 
 `python3 -m arum.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
+
+## Run times
+
+The long commands, as last run on this project's machine (8 cores, with other work running beside some of them):
+
+| command | wall time | cores | run |
+|---|---|---|---|
+| `make sizing` (`arum size --kit sky130 --trials 128`) | 172 min, 6016 ngspice runs | 8 | commit 8c0a31c |
+| `arum verify --kit sky130` | 2.7 min | 1 to 8 | commit 2cf4de7 |
+| `signoff run signoff/tiq_sky130.toml` | 19 min for spec, 45 min whole on a quiet machine | 8 | spec on commit 2cf4de7, whole in CI of 3fbe53e |
+| `make crossings` | 27 min | 3 runs at once | commit 2cf4de7 |
+| `python3 -m pytest -q` | 10 min to 17 min | 1, with ngspice runs on up to 4 | CI of 6e726f3 and a checkout of 652e318 |
 
 ## Tests
 
