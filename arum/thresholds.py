@@ -56,8 +56,17 @@ def run_of(folder):
             "netlist": netlist, "modes": modes, "solver": solver}
 
 
+def writer(sizes_path):
+    with open(sizes_path) as handle:
+        first = handle.readline().strip()
+    prefix = "# written by: "
+    if not first.startswith(prefix) or not first[len(prefix):].strip():
+        raise measure.SweepError(f"{sizes_path}: the first line does not name the command that wrote it")
+    return first[len(prefix):].strip()
+
+
 def largest_difference(rows):
-    """The row whose ramp transition is furthest from the seed threshold, of either sign."""
+    """The row whose ramp transition is furthest from the predicted threshold, of either sign."""
     return max(rows, key=lambda row: abs(row[3]))
 
 
@@ -103,13 +112,13 @@ def report(sweep_path, sizes_path, command, source):
         title,
         "=" * len(title),
         "",
-        f"The thresholds that ``arum seed`` predicted for each cell (``vth_tt_v`` in ``{sizes_path}``) are "
+        f"The thresholds that ``{writer(sizes_path)}`` predicted for each cell (``vth_tt_v`` in ``{sizes_path}``) are "
         f"compared here with the transitions of the DC ramp of the whole ``tiq_adc`` at tt, 27 °C. "
         f"The ramp ran on the {run['netlist'].split(' (')[0]} netlist. "
         "Transition k is T1 plus the summed widths of codes 1 to k-1, as in the ``dc`` bench, "
         f"so it is resolved to the {sweep.step * 1e3:g} mV step of the sweep and falls on the first point "
         "above the threshold. "
-        "The seed takes each cell alone with its output at vdd/2, while the ramp sees the cell where the "
+        "The prediction takes each cell alone in a schematic deck, while the ramp sees the cell where the "
         "encoder reads its output, together with the other 30 cells on the same supplies.",
         "",
         "Run",
@@ -161,7 +170,7 @@ def report(sweep_path, sizes_path, command, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arum.thresholds",
-                                     description="Compare the seed thresholds with the DC ramp of tiq_adc.")
+                                     description="Compare the predicted thresholds with the DC ramp of tiq_adc.")
     parser.add_argument("--sweep", required=True, help="dc_sweep.txt of a signoff run folder at tt, 27 C")
     parser.add_argument("--sizes", default=os.path.join("designs", "sky130", "sizes.csv"))
     parser.add_argument("--command", required=True, help="the command that made the run")

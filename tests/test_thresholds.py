@@ -128,3 +128,21 @@ def test_missing_sizes_exit_2(tmp_path):
     assert done.returncode == 2 and done.stdout == ""
     assert done.stderr.startswith("arum.thresholds: ") and "none.csv" in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_report_names_the_writer_of_the_sizes(tmp_path, capsys):
+    status, text, error = report_of(tmp_path, run_folder(tmp_path), capsys)
+    assert status == 0, error
+    assert "The thresholds that ``test case`` predicted for each cell" in text
+
+
+def test_sizes_without_a_writer_exit_2(tmp_path, capsys):
+    sweep = run_folder(tmp_path)
+    sizes_path = tmp_path / "sizes.csv"
+    sizes.write(sizes_path, plain_cells(), "test case")
+    sizes_path.write_text("\n".join(sizes_path.read_text().splitlines()[1:]) + "\n")
+    output = tmp_path / "thresholds.rst"
+    status = thresholds.main(["--sweep", str(sweep), "--sizes", str(sizes_path),
+                              "--command", "signoff sim case", "--output", str(output)])
+    assert status == 2 and not output.exists()
+    assert "the first line must name the command that wrote it" in capsys.readouterr().err
