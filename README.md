@@ -164,7 +164,7 @@ The long commands, as last run on this project's machine (8 cores, with other wo
 | `arum verify --kit sky130` | 2.7 min | 1 to 8 | commit 2cf4de7 |
 | `signoff run signoff/tiq_sky130.toml` | 19 min for spec, 45 min whole on a quiet machine | 8 | spec on commit 2cf4de7, whole in CI of 3fbe53e |
 | `make crossings` | 27 min | 3 runs at once | commit 2cf4de7 |
-| `python3 -m pytest -q` | 10 min to 17 min | 1, with ngspice runs on up to 4 | CI of 6e726f3 and a checkout of 652e318 |
+| `python3 -m pytest -q` | 10 min quiet, 27 min beside other runs | 1, with ngspice runs on up to 4 | CI of 6e726f3, and a checkout of 652e318 at a load of 20 |
 
 ## Tests
 
