@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import bins, contacts, spice
-from .errors import ToolError, UsageError
+from .errors import CheckError, ToolError, UsageError
 
 STATUSES = ("ok", "below sweep", "above sweep", "not run")
 
@@ -141,4 +141,14 @@ def currents(kit, cells, point, vin, folder, name="idd"):
     lines += [".endc", ".end", ""]
     deck_text = spice.Deck(name, "\n".join(lines), tuple(f"idd_{k}" for k in range(1, len(cells) + 1)))
     result = spice.run(kit, deck_text, folder)
-    return [result[f"idd_{k}"] for k in range(1, len(cells) + 1)]
+    found = [result[f"idd_{k}"] for k in range(1, len(cells) + 1)]
+    for cell, value in zip(cells, found):
+        if value < 0:
+            raise CheckError(f"cell {cell.cell} draws {value * 1e6:.4g} uA at {point.name}, vin {vin:.4f} V, and a "
+                             f"static current cannot be negative, so it was not measured; see {result.log}")
+    return found
+
+
+def mid_scale(first, last, count):
+    """Input between the middle two thresholds of the line through the end cells."""
+    return first + (last - first) / (count - 1) * (count // 2 + 0.5)

@@ -4,7 +4,7 @@ import shlex
 import sys
 
 from . import kits
-from .errors import ArumError, ToolError, UsageError
+from .errors import ArumError, CheckError, ToolError, UsageError
 from .sizes import SizesError
 
 # 1 is kept for a check that ran and failed, which the commands return themselves
@@ -224,6 +224,9 @@ def main(argv=None):
     except (kits.KitError, SizesError, UsageError) as error:
         print(f"arum {args.command}: {error}", file=sys.stderr)
         return EXIT_INPUT
+    except CheckError as error:
+        print(f"arum {args.command}: {error}", file=sys.stderr)
+        return error.code
     except ArumError as error:
         print(f"arum {args.command}: {error}", file=sys.stderr)
         return EXIT_RUN

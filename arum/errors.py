@@ -11,6 +11,10 @@ class UsageError(ArumError):
         super().__init__(message, code=2)
 
 
+class CheckError(ArumError):
+    """A check that ran and failed, or a figure that a run could not measure, named with its cell and point."""
+
+
 class ToolError(ArumError):
     """ngspice or Magic missing, past its hang guard, killed, or leaving no output."""
 

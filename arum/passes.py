@@ -31,6 +31,7 @@ BATCH = 32
 FIRST_SWEEP = (0.1, 0.00025)
 FINE_SWEEP = (0.02, 0.0001)
 POINT_SWEEP = (0.1, 0.00025)
+WHOLE_STEP = 0.0001
 LARGEST_STEP_X = 1.0
 MC_INSTANCES = 3000
 STARTS = (1.0, 1.5)
@@ -527,7 +528,7 @@ def search(kit, slots, goal, trial_count, seed, copies, folder, progress=None):
                  forced=forced)
         if forced:
             first = next((t for t in batch if t.number == 0), None)
-            if first is not None and all(p in first.thresholds for p in goal.points):
+            if first is not None and all(p in first.thresholds and first.thresholds[p].ok for p in goal.points):
                 goal.reference = {p: t.volts for p, t in first.thresholds.items()}
                 for trial in batch:
                     trial.violations = judge(goal, trial)
@@ -685,18 +686,49 @@ def complete(kit, slots, goal, trial, folder, copies, seed):
     trial.violations = judge(goal, trial)
 
 
+def beyond_sweep(trial):
+    return [point for point, threshold in trial.thresholds.items() if not threshold.ok]
+
+
+def measure_whole(kit, slots, goal, trial, folder):
+    """Thresholds that lay beyond their sweep, measured again with vin from 0 V to the supply.
+
+    The study takes the sweep end as a finite violation, but the chosen trial's thresholds go into the
+    sizes file and into the goals of the cells around it, so each of them must be a measurement."""
+    for point in beyond_sweep(trial):
+        sweep = cellsweep.Sweep(0.0, kit.vdd, WHOLE_STEP)
+        found = thresholds_at(kit, slots, [trial], point, sweep, os.path.join(folder, f"whole_{point.tag}"))[0]
+        if trial.message:
+            break
+        if not found.ok:
+            fail(trial, f"cell {goal.cell}: t does not cross {kit.vdd / 2:g} V for vin from 0 to {kit.vdd:g} V at "
+                        f"{point.name}, so its threshold there cannot be measured")
+            break
+        trial.thresholds[point] = found
+        if point == DELAY_POINT and goal.own_end is not None:
+            # an end cell's delay bench starts from its own threshold at this point
+            trial.rise = trial.fall = None
+    trial.violations = judge(goal, trial)
+
+
 def pick(kit, slots, goal, trials, folder, copies, seed):
     for trial in trials:
         trial.violations = judge(goal, trial)
     # a best trial that misses is measured in full, and one that ngspice or Magic cannot finish
-    # gives way to the next
+    # gives way to the next. One with a threshold beyond its sweep is measured again and the
+    # choice is made afresh.
     while True:
         chosen = optimizer.choose(trials)
-        if chosen is None or chosen.violations.feasible:
+        if chosen is None:
+            return None
+        where = os.path.join(folder, f"complete_{chosen.number:04d}")
+        if not chosen.violations.feasible:
+            complete(kit, slots, goal, chosen, where, copies, seed)
+            if chosen.violations is None:
+                continue
+        if not beyond_sweep(chosen):
             return chosen
-        complete(kit, slots, goal, chosen, os.path.join(folder, f"complete_{chosen.number:04d}"), copies, seed)
-        if chosen.violations is not None:
-            return chosen
+        measure_whole(kit, slots, goal, chosen, where)
 
 
 def run(kit, plan, trial_count, seed, copies, jobs, work, out=None, say=None, cells=None, fixed=None,

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 
 from . import output as output_folder
 from . import scan, window
-from .errors import UsageError
+from .errors import CheckError, UsageError
 
 YIELD_BUDGET = 0.03
 LEAST_COPIES = 200
@@ -360,6 +360,11 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
             continue
         item = outcome.sized[k]
         trial = item.chosen
+        beyond = [(p, t) for p, t in trial.thresholds.items() if not t.ok]
+        if beyond:
+            point, found = beyond[0]
+            raise CheckError(f"cell {k}: the threshold at {point.name} lies {found.status} ({found.volts:.4f} V is "
+                             "the sweep end), so it was not measured and no sizes file is written")
         cell = replace(trial.cell, target_v=round(item.goal.target, 6),
                        vth_tt_v=round(trial.thresholds[PLACEMENT].volts, 6))
         delay, limit = trial.binding_edge(item.goal.delay_limits)
@@ -373,8 +378,7 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
     # endpoint lines, mid-scale current and the columns as drawn
     first, last = rows[1].vth, rows[count].vth
     outcome.lines = {p: (first[p], (last[p] - first[p]) / (count - 1)) for p in plan.points}
-    a, b = outcome.lines[PLACEMENT]
-    vin = a + b * (count // 2 + 0.5)
+    vin = cellsweep.mid_scale(first[PLACEMENT], last[PLACEMENT], count)
     outcome.currents = slots.call(cellsweep.currents, kit, cells, CURRENT_POINT, vin,
                                   os.path.join(work, "cells", "current"))
     outcome.built = slots.call(footprint.columns, kit, cells, os.path.join(work, "cells", "footprint"))
@@ -382,7 +386,7 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
     outcome.pass_runs = slots.runs
     outcome.runs += slots.runs
     outcome.pass_seconds = time.monotonic() - started
-    outcome.rows = [replace(rows[k], idd_mid_ua=max(0.0, outcome.currents[k - 1] * 1e6),
+    outcome.rows = [replace(rows[k], idd_mid_ua=outcome.currents[k - 1] * 1e6,
                             footprint_um2=outcome.built.area(k)) for k in range(1, count + 1)]
 
     output = options.output or os.path.join("designs", kit.folder, "sizes.csv")
