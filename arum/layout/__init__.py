@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import encoder as gate_list
 from .. import output
 from .. import sizes as sizes_file
-from ..errors import ArumError, ToolError, UsageError
+from ..errors import ArumError, CheckError, ToolError, UsageError
 from ..templates import render
 from . import adc, column, encoder, magic, row, stdcells
 from .devices import DeviceGeometry, drawn_errors, spec
@@ -158,23 +158,35 @@ class Layout:
             raise next((error for error in failures if isinstance(error, ToolError)), failures[0])
 
 
+def mid_scale_currents(kit, cells, folder):
+    """Static current of every cell at the sizing's current point, for a sizes file that holds none."""
+    from .. import cellsweep
+    from ..size import CURRENT_POINT
+
+    vin = cellsweep.mid_scale(cells[0].vth_tt_v, cells[-1].vth_tt_v, len(cells))
+    found = cellsweep.currents(kit, cells, CURRENT_POINT, vin, folder)
+    say(f"arum layout: the sizes file holds no static currents, so they were measured at {CURRENT_POINT.name}, "
+        f"vin {vin:.4f} V, in {folder}")
+    return {cell.cell: value for cell, value in zip(cells, found)}
+
+
 def check_straps(kit, sizes_path, layout, order, drawn):
-    """Straps at least as wide as the sized mid-scale current needs for 1 mV between columns."""
+    """Straps at least as wide as the mid-scale current needs for 1 mV between columns."""
     from .. import strap
 
-    try:
-        rows = {r.cell.cell: r for r in sizes_file.read_sized(sizes_path, kit)}
-    except sizes_file.SizesError:
-        say("arum layout: the sizes file holds no static currents, so the strap width is not checked")
-        return
+    cells, extra = sizes_file.load(sizes_path, kit)
+    if extra is None:
+        by_cell = mid_scale_currents(kit, cells, os.path.join(layout.run_dir, "current"))
+    else:
+        by_cell = {r.cell.cell: r.idd_mid_ua * 1e-6 for r in sizes_file.read_sized(sizes_path, kit)}
     widths = [microns(layout.columns[k].width) for k in order]
-    currents = [rows[k].idd_mid_ua * 1e-6 for k in order]
+    currents = [by_cell[k] for k in order]
     need = strap.least_width_um(currents, widths, kit)
     say(f"arum layout: {sum(currents) * 1e3:.3f} mA at mid-scale along {sum(widths):.1f} um needs straps "
         f"{need:.2f} um wide for 1 mV between columns")
     if microns(drawn.strap) < need:
-        raise LayoutError(f"tiq_core: straps of {microns(drawn.strap):.2f} um are narrower than the "
-                          f"{need:.2f} um that the sized current needs")
+        raise CheckError(f"tiq_core: straps of {microns(drawn.strap):.2f} um are narrower than the "
+                         f"{need:.2f} um that the mid-scale current needs")
 
 
 def area_um2(drawn):
