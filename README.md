@@ -59,7 +59,7 @@ The flow from the seed sizes to the sign-off of both kits is
 | `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters and the seed table in `designs/KIT/seed.txt`, and the sizes in `designs/KIT/sizes.csv` |
 | `arum netlist --kit sky130` | `build/sky130/netlist/` with 34 netlists: `tiq_cell_01.spice` to `tiq_cell_31.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
 | `arum netlist --kit ihp-sg13g2` | `build/sg13g2/netlist/` with the 31 cells and `tiq_core.spice` |
-| `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/` |
+| `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/`, and the check that the supply straps hold 1 mV between columns at the mid-scale current of the sizes file (measured at ff, 125 °C when the file holds none) |
 | `arum verify --kit KIT [--sizes FILE]` | the threshold of every cell at tt, 27 °C, bisected with `.op` runs to 0.05 mV and compared with `vth_tt_v` of the sizes file |
 | `arum size --kit sky130` | the device family and input window for all 31 cells, each cell's sigma limit, and the 31 cells sized over the 15 points, in `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` with its plots |
 | `arum cal`, `arum views` | not built yet (the calibration sweep, and the xschem symbol, LEF, behavioural Verilog and datasheet) |
@@ -80,7 +80,7 @@ A row that fails the check stops the command with one line that names the file, 
 | exit code | meaning |
 |---|---|
 | 0 | the command ran and every check passed |
-| 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, or `arum seed` with a cell outside 0.1 LSB of its target |
+| 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, `arum seed` with a cell outside 0.1 LSB of its target, `arum layout` with straps narrower than the mid-scale current needs, or a run that could not measure a figure of a cell (a negative static current), named with the cell and point |
 | 2 | bad input or usage (unknown kit, bad option, a sizes file that the kit refuses, an output folder that cannot be written), and nothing was written |
 | 3 | a tool could not run or failed, for example ngspice or Magic missing, crashed, still running past its hang guard or leaving no output |
 
@@ -115,7 +115,7 @@ Among trials that miss, placement, corner tracking, mismatch and footprint rank 
 | `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given |
 | `--output FILE` | sizes file to write |
 
-The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). A run that ngspice itself reports as failed (no convergence, a timestep too small, a size without a model bin) counts against its stretch or trial. A tool fault stops the command with exit 3 and one line that names the run (the deck for ngspice) and its run folder, and neither the sizes file nor the report is written. Tool faults are a missing ngspice or Magic, a run killed by a signal, a run still going after its hang guard (900 s for ngspice, 600 s for Magic), a non-zero exit of Magic or one of ngspice without a failure line, a model library that ngspice cannot open, and a run that prints nothing or leaves none of its values or its sweep file. They are never counted as a dropped stretch or a failed trial, so the sizes do not depend on the speed of the machine. `make sizing` runs the whole command.
+The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). A threshold beyond its sweep counts as the sweep end only inside a study. When it belongs to the trial that is chosen, it is measured again with `vin` from 0 V to the supply, and a trial whose cell does not switch there gives way to the next. A negative static current at mid-scale stops the command with exit 1 and names the cell and point, and neither the sizes file nor the report is written. A run that ngspice itself reports as failed (no convergence, a timestep too small, a size without a model bin) counts against its stretch or trial. A tool fault stops the command with exit 3 and one line that names the run (the deck for ngspice) and its run folder, and neither the sizes file nor the report is written. Tool faults are a missing ngspice or Magic, a run killed by a signal, a run still going after its hang guard (900 s for ngspice, 600 s for Magic), a non-zero exit of Magic or one of ngspice without a failure line, a model library that ngspice cannot open, and a run that prints nothing or leaves none of its values or its sweep file. They are never counted as a dropped stretch or a failed trial, so the sizes do not depend on the speed of the machine. `make sizing` runs the whole command.
 
 ## Sign-off
 
