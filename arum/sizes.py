@@ -211,6 +211,10 @@ def load(path, kit):
         if len(row) != len(names) or any(value.strip() == "" for value in row):
             raise SizesError(f"{path}, line {number}: wrong number of fields")
         raw = {name: value.strip() for name, value in zip(names, row)}
+        try:
+            place = f"line {number} (cell {int(raw['cell'])})"
+        except ValueError:
+            place = f"line {number}"
         values = {}
         for name in names:
             try:
@@ -223,10 +227,10 @@ def load(path, kit):
                     if not math.isfinite(values[name]):
                         raise ValueError
             except ValueError:
-                raise SizesError(f"{path}, line {number}: {name} = {raw[name]!r} is not a valid value") from None
+                raise SizesError(f"{path}, {place}: {name} = {raw[name]!r} is not a valid value") from None
             problem = sized_problem(name, values[name]) if name in extra else None
             if problem:
-                raise SizesError(f"{path}, line {number}: {problem}")
+                raise SizesError(f"{path}, {place}: {problem}")
         item = CellSize(**{name: values[name] for name in COLUMNS})
         if item.cell in where:
             raise SizesError(f"{path}, line {number}: cell {item.cell} again, first on line {where[item.cell]}")

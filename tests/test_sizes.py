@@ -45,7 +45,7 @@ def test_garbled_value(tmp_path, sizes_path):
     lines[5] = lines[5].replace("0.15", "0.1x5", 1)
     path = tmp_path / "garbled.csv"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(sizes.SizesError, match=r"garbled.csv, line 6: .*0\.1x5"):
+    with pytest.raises(sizes.SizesError, match=r"garbled.csv, line 6 \(cell 4\): .*0\.1x5"):
         sizes.read(path)
 
 
@@ -181,12 +181,12 @@ def sized_edit(tmp_path, column, value):
 
 
 @pytest.mark.parametrize("column, value, message", [
-    ("vth_ss_125_v", "abc", "line 4: vth_ss_125_v = 'abc' is not a valid value"),
-    ("delay_ns", "nan", "line 4: delay_ns = 'nan' is not a valid value"),
-    ("sigma_mv", "-0.5", "line 4: sigma_mv = -0.5 must be above 0"),
-    ("footprint_um2", "0", "line 4: footprint_um2 = 0 must be above 0"),
-    ("idd_mid_ua", "-0.001", "line 4: idd_mid_ua = -0.001 must be at least 0"),
-    ("status", "good", "line 4: status = 'good' is not one of feasible, placement, tracking, mismatch"),
+    ("vth_ss_125_v", "abc", "line 4 (cell 2): vth_ss_125_v = 'abc' is not a valid value"),
+    ("delay_ns", "nan", "line 4 (cell 2): delay_ns = 'nan' is not a valid value"),
+    ("sigma_mv", "-0.5", "line 4 (cell 2): sigma_mv = -0.5 must be above 0"),
+    ("footprint_um2", "0", "line 4 (cell 2): footprint_um2 = 0 must be above 0"),
+    ("idd_mid_ua", "-0.001", "line 4 (cell 2): idd_mid_ua = -0.001 must be at least 0"),
+    ("status", "good", "line 4 (cell 2): status = 'good' is not one of feasible, placement, tracking, mismatch"),
 ])
 def test_bad_sized_value(tmp_path, column, value, message):
     with pytest.raises(sizes.SizesError) as caught:
