@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shlex
 import sys
 
@@ -10,6 +11,10 @@ from .sizes import SizesError
 # 1 is kept for a check that ran and failed, which the commands return themselves
 EXIT_INPUT = 2
 EXIT_RUN = 3
+
+# argparse takes a value such as -0.2:2.5 for an option, so these are joined to their option first
+RANGE_OPTIONS = ("--range", "--fixed-range")
+NEGATIVE_VALUE = re.compile(r"^-[0-9.]")
 
 
 def kit_argument(parser):
@@ -33,6 +38,39 @@ def parse_range(text):
     return low, high
 
 
+def join_values(argv):
+    joined = []
+    for word in argv:
+        if joined and joined[-1] in RANGE_OPTIONS and NEGATIVE_VALUE.match(word):
+            joined[-1] = f"{joined[-1]}={word}"
+        else:
+            joined.append(word)
+    return joined
+
+
+def same_run(recorded, current):
+    """Whether two arum command lines compute the same result; --jobs and --work change only the speed."""
+    import contextlib
+    import io
+
+    found = []
+    for text in (recorded, current):
+        try:
+            words = shlex.split(text)
+        except ValueError:
+            return False
+        if words[:1] != ["arum"]:
+            return False
+        try:
+            with contextlib.redirect_stderr(io.StringIO()):
+                args = build_parser().parse_args(join_values(words[1:]))
+        except SystemExit:
+            return False
+        found.append({key: value for key, value in vars(args).items()
+                      if key not in ("jobs", "work", "handler", "command_line")})
+    return found[0] == found[1]
+
+
 def command_seed(args):
     kit = kits.get(args.kit)
     vdd = kit.vdd if args.vdd is None else args.vdd
@@ -40,7 +78,7 @@ def command_seed(args):
     from . import seed
     output = args.output or default_sizes(kit)
     return seed.run(kit, bits=args.bits, vdd=vdd, span=span, output=output,
-                    work=args.work, jobs=args.jobs, command=args.command_line)
+                    work=args.work, jobs=args.jobs, command=args.command_line, replace_sized=args.replace)
 
 
 def command_netlist(args):
@@ -80,7 +118,12 @@ def command_size(args):
     elif args.range is not None:
         span = parse_range(args.range)
     points = scan.parse_points(args.points, kit) if args.points else None
+    if args.sizes and not args.cell:
+        raise UsageError(f"--sizes {args.sizes}: the file is read only by --cell, which sizes some of its cells "
+                         "again; give --cell K or leave out --sizes")
     if args.width_only:
+        if args.cell:
+            raise UsageError("--width-only sizes the whole reference design from pass 0 on, so it takes no --cell")
         if args.family:
             raise UsageError("--width-only holds the plain devices at their least length, so it takes no --family")
         args.family = size.width_only_family(kit)
@@ -88,7 +131,7 @@ def command_size(args):
                            points=points, mc=args.mc, seed=args.seed, jobs=args.jobs, work=args.work,
                            report=args.report, length_step=args.length_step, command=args.command_line,
                            last_pass=args.pass_number, trials=args.trials, output=args.output,
-                           copies=args.copies)
+                           copies=args.copies, width_only=args.width_only)
     if args.cell:
         if args.family or span or args.points or args.pass_number != 2:
             raise UsageError("--cell sizes cells again against the others of the sizes file, which fixes the "
@@ -129,6 +172,8 @@ def build_parser():
                       help="folder for the ngspice run folders (default runs/seed)")
     seed.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                       help="ngspice runs at once, one thread each")
+    seed.add_argument("--replace", action="store_true",
+                      help="replace a sizes file that arum size wrote (refused without this option)")
     seed.set_defaults(handler=command_seed)
 
     net = commands.add_parser("netlist", help="SPICE netlists of every cell, tiq_core, and on sky130 tiq_encoder and tiq_adc",
@@ -170,7 +215,7 @@ def build_parser():
                             "(default 2)")
     sizer.add_argument("--trials", type=int, default=200, help="trials of each cell's study (default 200)")
     sizer.add_argument("--output", help="sizes file to write (default designs/KIT/sizes.csv, or the --sizes "
-                                        "file with --cell)")
+                                        "file with --cell); the report goes beside it")
     sizer.add_argument("--cell", metavar="K[,K...]",
                        help="size these inner cells again against the other cells of the sizes file")
     sizer.add_argument("--sizes", help="sizes file that --cell reads (default designs/KIT/sizes.csv)")
@@ -196,7 +241,9 @@ def build_parser():
                        help="ngspice runs at once, one thread each")
     sizer.add_argument("--work", default=os.path.join("runs", "size"),
                        help="folder for the ngspice run folders (default runs/size)")
-    sizer.add_argument("--report", help="report to write (default doc/sizing_KIT.rst)")
+    sizer.add_argument("--report", help="report to write (default sizing_KIT.rst beside --output, or "
+                                        "doc/sizing_KIT.rst, which only the command on its first line "
+                                        "replaces)")
     sizer.set_defaults(handler=command_size)
 
     check = commands.add_parser("verify", help="bisected thresholds at tt, 27 C against sizes.csv",
@@ -214,7 +261,7 @@ def build_parser():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = build_parser()
-    args = parser.parse_args(argv)
+    args = parser.parse_args(join_values(argv))
     args.command_line = "arum " + " ".join(shlex.quote(a) for a in argv)
     try:
         return args.handler(args) or 0

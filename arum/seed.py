@@ -492,9 +492,13 @@ def place(kit, seeder, searches, rows, work, out, started):
     return finals
 
 
-def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=None):
+def run(kit, bits, vdd, span, output, work, jobs=1, command="arum seed", out=None, replace_sized=False):
     out = out or sys.stdout
     check_inputs(kit, bits, vdd, span, jobs)
+    recorded = output_folder.written_by(output)
+    if recorded is not None and recorded.startswith("arum size") and not replace_sized:
+        raise UsageError(f"{output} holds the sizes of `{recorded}`, which the seed does not replace; give "
+                         "--output FILE for the seed sizes, or --replace")
     output_folder.folder(os.path.dirname(output) or ".", "--output")
     output_folder.folder(work, "--work")
     started = time.monotonic()

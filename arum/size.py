@@ -33,6 +33,7 @@ class Options:
     last_pass: int = 2
     trials: int = 200
     output: str = None
+    width_only: bool = False
 
 
 @dataclass
@@ -96,6 +97,9 @@ def check(options):
         if not (0 < low and high < kit.vdd):
             raise UsageError(f"--range {low:g}:{high:g}: both ends must lie between the rails, 0 and "
                              f"{kit.vdd:g} V")
+        if not options.fixed and high - low < min(window.SPANS) - 1e-9:
+            raise UsageError(f"--range {low:g}:{high:g} is {high - low:.3f} V wide and holds no window of "
+                             f"{spans_text()} V")
     if options.fixed and options.span is None:
         raise UsageError("--fixed-range needs a range, given as --fixed-range LOW:HIGH or with --range")
     points = options.points or scan.sizing_points(kit)
@@ -107,6 +111,68 @@ def check(options):
             raise UsageError(f"--points must hold {needed.process}:{needed.temp:g}, where the window is "
                              "placed and the end cells are timed")
     return points
+
+
+def spans_text():
+    return ", ".join(f"{v:g}" for v in window.SPANS[:-1]) + f" or {window.SPANS[-1]:g}"
+
+
+def default_report(kit):
+    return os.path.join("doc", f"sizing_{kit.folder}.rst")
+
+
+def default_output(kit):
+    return os.path.join("designs", kit.folder, "sizes.csv")
+
+
+def partial(options):
+    """The options of a run that does not size the whole design its own way."""
+    given = [("--pass 0", options.last_pass == 0), ("--points", options.points),
+             ("--width-only", options.width_only), ("--family", options.family and not options.width_only),
+             ("--range or --fixed-range", options.span)]
+    return [name for name, value in given if value]
+
+
+def committed(path, what, options, cut):
+    """Stop with exit 2 unless this run may replace the committed file at path, which it writes by default."""
+    if not os.path.exists(path):
+        if cut:
+            hint = "give --output FILE (the report goes beside it) or --report FILE" if what == "report" else \
+                "give --output FILE"
+            raise UsageError(f"{path} is the {what} of the full sizing, and a run with {', '.join(cut)} does not "
+                             f"write it; {hint}")
+        return
+    recorded = output_folder.written_by(path)
+    from .cli import same_run
+
+    if recorded is not None and same_run(recorded, options.command):
+        return
+    if what == "sizes file" and not cut and recorded is not None and not recorded.startswith("arum size"):
+        return
+    named = f"written by `{recorded}`" if recorded else "whose first line names no command"
+    hint = "give --output FILE (the report goes beside it) or --report FILE" if what == "report" else \
+        "give --output FILE"
+    raise UsageError(f"{path} is the committed {what}, {named}, and only that command replaces it; {hint}")
+
+
+def outputs(options):
+    """The sizes file and the report of a run, each checked before any work starts."""
+    kit = options.kit
+    cut = partial(options)
+    sizes_path = None if options.last_pass == 0 else options.output or default_output(kit)
+    if options.report:
+        report_path = options.report
+    elif options.output:
+        report_path = os.path.join(os.path.dirname(options.output), os.path.basename(default_report(kit)))
+    else:
+        report_path = default_report(kit)
+        committed(report_path, "report", options, cut)
+    if sizes_path is not None and not options.output:
+        committed(sizes_path, "sizes file", options, cut)
+    if sizes_path is not None:
+        output_folder.writable(sizes_path, "--output")
+    output_folder.writable(report_path, "--report" if options.report else "--output")
+    return sizes_path, report_path
 
 
 def fitting(kit, x, scale):
@@ -180,9 +246,12 @@ def run(options, out=None):
     points = check(options)
     families = [scan.parse_family(options.family, kit)] if options.family else \
         scan.families(kit, step=options.length_step)
-    report_path = options.report or os.path.join("doc", f"sizing_{kit.folder}.rst")
-    output_folder.folder(os.path.dirname(report_path) or ".", "--report")
+    options.output, report_path = outputs(options)
     work = output_folder.folder(os.path.join(options.work, kit.folder), "--work")
+    if options.output is None:
+        say(f"arum size: --pass 0 writes the report {report_path} with its plots, and no sizes file", out)
+    else:
+        say(f"arum size: writes {options.output} and the report {report_path} with its plots", out)
     started = time.monotonic()
     outcome = Outcome(families=families)
 
@@ -200,11 +269,26 @@ def run(options, out=None):
     # windows
     ordered = (PLACEMENT,) + tuple(p for p in points if p != PLACEMENT)
     every = []
+    beyond = []
     for family in families:
         if family not in curves:
             continue
-        every += window.windows(curves[family], ordered, fixed=options.span if options.fixed else None,
-                                inside=None if options.fixed else options.span)
+        try:
+            every += window.windows(curves[family], ordered, fixed=options.span if options.fixed else None,
+                                    inside=None if options.fixed else options.span)
+        except window.OutOfReach as error:
+            beyond.append(error)
+    if beyond and not every:
+        raise min(beyond, key=lambda error: error.shortfall)
+    if beyond:
+        say(f"windows: {len(beyond)} families left out, because the window held by --fixed-range lies outside "
+            f"their reach at {PLACEMENT.name}", out)
+    if options.span and not every and curves:
+        reaches = [window.Table(item, (PLACEMENT,)).reach(PLACEMENT) for item in curves.values()]
+        low, high = min(r[0] for r in reaches), max(r[1] for r in reaches)
+        raise UsageError(f"--range {options.span[0]:g}:{options.span[1]:g}: no window of {spans_text()} V lies "
+                         f"inside both the range and the reach of a family at {PLACEMENT.name}, which runs from "
+                         f"{low:.4f} V to {high:.4f} V")
     outcome.windows = len(every)
     meeting = window.passing(every)
     if options.fixed:
@@ -385,7 +469,7 @@ def finish(options, outcome, plan, slots, work, out, started, kept=None):
     outcome.rows = [replace(rows[k], idd_mid_ua=max(0.0, outcome.currents[k - 1] * 1e6),
                             footprint_um2=outcome.built.area(k)) for k in range(1, count + 1)]
 
-    output = options.output or os.path.join("designs", kit.folder, "sizes.csv")
+    output = options.output or default_output(kit)
     sizes.write(output, cells, options.command, sized=outcome.rows, kit=kit)
     say(f"passes 1 and 2: {output}, {slots.runs} ngspice and Magic runs, {outcome.pass_seconds:.0f} s", out)
     block_monte_carlo(options, outcome, cells, work, out)
@@ -438,16 +522,18 @@ def resize(options, source, numbers, out=None):
     if bad:
         raise UsageError(f"--cell {bad[0]}: only inner cells, 2 to {count - 1}, can be sized again against the "
                          "others of the file")
-    work = output_folder.folder(os.path.join(options.work, kit.folder), "--work")
-    started = time.monotonic()
-    outcome = Outcome()
-    slots = passes.Slots(kit, options.jobs)
     first = rows[0].cell
     family = (first.nfet, first.ln_um, first.pfet, first.lp_um)
     mixed = [r.cell.cell for r in rows if (r.cell.nfet, r.cell.ln_um, r.cell.pfet, r.cell.lp_um) != family]
     if mixed:
         raise UsageError(f"{source}: cell {mixed[0]} does not use the family of cell 1, and every cell of a design "
                          "uses one nfet and one pfet at one length each, so the file must be sized again whole")
+    options.output = output_folder.writable(options.output or source, "--output")
+    work = output_folder.folder(os.path.join(options.work, kit.folder), "--work")
+    say(f"arum size: writes {options.output}, and no report", out)
+    started = time.monotonic()
+    outcome = Outcome()
+    slots = passes.Slots(kit, options.jobs)
     drawn = slots.call(footprint.columns, kit, [r.cell for r in rows], os.path.join(work, "resize_footprint"))
     points = (PLACEMENT,) + tuple(p for p in scan.sizing_points(kit) if p != PLACEMENT)
     limits, outcome.encoder_table = delay_limits(kit, count, out)
@@ -466,7 +552,6 @@ def resize(options, source, numbers, out=None):
                                      os.path.join(work, "cells"), say=lambda text: say(text, out),
                                      cells=sorted(numbers), fixed=fixed, fixed_sigmas=fixed_sigmas, slots=slots)
     kept = {r.cell.cell: r for r in rows if r.cell.cell not in numbers}
-    options.output = options.output or source
     return finish(options, outcome, plan, used, work, out, started, kept=kept)
 
 

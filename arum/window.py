@@ -15,6 +15,12 @@ LEAST_RANGE = 0.53
 DENSE = 24
 
 
+class OutOfReach(UsageError):
+    def __init__(self, message, shortfall):
+        super().__init__(message)
+        self.shortfall = shortfall
+
+
 class Table:
     """One family's curves on a dense x grid of each segment, for vectorised placement."""
 
@@ -137,6 +143,13 @@ def windows(curves, points, spans=SPANS, step=STEP_V, fixed=None, inside=None, c
     placement = points[0]
     table = Table(curves, points)
     reach = table.reach(placement)
+    if fixed is not None:
+        # a held target past the reach would be placed at the nearest end of a stretch, so it is refused
+        shortfall = max(0.0, reach[0] - fixed[0]) + max(0.0, fixed[1] - reach[1])
+        if shortfall > 1e-9:
+            raise OutOfReach(f"--fixed-range {fixed[0]:g}:{fixed[1]:g}: the window lies outside the reach of "
+                             f"{curves.family.label} um at {placement.name}, {reach[0]:.4f} V to "
+                             f"{reach[1]:.4f} V", shortfall)
     if inside is not None:
         reach = (max(reach[0], inside[0]), min(reach[1], inside[1]))
     starts = []
