@@ -47,16 +47,19 @@ The project needs these tools on PATH: ngspice 45, Magic 8.3, netgen, KLayout an
 
 ## Commands
 
-The flow from the seed sizes to the sign-off of both kits is
+The SKY130 sizes come from `arum size` and the SG13G2 sizes from the square-law seed, because `arum size` has no cell delay bench for SG13G2 yet. The flow from the device parameters to the sign-off of both kits is
 
-    arum seed --kit sky130 --bits 5 --vdd 1.8 --range 0.55:1.15
+    arum seed --kit ihp-sg13g2 --vdd 1.2 --range 0.35:0.8
+    make sizing
     make signoff
+
+`make sizing` runs `arum size --kit sky130 --trials 128`, which took 172 minutes on 8 cores for the committed sizes. The seed of SKY130 (`arum seed --kit sky130 --range 0.55:1.15 --output designs/sky130/seed.csv`) is a square-law starting point for comparison only. `arum seed` does not replace a sizes file that `arum size` wrote, and stops with exit 2 unless `--output` names another file or `--replace` is given.
 
 `make all` builds the netlists of both kits and the SKY130 layout from the committed `designs/sky130/sizes.csv` and `designs/sg13g2/sizes.csv` without running the seed. Other files can be given with `make all SIZES=FILE SIZES_SG13G2=FILE`. `make signoff` runs `make all` and then `signoff run` on both configurations.
 
 | command | result |
 |---|---|
-| `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH]` | device parameters and the seed table in `designs/KIT/seed.txt`, and the sizes in `designs/KIT/sizes.csv` |
+| `arum seed --kit KIT [--bits N] [--vdd V] [--range LOW:HIGH] [--output FILE] [--replace]` | device parameters and the seed table in `seed.txt` and the sizes in `designs/KIT/sizes.csv` (or `--output`), both in the folder of the sizes file, which must not be one that `arum size` wrote unless `--replace` is given |
 | `arum netlist --kit sky130` | `build/sky130/netlist/` with 34 netlists: `tiq_cell_01.spice` to `tiq_cell_31.spice`, `tiq_core.spice`, `tiq_encoder.spice` and `tiq_adc.spice` |
 | `arum netlist --kit ihp-sg13g2` | `build/sg13g2/netlist/` with the 31 cells and `tiq_core.spice` |
 | `arum layout --kit sky130` | Magic views in `build/sky130/mag/` and GDS in `build/sky130/gds/` of every cell, `tiq_core`, `tiq_encoder` and `tiq_adc`, with the Magic run folders in `build/sky130/layout/` |
@@ -80,8 +83,8 @@ A row that fails the check stops the command with one line that names the file, 
 | exit code | meaning |
 |---|---|
 | 0 | the command ran and every check passed |
-| 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, or `arum seed` with a cell outside 0.1 LSB of its target |
-| 2 | bad input or usage (unknown kit, bad option, a sizes file that the kit refuses, an output folder that cannot be written), and nothing was written |
+| 1 | a check ran and failed: `arum verify` with a cell more than 0.5 mV off, `arum seed` with a cell outside 0.1 LSB of its target, or `arum size` with no passing window, a held window that misses the INL or DNL limit, a yield split that the footprint budget cannot hold, or a cell without a feasible trial |
+| 2 | bad input or usage (unknown kit, bad option, a sizes file that the kit refuses, an output folder that cannot be written, an `arum size` window outside the family's reach, a committed sizes file or report that the run may not replace), and nothing was written |
 | 3 | a tool could not run or failed, for example ngspice or Magic missing, crashed, still running past its hang guard or leaving no output |
 
 ## Sizing
@@ -105,15 +108,21 @@ Among trials that miss, placement, corner tracking, mismatch and footprint rank 
 |---|---|
 | `--family NFET:LN:PFET:LP` | scan one family only, such as `nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35` |
 | `--range LOW:HIGH` | windows must lie inside LOW to HIGH |
-| `--fixed-range LOW:HIGH` | hold the window; a held window that misses the INL or DNL limit gives exit 1 |
+| `--fixed-range LOW:HIGH` | hold the window; a family whose reach at tt, 27 °C does not hold it is left out, and with none left the command exits with 2 after the scan; a held window that misses the INL or DNL limit gives exit 1 |
 | `--points tt:27,ss:125,ff:-40` | fewer points, for a short scan with `--pass 0`; tt:27 and ss:125 must be among them |
 | `--copies N` | mismatch copies behind each sigma, at least 200 (default 200) |
 | `--mc N`, `--seed S` | whole-block Monte Carlo runs at the end (default 40, 0 for none) and the first seed (default 7) |
-| `--pass 0` | stop after the family, window, yield split and footprint |
+| `--pass 0` | stop after the family, window, yield split and footprint, and write the report with its plots but no sizes file |
 | `--trials N` | trials of each cell's study (default 200; `make sizing` uses 128) |
 | `--width-only` | the classic TIQ reference: plain devices at their least length, widths only |
-| `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given |
-| `--output FILE` | sizes file to write |
+| `--cell K[,K...]`, `--sizes FILE` | size inner cells again against the other cells of a sizes file, which is rewritten unless `--output` is given; `--sizes` is refused without `--cell` |
+| `--output FILE` | sizes file to write; the report `sizing_sky130.rst` and its plots go beside it |
+| `--report FILE` | report to write, with its plots beside it |
+| `--work DIR` | folder of the run folders (default `runs/size`) |
+| `--jobs N` | ngspice runs at once, one thread each (default: every core) |
+| `--length-step L` | step of the scanned lengths in µm (default 0.05) |
+
+The committed `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` are the default outputs, and each is replaced only by the command on its first line (`make sizing`), with any `--jobs` and `--work`. A run with other options must give `--output`, beside which its report goes, or it stops with exit 2 before the scan. `--cell` rewrites its `--sizes` file, as above, and writes no report. Every output is checked before the first ngspice run.
 
 The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). A run that ngspice itself reports as failed (no convergence, a timestep too small, a size without a model bin) counts against its stretch or trial. A tool fault stops the command with exit 3 and one line that names the run (the deck for ngspice) and its run folder, and neither the sizes file nor the report is written. Tool faults are a missing ngspice or Magic, a run killed by a signal, a run still going after its hang guard (900 s for ngspice, 600 s for Magic), a non-zero exit of Magic or one of ngspice without a failure line, a model library that ngspice cannot open, and a run that prints nothing or leaves none of its values or its sweep file. They are never counted as a dropped stretch or a failed trial, so the sizes do not depend on the speed of the machine. `make sizing` runs the whole command.
 
