@@ -48,27 +48,32 @@ def join_values(argv):
     return joined
 
 
-def same_run(recorded, current):
-    """Whether two arum command lines compute the same result; --jobs and --work change only the speed."""
+def parse_command(text):
+    """The options of an arum command line, or None when it is not one."""
     import contextlib
     import io
 
-    found = []
-    for text in (recorded, current):
-        try:
-            words = shlex.split(text)
-        except ValueError:
-            return False
-        if words[:1] != ["arum"]:
-            return False
-        try:
-            with contextlib.redirect_stderr(io.StringIO()):
-                args = build_parser().parse_args(join_values(words[1:]))
-        except SystemExit:
-            return False
-        found.append({key: value for key, value in vars(args).items()
-                      if key not in ("jobs", "work", "handler", "command_line")})
-    return found[0] == found[1]
+    try:
+        words = shlex.split(text)
+    except ValueError:
+        return None
+    if words[:1] != ["arum"]:
+        return None
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            return build_parser().parse_args(join_values(words[1:]))
+    except SystemExit:
+        return None
+
+
+def same_run(recorded, current):
+    """Whether two arum command lines compute the same result; --jobs and --work change only the speed."""
+    found = [parse_command(text) for text in (recorded, current)]
+    if None in found:
+        return False
+    first, second = ({key: value for key, value in vars(args).items()
+                      if key not in ("jobs", "work", "handler", "command_line")} for args in found)
+    return first == second
 
 
 def command_seed(args):

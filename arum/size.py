@@ -143,11 +143,13 @@ def committed(path, what, options, cut):
                              f"write it; {hint}")
         return
     recorded = output_folder.written_by(path)
-    from .cli import same_run
+    from .cli import parse_command, same_run
 
     if recorded is not None and same_run(recorded, options.command):
         return
-    if what == "sizes file" and not cut and recorded is not None and not recorded.startswith("arum size"):
+    # the seed and --cell write sizes that the full sizing replaces
+    earlier = parse_command(recorded) if recorded is not None else None
+    if what == "sizes file" and not cut and earlier is not None and (earlier.command != "size" or earlier.cell):
         return
     named = f"written by `{recorded}`" if recorded else "whose first line names no command"
     hint = "give --output FILE (the report goes beside it) or --report FILE" if what == "report" else \

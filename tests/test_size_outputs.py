@@ -130,10 +130,23 @@ def test_a_partial_run_with_its_own_report_keeps_off_the_committed_sizes(tree, c
     assert not (tree / "scratch").exists()
 
 
-def test_a_seeded_sizes_file_is_replaced_by_the_full_sizing(tree):
-    shutil.copy(SEEDED, tree / "designs" / "sky130" / "sizes.csv")
+@pytest.mark.parametrize("first", ["arum seed --kit sky130 --range 0.55:1.15",
+                                   "arum size --kit sky130 --cell 16 --trials 20"])
+def test_sizes_of_the_seed_or_of_cell_are_replaced_by_the_full_sizing(first, tree):
+    path = tree / "designs" / "sky130" / "sizes.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(f"# written by: {first}\n" + "".join(lines[1:]))
     with pytest.raises(Reached):
         cli.main(["size", "--kit", "sky130", "--trials", "128"])
+
+
+@pytest.mark.parametrize("first", ["arum size --kit sky130 --trials 64", "a copy by hand"])
+def test_sizes_of_another_full_sizing_are_kept(first, tree, capsys):
+    path = tree / "designs" / "sky130" / "sizes.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(f"# written by: {first}\n" + "".join(lines[1:]))
+    error = refused(["size", "--kit", "sky130", "--trials", "128"], capsys)
+    assert "designs/sky130/sizes.csv is the committed sizes file" in error
 
 
 def test_a_short_run_with_output_writes_its_report_beside_it(tree, monkeypatch, capsys):
