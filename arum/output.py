@@ -7,6 +7,11 @@ from .errors import UsageError
 
 def folder(path, option="--output", shown=None):
     """Make a folder for results, or stop with exit 2 when it cannot be written."""
+    existing = os.path.abspath(path)
+    while not os.path.exists(existing):
+        existing = os.path.dirname(existing)
+    if not os.path.isdir(existing):
+        raise UsageError(f"{option} {shown or path}: cannot write there ({existing} is a file, not a folder)")
     try:
         os.makedirs(path, exist_ok=True)
         probe = tempfile.NamedTemporaryFile(dir=path, prefix=".arum-", delete=True)

@@ -243,7 +243,7 @@ def blocker(tree):
 def test_an_output_that_cannot_be_written_stops_before_any_run(arguments, option, blocker, tree, capsys):
     filled = [a.format(blocker=blocker) for a in arguments]
     error = refused(["size", "--kit", "sky130"] + filled, capsys)
-    assert f"{option} {blocker}/" in error and "cannot write there" in error
+    assert f"{option} {blocker}/" in error and f"cannot write there ({blocker} is a file, not a folder)" in error
     assert set(files(tree)) <= {"designs/sky130/sizes.csv", "doc/sizing_sky130.rst", "plain_file"}
 
 
