@@ -169,12 +169,20 @@ def outputs(options):
     else:
         report_path = default_report(kit)
         committed(report_path, "report", options, cut)
+    named = "--report" if options.report else "--output"
+    if cut and (options.report or options.output) and same_file(report_path, default_report(kit)):
+        raise UsageError(f"{named} {options.report or options.output}: the committed report {report_path} is not "
+                         f"written by a run with {', '.join(cut)}")
     if sizes_path is not None and not options.output:
         committed(sizes_path, "sizes file", options, cut)
     if sizes_path is not None:
         output_folder.writable(sizes_path, "--output")
-    output_folder.writable(report_path, "--report" if options.report else "--output")
+    output_folder.writable(report_path, named)
     return sizes_path, report_path
+
+
+def same_file(first, second):
+    return os.path.abspath(first) == os.path.abspath(second)
 
 
 def fitting(kit, x, scale):

@@ -100,6 +100,22 @@ def test_a_partial_run_does_not_start_the_committed_report_either(tree, capsys):
     assert files(tree) == ["designs/sky130/sizes.csv"]
 
 
+@pytest.mark.parametrize("option, value", [("--report", "doc/sizing_sky130.rst"), ("--report", "doc/../doc/sizing_sky130.rst"),
+                                           ("--output", "doc/sizes.csv")])
+def test_a_partial_run_does_not_write_the_committed_report_when_named(option, value, tree, capsys):
+    before = committed(tree)
+    error = refused(["size", "--kit", "sky130", "--pass", "0", "--family", FAMILY, option, value], capsys)
+    assert f"arum size: {option} {value}: the committed report " in error
+    assert error.endswith("is not written by a run with --pass 0, --family\n")
+    assert committed(tree) == before
+
+
+def test_a_full_run_told_to_replace_the_committed_report_goes_on(tree):
+    with pytest.raises(Reached):
+        cli.main(["size", "--kit", "sky130", "--trials", "200", "--report", "doc/sizing_sky130.rst",
+                  "--output", "designs/sky130/sizes.csv"])
+
+
 def test_a_width_only_run_is_named_for_its_option(tree, capsys):
     os.remove(tree / "doc" / "sizing_sky130.rst")
     error = refused(["size", "--kit", "sky130", "--width-only"], capsys)

@@ -122,7 +122,7 @@ Among trials that miss, placement, corner tracking, mismatch and footprint rank 
 | `--jobs N` | ngspice runs at once, one thread each (default: every core) |
 | `--length-step L` | step of the scanned lengths in µm (default 0.05) |
 
-The committed `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` are the default outputs, and each is replaced only by the command on its first line (`make sizing`), with any `--jobs` and `--work`. Sizes that `arum seed` or `--cell` wrote are replaced by any run of all the families, points and windows. A run with other options must give `--output`, beside which its report goes, or it stops with exit 2 before the scan. `--cell` rewrites its `--sizes` file, as above, and writes no report. Every output is checked before the first ngspice run.
+The committed `designs/sky130/sizes.csv` and `doc/sizing_sky130.rst` are the default outputs, and each is replaced only by the command on its first line (`make sizing`), with any `--jobs` and `--work`. Sizes that `arum seed` or `--cell` wrote are replaced by any run of all the families, points and windows. A run with other options must give `--output`, beside which its report goes, or it stops with exit 2 before the scan. A run of part of the search (`--pass 0`, `--points`, `--family`, `--range`, `--fixed-range` or `--width-only`) never writes `doc/sizing_sky130.rst`, even when `--report` names it. `--cell` rewrites its `--sizes` file, as above, and writes no report. Every output is checked before the first ngspice run.
 
 The command exits with 1 when no window passes, when the yield split and the footprint budget cannot both hold, or when a cell has no feasible trial (the cell is named with its figures, and the other cells are still sized against its best trial). A run that ngspice itself reports as failed (no convergence, a timestep too small, a size without a model bin) counts against its stretch or trial. A tool fault stops the command with exit 3 and one line that names the run (the deck for ngspice) and its run folder, and neither the sizes file nor the report is written. Tool faults are a missing ngspice or Magic, a run killed by a signal, a run still going after its hang guard (900 s for ngspice, 600 s for Magic), a non-zero exit of Magic or one of ngspice without a failure line, a model library that ngspice cannot open, and a run that prints nothing or leaves none of its values or its sweep file. They are never counted as a dropped stretch or a failed trial, so the sizes do not depend on the speed of the machine. `make sizing` runs the whole command.
 
