@@ -100,3 +100,102 @@ def test_pareto_drops_a_window_beaten_on_every_figure():
     assert front == [fast]
     wide = timed(0.60, 2.0, 2.0, span=0.60)
     assert window.pareto([wide, slow, fast], TT) == [fast, wide]
+
+
+# limits and worst points
+
+def rated(low, dnl, inl):
+    values = {TT: tuple(line(31, low, 0.55 / 30))}
+    return window.Window(FAMILY, low, 0.55, (), (), values, dnl, inl, TT, TT, 0.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_passing_holds_both_limits_just_past(reverse):
+    at = rated(0.70, window.DNL_MAX, window.INL_MAX)
+    wide_code = rated(0.71, window.DNL_MAX + 1e-4, 0.2)
+    far_from_line = rated(0.72, 0.1, window.INL_MAX + 1e-4)
+    found = [at, wide_code, far_from_line]
+    if reverse:
+        found.reverse()
+    assert window.passing(found) == [at]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_figures_take_the_magnitude_of_a_narrow_code(reverse):
+    # code 5 half an LSB wide and code 20 wider by 30%: the narrow code is the worst
+    steps = [0.02] * 30
+    steps[4], steps[19] = 0.01, 0.026
+    if reverse:
+        steps.reverse()
+    values = list(np.cumsum([0.8] + steps))
+    dnl, inl, lsb = window.figures(values)
+    assert lsb[0] == pytest.approx(0.596 / 30, abs=1e-12)
+    assert dnl[0] == pytest.approx(1 - 0.01 * 30 / 0.596, abs=1e-9)
+    assert inl[0] == pytest.approx(max(abs(values[k] - values[0] - k * lsb[0]) / lsb[0] for k in range(31)))
+
+
+FF = scan.Point("ff", -40)
+
+
+def three_point_curves(points):
+    """ss bows once over the reach and ff waves twice at under a third of the depth, so ss lies furthest from
+    the line and ff has the widest code."""
+    xs = [np.linspace(-2, 0, 9), np.linspace(0, 2, 9)]
+    bows = {TT: lambda x: 0 * x, SS: lambda x: 0.01 * np.sin(np.pi * (x + 2) / 4),
+            FF: lambda x: 0.003 * np.sin(np.pi * (x + 2))}
+    values = {point: [0.9 + 0.1 * x + bows[point](x) for x in xs] for point in points}
+    return scan.Curves(FAMILY, ["a", "b"], xs, values)
+
+
+@pytest.mark.parametrize("points", [(TT, SS, FF), (TT, FF, SS)])
+def test_windows_name_the_worst_point_of_each_figure(points):
+    found = window.windows(three_point_curves(points), points, fixed=(0.72, 1.05))[0]
+    ss_dnl, ss_inl, _ = window.figures(found.thresholds[SS])
+    ff_dnl, ff_inl, _ = window.figures(found.thresholds[FF])
+    assert ff_dnl[0] > ss_dnl[0] + 0.02 and ss_inl[0] > ff_inl[0] + 0.1
+    assert (found.dnl_point, found.dnl) == (FF, pytest.approx(ff_dnl[0]))
+    assert (found.inl_point, found.inl) == (SS, pytest.approx(ss_inl[0]))
+
+
+@pytest.mark.parametrize("points", [(TT, SS, FF), (TT, FF, SS)])
+def test_windows_name_the_first_point_on_a_tie(points):
+    curves = three_point_curves((TT, SS))
+    curves.values[FF] = curves.values[SS]
+    found = window.windows(curves, points, fixed=(0.72, 1.05))[0]
+    assert found.thresholds[SS] == found.thresholds[FF]
+    assert found.dnl_point == points[1] and found.inl_point == points[1]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("span, kept", [(0.53, True), (0.5299, False)])
+def test_pick_at_and_just_short_of_the_least_range(span, kept, reverse):
+    candidates = [timed(0.70, 1.0, 1.0, span=span), timed(0.75, 1.4, 1.3, span=0.55)]
+    if reverse:
+        candidates.reverse()
+    assert window.LEAST_RANGE == 0.53
+    assert window.pick(candidates, TT).window.low == (0.70 if kept else 0.75)
+
+
+def ranked(low, slower, span=0.55, dnl=0.2, inl=0.5, family=FAMILY):
+    # the same thresholds whatever the low end, so that equal spans give exactly equal ranges
+    values = {TT: tuple(line(31, 0.7, span / 30))}
+    item = window.Window(family, low, span, (), (), values, dnl, inl, TT, TT, 0.0)
+    return window.Timed(item, slower, slower - 0.1)
+
+
+OTHER_FAMILY = scan.Family("sky130_fd_pr__nfet_01v8_lvt", 0.45, "sky130_fd_pr__pfet_01v8_lvt", 0.35)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("winner, loser", [
+    (ranked(0.70, 1.2, span=0.60, dnl=0.31, inl=0.61), ranked(0.65, 1.2, dnl=0.30, inl=0.60, family=OTHER_FAMILY)),
+    (ranked(0.70, 1.2, dnl=0.30, inl=0.61), ranked(0.65, 1.2, dnl=0.31, inl=0.60, family=OTHER_FAMILY)),
+    (ranked(0.70, 1.2, inl=0.60), ranked(0.65, 1.2, inl=0.61, family=OTHER_FAMILY)),
+    (ranked(0.70, 1.2, family=OTHER_FAMILY), ranked(0.65, 1.2)),
+    (ranked(0.65, 1.2), ranked(0.70, 1.2)),
+], ids=["range", "dnl", "inl", "family", "low"])
+def test_pick_breaks_a_tie_on_the_slower_end_cell(winner, loser, reverse):
+    # each case ties on every key ahead of the one it is named after, and every key behind it favours the loser
+    assert OTHER_FAMILY.label < FAMILY.label
+    candidates = [loser, winner] if reverse else [winner, loser]
+    assert window.pick(candidates, TT) is winner
