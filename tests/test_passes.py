@@ -406,3 +406,68 @@ def test_mismatch_groups_at_the_instance_limit(copies, decks):
     groups = passes.mismatch_groups(trials, copies)
     assert len(groups) == decks
     assert [t for group in groups for t in group] == trials
+
+
+@pytest.mark.parametrize("last, decks", [(40, 1), (41, 2)])
+def test_mismatch_groups_one_instance_past_the_limit(last, decks):
+    # one copy of 74 cells of 40 fingers and one of last fingers: 3000 instances fit one deck, 3001 do not
+    counts = [40] * 74 + [last]
+    trials = [Trial(k, 1.0, 0.3, 0.35, cell=CellSize(k + 1, 0.9, LVT_N, 1.0, 0.3, count // 2, LVT_P, 1.0, 0.35,
+                                                      count - count // 2, 0.9))
+              for k, count in enumerate(counts)]
+    assert sum(t.cell.fingers_n + t.cell.fingers_p for t in trials) == 3000 + decks - 1
+    groups = passes.mismatch_groups(trials, 1)
+    assert len(groups) == decks
+    assert [t for group in groups for t in group] == trials
+
+
+# end-cell drift and footprint
+
+def end_goal_of(cell):
+    target = goal(cell)
+    target.line = None
+    target.reference = line(cell)
+    return target
+
+
+@pytest.mark.parametrize("far", [POINTS[1], POINTS[-1]])
+@pytest.mark.parametrize("offset, holds", [(0.34, True), (0.36, False), (-0.34, True), (-0.36, False)])
+def test_end_cell_drift_just_past_its_limit(offset, holds, far):
+    # the end cell drifts from its pass 0 self by offset LSB at one point and holds the others
+    values = thresholds(31, {p: offset if p == far else 0.0 for p in POINTS})
+    excess = passes.tracking_excess(end_goal_of(31), values)
+    assert (excess <= 0) == holds
+    assert excess == pytest.approx(abs(offset) - passes.STEP_LSB, abs=1e-9)
+
+
+def test_end_cell_drift_is_counted_from_its_own_placement():
+    # a whole-cell shift at every point, placement included, is no drift
+    values = {p: value + 0.012 for p, value in line(1).items()}
+    assert passes.tracking_excess(end_goal_of(1), values) == pytest.approx(-passes.STEP_LSB, abs=1e-9)
+
+
+@pytest.mark.parametrize("cell, index", [(1, 0), (31, 30)])
+def test_end_cells_are_held_to_their_own_pass_0_thresholds(cell, index):
+    plan = passes.Plan(family=FAMILY, points=POINTS, low=0.63, high=1.18,
+                       thresholds={p: [line(k)[p] for k in range(1, 32)] for p in POINTS},
+                       xs=[0.1 * k - 1.5 for k in range(31)], totals=[3.0] * 31, sigma_limits=[0.004] * 31,
+                       widths=[1.7] * 31, height=11.6)
+    target = passes.end_goal(plan, cell)
+    assert target.line is None and target.below is None and target.above is None
+    assert target.reference == line(cell)
+    drifted = thresholds(cell, {p: 0.36 if p == POINTS[-1] else 0.0 for p in POINTS})
+    assert passes.tracking_excess(target, drifted) == pytest.approx(0.36 - passes.STEP_LSB, abs=1e-9)
+
+
+@pytest.mark.parametrize("height, excess", [
+    (27.9, 0.0),
+    (27.91, 1.0),
+    (11.0, 100 * 12.0 - 2790.0),
+    (12.0, 100 * 12.0 - 2790.0),
+])
+def test_footprint_at_the_taller_of_the_row_and_the_trial(height, excess):
+    # others 95 um wide at the row's 12 um, and a trial column 5 um wide needing its own height
+    target = goal(16)
+    trial = Trial(0, 1.26, 0.3, 0.35, column=(5.0, height))
+    assert (target.others_width, target.height, target.budget) == (95.0, 12.0, 2790.0)
+    assert passes.judge(target, trial)["footprint"] == pytest.approx(excess, abs=1e-9)
