@@ -77,6 +77,16 @@ def test_bad_points(text, message):
         scan.parse_points(text, KIT)
 
 
+@pytest.mark.parametrize("temp, kept", [(-55, True), (-55.01, False), (150, True), (150.01, False)])
+def test_points_at_and_just_past_each_temperature_bound(temp, kept):
+    text = f"tt:27,ss:{temp:g}"
+    if kept:
+        assert scan.parse_points(text, KIT) == (scan.Point("tt", 27), scan.Point("ss", temp))
+        return
+    with pytest.raises(UsageError, match=f"{temp:g} C is outside -55 to 150 C"):
+        scan.parse_points(text, KIT)
+
+
 def test_read_nodes_refuses_missing_and_garbled_values():
     good = "v(s1) = 8.7e-01\nv(s2) = 9.1e-01\n"
     assert scan.read_nodes(good, 2, "d") == [0.87, 0.91]
