@@ -249,13 +249,38 @@ def delays(tmp_path_factory):
     return celldelay.run(KIT, candidates, str(tmp_path_factory.mktemp("celldelay")), jobs=3, batch=4)
 
 
-def test_delays_are_finite_and_plausible(delays):
+def test_delays_are_finite_and_repeat(delays):
     for key in ("rise_1", "rise_5", "fall_1", "fall_5"):
         item = delays[key]
         assert item.status == "ok", item
-        assert math.isfinite(item.ns) and 0.2 < item.ns < 10, item
+        assert math.isfinite(item.ns), item
         # the same candidate in another deck and place of the list
         assert delays[key + "_again"].ns == pytest.approx(item.ns, rel=1e-3)
+
+
+def test_rising_delay_against_the_sizing_report(delays):
+    """CELL is close to cell 31 of the 0.5/0.35 um window that ends at 1.24 V, whose rising edge took 1.05 ns
+    in the table of the fastest window of each family (Sizing on SKY130, Pass 0). That bench starts 1 LSB
+    below T1 rather than at 0 V, so a third either way is allowed."""
+    assert 0.7 < delays["rise_1"].ns < 1.4
+
+
+def test_end_cells_of_the_committed_sizes_repeat_their_delays(tmp_path):
+    """Cells 1 and 31 of designs/sky130/sizes.csv on their 1 LSB edges, which are the edges the sizing wrote,
+    between the step bench's levels at ss, 125 C."""
+    from arum import scan, sizes
+
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    rows = sizes.read_sized(os.path.join(root, "designs", "sky130", "sizes.csv"), KIT)
+    first, last = rows[0], rows[-1]
+    ss = scan.Point("ss", 125)
+    lsb = (last.vth[ss] - first.vth[ss]) / 30
+    low, high = first.vth[ss] - lsb + 0.001, last.vth[ss] + lsb
+    found = celldelay.run(KIT, [Candidate("cell_1", first.cell, "fall", high, low),
+                                Candidate("cell_31", last.cell, "rise", low, high)], str(tmp_path))
+    for key, row in (("cell_1", first), ("cell_31", last)):
+        assert found[key].status == "ok"
+        assert found[key].ns == pytest.approx(row.delay_ns, rel=0.05), key
 
 
 def test_more_overdrive_is_faster_in_both_orders(delays):
