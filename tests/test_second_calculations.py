@@ -23,13 +23,15 @@ HALVINGS = 22
 
 # a factor of 2 or the other edge's figure lands far outside this
 DELAY_TOLERANCE = 0.15
-STEP_LEVELS = "vth_ss_125_v"
+LEVEL_COLUMN = "vth_ss_125_v"
+# the step bench finds T1 on a 1 mV grid
+BENCH_GRID_V = 0.001
 EDGE_NS = 0.02
 HOLD_NS = 0.1
 STOP_NS = 3.0
 LOAD_F = 5e-15
+# diffusion of each source and drain column beyond the gate, as drawn
 DIFFUSION_UM = 0.29
-STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DELAY_CASES = [(1, "fall"), (1, "rise"), (31, "rise"), (31, "fall")]
 
 
@@ -127,9 +129,9 @@ def test_sizing_sweep_matches_bisection(bisected, tmp_path, number, process, tem
 
 def step_levels(table):
     """T1 - 1 LSB + 1 mV and T31 + 1 LSB at ss, 125 C, the full-scale step bench's levels."""
-    first, last = float(table[1][STEP_LEVELS]), float(table[COUNT][STEP_LEVELS])
+    first, last = float(table[1][LEVEL_COLUMN]), float(table[COUNT][LEVEL_COLUMN])
     lsb = (last - first) / (COUNT - 1)
-    return first - lsb + 0.001, last + lsb
+    return first - lsb + BENCH_GRID_V, last + lsb
 
 
 def junctions(width_um, fingers):
@@ -158,10 +160,12 @@ def cell_lines(row, index):
 
 
 def transient_deck(table, low, high):
-    """Each end cell on its own vin, both edges, into an and2b_1 input and 5 fF, without contact resistors."""
+    """Each end cell on its own vin, both edges, into an and2b_1 input and 5 fF.
+
+    The deck has no contact column resistors, so it reads a few percent faster than the delay bench."""
     lines = ["* second end-cell delay at ss, 125 C, direct transient of the cell schematic",
              f".lib {KIT.model_path()} ss",
-             f".include {STDCELLS}",
+             f".include {kits.expand(KIT.extra['stdcells'])}/spice/sky130_fd_sc_hd.spice",
              ".temp 125",
              f"vdd vdd 0 {VDD:g}"]
     measures = []
