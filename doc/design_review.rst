@@ -227,3 +227,28 @@ The plan was examined before design work from the requirements and the plan alon
      - serious
      - None in this change. The cell delay bench must carry the contact resistance of review row R33 of the Design review of the architecture (third round), the cell's own encoder input and the extracted load of its ``t`` line, and its figure must be compared with the block at one point. It is listed in the ``arum:size:sky130`` row of ``signoff/pending``.
      - Full-scale step on SKY130 compares the cell bench, the encoder table and the block. The ``thermometer_fall_ns`` and ``thermometer_rise_ns`` figures of the step bench in ``signoff run`` give the block's side.
+   * - R44
+     - A short ``arum size`` run with ``--output`` in a scratch folder rewrote the committed sizing report, the README's seed flow replaced the sized ``designs/sky130/sizes.csv`` with seed sizes, ``--sizes`` without ``--cell`` was ignored, and an output that could not be written was found after the ngspice runs.
+     - moderate
+     - Every output is checked before the first ngspice run. The committed sizes and report are written only by the command on their first line, a partial run writes its report beside ``--output``, ``--sizes`` without ``--cell`` exits 2, and ``arum seed`` does not replace sizes that ``arum size`` wrote unless ``--replace`` is given.
+     - ``tests/test_size_outputs.py``.
+   * - R45
+     - A window outside the family's reach was placed at the nearest segment end and ran through pass 1, and ``--fixed-range 0.1:0.2``, ``--range -0.2:2.5`` and ``--width-only`` with ``--cell`` were refused late or by another option's message.
+     - moderate
+     - A held window outside the family's reach exits 2 after pass 0's scan and before pass 1, naming the window and the reach. ``--range`` outside the rails, a NaN width and ``--width-only`` with ``--cell`` are refused by their own names before any run.
+     - ``tests/test_size_outputs.py``.
+   * - R46
+     - A negative mid-scale current was clipped to 0 and fed the strap width, a threshold beyond its sweep was written to the sizes file as the sweep end, and ``arum layout`` skipped the strap check on a sizes file without sized columns.
+     - moderate
+     - A negative current exits 1 with the cell and point. The chosen trial's thresholds are measured again from 0 V to the supply when one lies beyond its sweep, and the sizes file never holds a sweep end. ``arum layout`` measures the mid-scale current at ff, 125 °C when the file holds none (0.560 mA on the seed case, 0.13 µm of strap needed) and checks the straps.
+     - ``tests/test_measured.py``, ``tests/test_layout_straps.py``.
+   * - R47
+     - Single-line changes to the limits and picks of the window, the passes, the footprint, the mismatch coefficient, the point parser and the cell delay passed the fast tests of their files.
+     - moderate
+     - Each limit has a case just past it and each pick a case in both orders. Every listed change was planted in a scratch copy and fails at least one of the new tests, and the cell delay is held to the sizing report within 5%.
+     - ``tests/test_window.py``, ``tests/test_passes.py``, ``tests/test_mismatch.py``, ``tests/test_scan.py``, ``tests/test_size_exits.py``, ``tests/test_celldelay.py``, ``tests/test_report.py``.
+   * - R48
+     - The sized thresholds away from tt, 27 °C and the cell delay were compared with no second calculation.
+     - moderate
+     - A cell's threshold at sf, -40 °C and at ss, 125 °C is bisected with ``.op`` runs in decks written by the test, and the end cells' delays at ss, 125 °C are compared with a direct transient of the cell schematic, each tight enough that a wrong corner, a factor of 2 or a swapped edge fails.
+     - ``tests/test_second_calculations.py``.
