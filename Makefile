@@ -40,7 +40,7 @@ crossings: all
 # the README's status table from the last whole sign-off run; RUN names that run
 status:
 	@test -n "$(RUN)" || { echo 'make status: RUN="..." must name the run of build/signoff/tiq_sky130/report.json'; exit 2; }
-	PYTHONPATH=$(CURDIR) python3 -m arum.status --report build/signoff/tiq_sky130/report.json --run "$(RUN)" --output README.md
+	PYTHONPATH=$(CURDIR) python3 -m arum.post.status --report build/signoff/tiq_sky130/report.json --run "$(RUN)" --output README.md
 
 test:
 	python3 -m pytest -q

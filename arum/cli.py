@@ -70,7 +70,7 @@ def command_verify(args):
 
 
 def command_size(args):
-    from . import scan, size
+    from .sizing import scan, size
     kit = kits.get(args.kit)
     span = None
     if args.fixed_range not in (None, True):

@@ -12,8 +12,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from . import encoder_timing, measure, runs
+from . import runs
 from .errors import ArumError, ToolError, UsageError
+from .post import encoder_timing, measure
 
 try:
     import tomllib

@@ -75,7 +75,7 @@ class Sized:
 
 def corner_points(kit):
     """Points of the kit other than tt at 27 C, each with its threshold column."""
-    from . import scan
+    from .sizing import scan
 
     points = []
     for corner in kit.corners:
@@ -251,7 +251,7 @@ def read(path, kit=None):
 
 def read_sized(path, kit):
     """Cells of a sizes file written by arum size, with their corner thresholds and constraints."""
-    from . import scan
+    from .sizing import scan
 
     cells, extras = load(path, kit)
     if extras is None:

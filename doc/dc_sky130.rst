@@ -1,7 +1,7 @@
 DC transfer of the SKY130 quantizer
 ===================================
 
-The figure shows the DNL and the endpoint INL of every code of ``tiq_adc`` after RC extraction, with the sizes of ``designs/sky130/sizes.csv`` from ``arum size --kit sky130 --trials 128`` (one length pair, ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at 0.4 µm), at the locked corners tt, ss and ff and at the project's skewed corners sf and fs, each at -40, 27 and 125 °C and 1.8 V. It was drawn by ``python3 -m arum.plots dc OUT/spec/dc doc/dc_sky130.png`` from the sweeps of ``signoff sim signoff/tiq_sky130.toml dc --samples 0 -j 8 --out OUT`` on commit 8c0a31c (2026-12-24). Every point meets the DNL, INL and missing-code rows: the worst DNL is 0.375 LSB at ff, 125 °C (code 12) and the worst INL 0.808 LSB at sf, -40 °C (code 17), and the range at tt, 27 °C is 0.598 V. The black lines are the specification's limits of 0.5 LSB and 1 LSB.
+The figure shows the DNL and the endpoint INL of every code of ``tiq_adc`` after RC extraction, with the sizes of ``designs/sky130/sizes.csv`` from ``arum size --kit sky130 --trials 128`` (one length pair, ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at 0.4 µm), at the locked corners tt, ss and ff and at the project's skewed corners sf and fs, each at -40, 27 and 125 °C and 1.8 V. It was drawn by ``python3 -m arum.post.plots dc OUT/spec/dc doc/dc_sky130.png`` from the sweeps of ``signoff sim signoff/tiq_sky130.toml dc --samples 0 -j 8 --out OUT`` on commit 8c0a31c (2026-12-24). Every point meets the DNL, INL and missing-code rows: the worst DNL is 0.375 LSB at ff, 125 °C (code 12) and the worst INL 0.808 LSB at sf, -40 °C (code 17), and the range at tt, 27 °C is 0.598 V. The black lines are the specification's limits of 0.5 LSB and 1 LSB.
 
 .. image:: dc_sky130.png
 

@@ -5,7 +5,7 @@ The settle row holds the time from a full-scale input step to a settled output c
 
 .. image:: step_sky130.png
 
-The figure shows both edges of that run with the settling time and the last thermometer crossing of each edge marked, and was drawn by ``python3 -m arum.plots step build/signoff/tiq_sky130/spec/step/ss/step_wave.txt doc/step_sky130.png`` from that run.
+The figure shows both edges of that run with the settling time and the last thermometer crossing of each edge marked, and was drawn by ``python3 -m arum.post.plots step build/signoff/tiq_sky130/spec/step/ss/step_wave.txt doc/step_sky130.png`` from that run.
 
 On a full-scale step every cell switches, and cell k sees 32 - k LSB of overdrive on the rising step and k LSB on the falling step. The thermometer therefore fills from t1 to t31 on the rise and empties from t31 to t1 on the fall, and the last event is t31 rising or t1 falling. The settling time is close to the delay of that cell plus the encoder's delay from its input.
 
@@ -46,4 +46,4 @@ Each end cell alone takes more than 2 ns in the block, so the settle row cannot 
 Runs
 ----
 
-The cell delays are from the cell delay bench of ``arum size`` (``arum.celldelay.run``) for cells 1 and 31 of ``designs/sky130/sizes.csv`` between 0.5976 V and 1.3454 V at ss, 125 °C. The encoder delays are from ``make encoder-delay`` (Encoder delay). The block's figures are from the step bench in ``signoff run signoff/tiq_sky130.toml`` on commit 2cf4de7, whose post script prints the settling times and the time at which the last thermometer bit crosses vdd/2 on each edge.
+The cell delays are from the cell delay bench of ``arum size`` (``arum.sizing.celldelay.run``) for cells 1 and 31 of ``designs/sky130/sizes.csv`` between 0.5976 V and 1.3454 V at ss, 125 °C. The encoder delays are from ``make encoder-delay`` (Encoder delay). The block's figures are from the step bench in ``signoff run signoff/tiq_sky130.toml`` on commit 2cf4de7, whose post script prints the settling times and the time at which the last thermometer bit crosses vdd/2 on each edge.

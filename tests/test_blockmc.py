@@ -6,8 +6,10 @@ import shutil
 import numpy as np
 import pytest
 
-from arum import bins, blockmc, cellsweep, kits, measure, netlist, scan, sizes, spice
+from arum import bins, kits, netlist, sizes, spice
 from arum.errors import ToolError, UsageError
+from arum.post import measure
+from arum.sizing import blockmc, cellsweep, scan
 from conftest import CASES, ROOT
 
 KIT = kits.get("sky130")

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy import optimize, special
 
-from arum import budget
 from arum.errors import UsageError
+from arum.sizing import budget
 
 LSB = 0.02
 PLAIN = [5e-3] * 31

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 from scipy import optimize, special
 
-from arum import budget, kits, sizes
+from arum import kits, sizes
 from arum.errors import UsageError
+from arum.sizing import budget
 from conftest import ROOT
 
 try:

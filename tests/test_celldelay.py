@@ -5,12 +5,13 @@ from collections import Counter
 
 import pytest
 
-from arum import celldelay, contacts, kits, spice
-from arum.celldelay import Candidate
+from arum import contacts, kits, spice
 from arum.errors import UsageError
 from arum.layout import Layout
 from arum.layout.devices import GATES
 from arum.sizes import CellSize
+from arum.sizing import celldelay
+from arum.sizing.celldelay import Candidate
 
 KIT = kits.get("sky130")
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "celldelay")

@@ -5,7 +5,7 @@ import pytest
 
 from arum import spice
 from arum.errors import ToolError
-from arum.cellsweep import Sweep, crossing, read_table
+from arum.sizing.cellsweep import Sweep, crossing, read_table
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "passes")
 HALF = 0.9

@@ -7,8 +7,9 @@ from collections import Counter
 
 import pytest
 
-from arum import cellsweep, contact_routes, contacts, kits, layout, netlist, scan, sizes, spice
+from arum import contact_routes, contacts, kits, layout, netlist, sizes, spice
 from arum.layout import gds
+from arum.sizing import cellsweep, scan
 
 KIT = kits.get("sky130")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

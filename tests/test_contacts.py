@@ -3,9 +3,10 @@ import re
 
 import pytest
 
-from arum import cellsweep, contacts, kits, mismatch, netlist, scan, seed, verify
+from arum import contacts, kits, netlist, seed, verify
 from arum.errors import UsageError
 from arum.sizes import CellSize
+from arum.sizing import cellsweep, mismatch, scan
 
 KIT = kits.get("sky130")
 NFET = "sky130_fd_pr__nfet_01v8_lvt"

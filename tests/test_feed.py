@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from arum import feed, kits, layout, netlist, sizes
+from arum import kits, layout, netlist, sizes
+from arum.post import feed
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "feed")

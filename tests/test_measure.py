@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from arum import measure
+from arum.post import measure
 from conftest import CASES, ROOT
 
 DC_CASES = os.path.join(CASES, "dc")
@@ -341,7 +341,7 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
     rows = "".join(f" {v:.9e}  {c:.9e}  {i:.9e}\n" for v, c, i in zip(vin, code, current))
     (tmp_path / measure.SWEEP_FILE).write_text(" v-sweep code idd\n" + rows)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", "--step", "0.00025"],
+    done = subprocess.run([sys.executable, "-m", "arum.post.measure", "dc", "--step", "0.00025"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "range_v = 0.6\n" in done.stdout and "missing_codes = 0\n" in done.stdout
@@ -353,7 +353,7 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
 ])
 def test_post_exit_code_as_module(name, code, message):
     path = os.path.join(DC_CASES, name)
-    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", "--sweep", path],
+    done = subprocess.run([sys.executable, "-m", "arum.post.measure", "dc", "--sweep", path],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == code and done.stdout == ""
     assert done.stderr == f"arum.measure dc: {path}{message}\n"

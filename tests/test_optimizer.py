@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from arum.optimizer import ORDER, Violations, choose, least_area, least_violation, worst
+from arum.sizing.optimizer import ORDER, Violations, choose, least_area, least_violation, worst
 
 MET = {name: -0.1 for name in ORDER}
 

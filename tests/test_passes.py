@@ -2,10 +2,11 @@ import math
 
 import pytest
 
-from arum import bins, celldelay, kits, passes, scan, sizes
-from arum.cellsweep import Threshold
-from arum.passes import PLACEMENT, Goal, Trial
+from arum import bins, kits, sizes
 from arum.sizes import CellSize
+from arum.sizing import celldelay, passes, scan
+from arum.sizing.cellsweep import Threshold
+from arum.sizing.passes import PLACEMENT, Goal, Trial
 
 KIT = kits.get("sky130")
 LVT_N = "sky130_fd_pr__nfet_01v8_lvt"

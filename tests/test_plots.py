@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from arum import plots, settle
+from arum.post import plots, settle
 from conftest import CASES, ROOT
 
 STEP = 0.25e-3
@@ -84,7 +84,7 @@ def test_missing_point_exits_2(tmp_path, capsys):
 def test_exit_code_of_a_bad_point(tmp_path, case, status, message):
     folder = folder_with(tmp_path / "runs", ("tt", 27))
     shutil.copy(os.path.join(CASES, "dc", case), folder / "ss_temp_125" / "dc_sweep.txt")
-    done = subprocess.run([sys.executable, "-m", "arum.plots", "dc", str(folder), str(tmp_path / "dc.png")],
+    done = subprocess.run([sys.executable, "-m", "arum.post.plots", "dc", str(folder), str(tmp_path / "dc.png")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == status and done.stdout == ""
     assert done.stderr.startswith("arum.plots dc: ") and message in done.stderr and "ss_temp_125" in done.stderr
@@ -93,7 +93,7 @@ def test_exit_code_of_a_bad_point(tmp_path, case, status, message):
 
 
 def test_drift_plots_each_threshold_against_its_own_endpoint_line(tmp_path):
-    from arum import scan, window
+    from arum.sizing import scan, window
 
     tt, ss = scan.Point("tt", 27), scan.Point("ss", 125)
     family = scan.Family("sky130_fd_pr__nfet_01v8_lvt", 0.5, "sky130_fd_pr__pfet_01v8_lvt", 0.35)
@@ -156,7 +156,7 @@ def test_step_lines_of_the_ramped_case_by_hand(tmp_path):
 ])
 def test_step_bad_waveform_writes_no_plot(tmp_path, name, status, message):
     output = tmp_path / "step.png"
-    done = subprocess.run([sys.executable, "-m", "arum.plots", "step", step_case(name), str(output)],
+    done = subprocess.run([sys.executable, "-m", "arum.post.plots", "step", step_case(name), str(output)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == status and done.stdout == ""
     assert done.stderr.startswith(f"arum.plots step: {step_case(name)}") and message in done.stderr

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from arum import bins, contacts, kits, scan, seed, spice
+from arum import bins, contacts, kits, seed, spice
 from arum.errors import UsageError
+from arum.sizing import scan
 
 KIT = kits.get("sky130")
 LVT_N = "sky130_fd_pr__nfet_01v8_lvt"
@@ -98,7 +99,7 @@ def test_cell_size_keeps_the_ratio_in_fingers_on_the_grid():
 
 @pytest.fixture(scope="module")
 def chosen_window(tmp_path_factory):
-    from arum import window
+    from arum.sizing import window
 
     work = tmp_path_factory.mktemp("scan")
     family = scan.Family(LVT_N, 0.5, LVT_P, 0.35)

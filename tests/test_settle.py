@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from arum import measure, settle
+from arum.post import measure, settle
 from conftest import CASES, ROOT
 
 STEP_CASES = os.path.join(CASES, "step")
@@ -229,7 +229,7 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
     with open(case("good.txt")) as handle:
         (tmp_path / settle.WAVE_FILE).write_text(handle.read())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "arum.measure", "step"],
+    done = subprocess.run([sys.executable, "-m", "arum.post.measure", "step"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout == ("settle_rise_ns = 0.38\nsettle_fall_ns = 0.36\nsettle_ns = 0.38\n"
@@ -240,7 +240,7 @@ def test_post_runs_as_module_in_run_folder(tmp_path):
 
 @pytest.mark.parametrize("name, code", [("garbled_line.txt", 2), ("wrong_code_rise.txt", 1)])
 def test_post_exit_code_as_module(name, code):
-    done = subprocess.run([sys.executable, "-m", "arum.measure", "step", "--wave", case(name)],
+    done = subprocess.run([sys.executable, "-m", "arum.post.measure", "step", "--wave", case(name)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == code and done.stdout == ""
     assert done.stderr.startswith(f"arum.measure step: {case(name)}")

@@ -3,7 +3,8 @@ import os
 import numpy as np
 import pytest
 
-from arum import cli, footprint, kits, mismatch, scan, size, sizes, spice, window
+from arum import cli, kits, sizes, spice
+from arum.sizing import footprint, mismatch, scan, size, window
 from conftest import CASES
 
 KIT = kits.get("sky130")
@@ -155,7 +156,7 @@ def test_a_held_window_that_misses_the_limits_exits_1(tmp_path, capsys):
 def test_seed_sigmas_predict_the_missing_codes_of_the_signed_off_monte_carlo(tmp_path):
     """The seed sizes lost 4.95 codes a run on average in the 40 Monte Carlo runs of signoff on the RC
     extraction of tiq_adc at tt, 27 C; the summed swap probability from these sigmas must come close."""
-    from arum import budget
+    from arum.sizing import budget
 
     cells = sizes.read(SEED_SIZES, KIT)
     found = mismatch.run(KIT, [cells], 40, str(tmp_path), seed=7, jobs=8)
@@ -166,7 +167,7 @@ def test_seed_sigmas_predict_the_missing_codes_of_the_signed_off_monte_carlo(tmp
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_a_window_whose_end_cell_never_switches_is_left_out_of_the_pick(reverse):
-    from arum.celldelay import Delay
+    from arum.sizing.celldelay import Delay
 
     good, stuck = fake_window(0.83, 1.43), fake_window(0.84, 1.44)
     windows = [stuck, good] if reverse else [good, stuck]
@@ -226,7 +227,7 @@ def test_committed_sizes_are_one_family_placed_on_the_tt_line():
 
 
 def test_block_monte_carlo_is_printed_beside_its_prediction(monkeypatch, capsys):
-    from arum import blockmc
+    from arum.sizing import blockmc
 
     rows = sizes.read_sized(os.path.join(CASES, "sized", "three_cells_sky130.csv"), KIT)
     outcome = size.Outcome(rows=rows)
@@ -247,7 +248,7 @@ def test_block_monte_carlo_is_printed_beside_its_prediction(monkeypatch, capsys)
 
 
 def test_no_block_monte_carlo_with_mc_0(monkeypatch, capsys):
-    from arum import blockmc
+    from arum.sizing import blockmc
 
     rows = sizes.read_sized(os.path.join(CASES, "sized", "three_cells_sky130.csv"), KIT)
     outcome = size.Outcome(rows=rows)

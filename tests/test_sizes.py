@@ -138,7 +138,7 @@ SEED_CASE = os.path.join(ROOT, "tests", "cases", "sizes_seed_sky130.csv")
 
 
 def sized_cells():
-    from arum import scan
+    from arum.sizing import scan
 
     # cell 2 is over its sigma share and cell 3 is slow, so each status is the first limit broken
     measured = ((2.75, 0.4, 0.0, 19.4, "feasible"), (3.5, 0.8, 25.5, 20.4, "mismatch"),

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from arum import status
+from arum.post import status
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPORT = os.path.join(ROOT, "tests", "fixtures", "report_tiq_sky130_2cf4de7.json")

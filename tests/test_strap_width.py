@@ -3,8 +3,9 @@ import os
 
 import pytest
 
-from arum import kits, strap
+from arum import kits
 from arum.errors import ArumError, UsageError
+from arum.sizing import strap
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "strap")
 

@@ -4,10 +4,11 @@ import shutil
 
 import pytest
 
-from arum import cellsweep, cli, kits, passes, scan, spice
+from arum import cli, kits, spice
 from arum.errors import ToolError
 from arum.layout import magic
 from arum.sizes import CellSize
+from arum.sizing import cellsweep, passes, scan
 from conftest import CASES, ROOT
 from layout_case import SIZES as LAYOUT_SIZES
 

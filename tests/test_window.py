@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from arum import scan, window
 from arum.errors import UsageError
+from arum.sizing import scan, window
 
 TT = scan.Point("tt", 27)
 SS = scan.Point("ss", 125)

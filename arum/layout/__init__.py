@@ -160,7 +160,7 @@ class Layout:
 
 def check_straps(kit, sizes_path, layout, order, drawn):
     """Straps at least as wide as the sized mid-scale current needs for 1 mV between columns."""
-    from .. import strap
+    from ..sizing import strap
 
     try:
         rows = {r.cell.cell: r for r in sizes_file.read_sized(sizes_path, kit)}

@@ -99,7 +99,7 @@ def replace_block(text, block, where):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arum.status",
+    parser = argparse.ArgumentParser(prog="python3 -m arum.post.status",
                                      description="status table of a whole signoff run, from its report.json")
     parser.add_argument("--report", required=True, help="report.json of signoff run")
     parser.add_argument("--run", required=True, help="the run that wrote it, as the table names it")

@@ -2,10 +2,10 @@ import math
 import os
 from dataclasses import dataclass
 
-from . import bins, contacts, kits, spice
-from .errors import UsageError
-from .sizes import CellSize
-from .templates import render, um
+from .. import bins, contacts, kits, spice
+from ..errors import UsageError
+from ..sizes import CellSize
+from ..templates import render, um
 
 # diffusion beyond the gates as the sky130 generator (sky130A.tcl) draws it, diff_extension at an
 # end column and twice gate_to_diffcont (0.145 um) between two gates

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import runs
-from .errors import ArumError, UsageError
+from .. import runs
+from ..errors import ArumError, UsageError
 from .measure import text as figure_lines
 
 BITS = 5
@@ -461,7 +461,7 @@ def write(path, text):
 
 
 def build_parser():
-    parser = argparse.ArgumentParser(prog="python3 -m arum.encoder_timing",
+    parser = argparse.ArgumentParser(prog="python3 -m arum.post.encoder_timing",
                                      description="Delay of every event of the encoder walk, from its waveform.")
     parser.add_argument("--waveform", help=f"wrdata of the encoder_delay bench (default $SIGNOFF_DIR/{WAVEFORM_FILE})")
     parser.add_argument("--bits", type=int, default=BITS, help=f"output bits of the encoder (default {BITS})")
@@ -501,10 +501,10 @@ def run(args):
         figure = None
         if plot_path:
             figure = os.path.relpath(os.path.abspath(plot_path), os.path.dirname(os.path.abspath(table_path)))
-        command = f"python3 -m arum.encoder_timing --config {args.config} --bench {args.bench}"
+        command = f"python3 -m arum.post.encoder_timing --config {args.config} --bench {args.bench}"
         write(table_path, table(events, args.bits, run_found, path, args.config, args.bench, command, figure))
     if csv_path:
-        command = f"python3 -m arum.encoder_timing --config {args.config} --bench {args.bench} (make encoder-delay)"
+        command = f"python3 -m arum.post.encoder_timing --config {args.config} --bench {args.bench} (make encoder-delay)"
         write(csv_path, delay_csv(events, args.bits, command, run_found))
     print(report)
     return 0

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import ArumError
+from ..errors import ArumError
 
 BITS = 5
 FULL = 2 ** BITS - 1

@@ -4,8 +4,8 @@ import re
 import sys
 from dataclasses import dataclass
 
-from .errors import ArumError
-from .layout.column import RAIL
+from ..errors import ArumError
+from ..layout.column import RAIL
 
 UNIT_UM = 0.005
 
@@ -215,7 +215,7 @@ def agrees(hand_ohms, extracted_ohms):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arum.feed",
+    parser = argparse.ArgumentParser(prog="python3 -m arum.post.feed",
                                      description="supply feed of the block by hand and from its RC extraction")
     parser.add_argument("--spice", required=True, help="RC extraction of tiq_adc")
     parser.add_argument("--res-ext", required=True, help="Magic's .res.ext of the same extraction")

@@ -7,9 +7,10 @@ from dataclasses import dataclass, field, replace
 
 from scipy import special
 
-from . import bins, celldelay, cellsweep, footprint, mismatch, optimizer, scan, spice
-from .errors import ArumError, ToolError, UsageError
-from .sizes import CellSize, fingers
+from .. import bins, spice
+from ..errors import ArumError, ToolError, UsageError
+from ..sizes import CellSize, fingers
+from . import celldelay, cellsweep, footprint, mismatch, optimizer, scan
 
 PLACEMENT = scan.Point("tt", 27)
 DELAY_POINT = scan.Point("ss", 125)

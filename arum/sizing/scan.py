@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, contacts, spice
-from .errors import ToolError, UsageError
+from .. import bins, contacts, spice
+from ..errors import ToolError, UsageError
 
 STRONG_W_MAX = 40.0
 LENGTH_TOP = 0.5
@@ -120,7 +120,7 @@ def parse_family(text, kit):
 
 
 def device(kit, name, text):
-    from . import kits
+    from .. import kits
     try:
         return kit.flavour(name)
     except kits.KitError:
@@ -415,7 +415,7 @@ def run(kit, families_list, points, work, jobs=1, top=STRONG_W_MAX, grid_points=
 
 def cell_size(kit, family, x, scale=1.0, cell=1, target=0.0, vth=0.0):
     """The drawn cell at width ratio e^x with its weaker device at scale times the least width."""
-    from .sizes import CellSize, fingers
+    from ..sizes import CellSize, fingers
 
     weak = kit.w_min * scale
     strong = kit.w_min * scale * math.exp(abs(x))

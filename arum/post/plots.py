@@ -4,8 +4,9 @@ import sys
 
 import numpy as np
 
-from . import measure, runs, settle
-from .errors import ArumError
+from .. import runs
+from ..errors import ArumError
+from . import measure, settle
 
 POINTS = [(process, temp) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
@@ -206,7 +207,7 @@ def command_step(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arum.plots",
+    parser = argparse.ArgumentParser(prog="python3 -m arum.post.plots",
                                      description="Plots of sign-off runs.")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     commands.required = True

@@ -3,9 +3,11 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import bins, cellsweep, kits, measure, netlist, spice
-from .encoder import LIBRARY
-from .errors import UsageError
+from .. import bins, kits, netlist, spice
+from ..encoder import LIBRARY
+from ..errors import UsageError
+from ..post import measure
+from . import cellsweep
 
 # the dc_ramp bench's step
 STEP = 0.25e-3

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, special, stats
 
-from .errors import ArumError, UsageError
+from ..errors import ArumError, UsageError
 
 # Without least areas every area is held above this fraction of its uniform-split area, so that
 # the solver never divides by a zero area.

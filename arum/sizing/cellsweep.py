@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, contacts, spice
-from .errors import ToolError, UsageError
+from .. import bins, contacts, spice
+from ..errors import ToolError, UsageError
 
 STATUSES = ("ok", "below sweep", "above sweep", "not run")
 

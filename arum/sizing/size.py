@@ -4,9 +4,9 @@ import sys
 import time
 from dataclasses import dataclass, field, replace
 
-from . import output as output_folder
+from .. import output as output_folder
+from ..errors import UsageError
 from . import scan, window
-from .errors import UsageError
 
 YIELD_BUDGET = 0.03
 LEAST_COPIES = 200
@@ -303,7 +303,8 @@ def encoder_table(kit):
 
 def delay_limits(kit, count, out):
     """Each cell's (rising, falling) delay limit from the encoder delay table, or the end-cell item without one."""
-    from . import encoder_timing, passes
+    from ..post import encoder_timing
+    from . import passes
 
     path = encoder_table(kit)
     if not os.path.exists(path):
@@ -348,7 +349,8 @@ def cells_pass(options, outcome, points, work, out):
 
 def finish(options, outcome, plan, slots, work, out, started, kept=None):
     """Static current, built footprint and the sizes file; kept holds the rows of cells not sized here."""
-    from . import cellsweep, footprint, passes, sizes
+    from . import cellsweep, footprint, passes
+    from .. import sizes
 
     kit = options.kit
     count = plan.count
@@ -427,7 +429,8 @@ def block_monte_carlo(options, outcome, cells, work, out):
 
 def resize(options, source, numbers, out=None):
     """Pass 2 of the given inner cells against the other cells of a sizes file, which stay as they are."""
-    from . import footprint, passes, sizes
+    from . import footprint, passes
+    from .. import sizes
 
     out = out or sys.stdout
     kit = options.kit

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..errors import ArumError
 from . import settle
-from .errors import ArumError
 
 BITS = 5
 FULL = 2 ** BITS - 1
@@ -222,7 +222,7 @@ def command_step(args):
 
 
 def build_parser():
-    parser = argparse.ArgumentParser(prog="python3 -m arum.measure",
+    parser = argparse.ArgumentParser(prog="python3 -m arum.post.measure",
                                      description="Figures of the DC ramp and the full-scale step.")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     commands.required = True

@@ -134,7 +134,7 @@ def write(path, options, outcome, points):
             lines += ["The yield split and the footprint budget cannot both hold. The largest columns are "
                       + ", ".join(f"cell {k} ({outcome.footprint.area(k):.1f} um2)" for k in outcome.conflict)
                       + ".", ""]
-    from . import plots
+    from ..post import plots
     plots.drift(chosen, drift_path(path), f"threshold drift of {chosen.family.label} um, {chosen.label}")
     if outcome.rows:
         lines += cells_section(options, outcome, points, path)
@@ -154,10 +154,11 @@ def predicted_figures(rows, points):
 
 
 def cells_section(options, outcome, points, path):
-    from . import plots, strap
+    from ..post import plots
+    from . import strap
     from .optimizer import worst
     from .passes import BENCH_GRID_V, DELAY_LIMIT_NS, INL_LSB, OUTPUT_MARGIN_NS, PLACEMENT_LSB, SETTLE_NS, STEP_LSB
-    from .sizes import gray_order
+    from ..sizes import gray_order
 
     kit = options.kit
     rows = outcome.rows

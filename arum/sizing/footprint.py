@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from .layout import Layout, column
-from .layout.geometry import microns
+from ..layout import Layout, column
+from ..layout.geometry import microns
 
 BUDGET_UM2 = 2790.0
 

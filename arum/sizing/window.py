@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .errors import UsageError
+from ..errors import UsageError
 
 SPANS = (0.52, 0.55, 0.60)
 STEP_V = 0.01

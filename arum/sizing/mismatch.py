@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bins, contacts, spice
-from .errors import UsageError
+from .. import bins, contacts, spice
+from ..errors import UsageError
 from .scan import read_nodes
 
 SCALES = (1.0, 4.0)

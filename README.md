@@ -12,7 +12,7 @@ The top cell `tiq_adc` contains `tiq_core` (the cells `tiq_cell_01` to `tiq_cell
 | `vdd` | supply | encoder, 1.8 V |
 | `vss` | ground | |
 
-In the layout `vddq` and `vss` are met4 pins at the left end of the core's supply straps, which run over the whole row on met4 and met5, 5 µm wide. The encoder's ground reaches the `vss` strap by its own via stack. `python3 -m arum.feed` computes the resistance from each pin along its strap to the last columns by hand and from the RC extraction of `tiq_adc`, and fails when they differ by more than 15% or 0.1 Ω.
+In the layout `vddq` and `vss` are met4 pins at the left end of the core's supply straps, which run over the whole row on met4 and met5, 5 µm wide. The encoder's ground reaches the `vss` strap by its own via stack. `python3 -m arum.post.feed` computes the resistance from each pin along its strap to the last columns by hand and from the RC extraction of `tiq_adc`, and fails when they differ by more than 15% or 0.1 Ω.
 
 Thermometer bit `t_k` is high when `vin` is above threshold T_k. While the thermometer code has no bubble, the output code is the number of high thermometer bits, 0 to 31. The encoder forms it through a Gray code, so a single bubble disturbs a single Gray bit.
 
@@ -144,15 +144,15 @@ Sign-off is the installed command `signoff`, configured in `signoff/tiq_sky130.t
 
 ## Benches
 
-The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V in 0.25 mV steps and writes the decoded code and the supply current of every point into its run folder. Its post script, `python3 -m arum.measure dc`, prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method. The sign-off runs it on the RC extraction at every corner and temperature of the specification and at the project's own skewed corners sf and fs (1.8 V, -40, 27 and 125 °C), and 40 times with mismatch at tt.
+The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` from 0.3 V to 1.5 V in 0.25 mV steps and writes the decoded code and the supply current of every point into its run folder. Its post script, `python3 -m arum.post.measure dc`, prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method. The sign-off runs it on the RC extraction at every corner and temperature of the specification and at the project's own skewed corners sf and fs (1.8 V, -40, 27 and 125 °C), and 40 times with mismatch at tt.
 
-The full-scale step (`benches/step.sp`) first finds T1, T31 and the LSB at its own corner with a 1 mV DC sweep, then steps `vin` from T1 - 1 LSB to T31 + 1 LSB with a 20 ps edge, holds 6 ns and steps back, with 10 fF on each output. Its post script, `python3 -m arum.measure step`, prints `settle_rise_ns`, `settle_fall_ns` and `settle_ns`, each from the 50% point of the input edge to the last moment at which any output bit is outside 10% of its final rail, with the output bit and the thermometer bit that settle last on each edge. The sign-off runs it on the RC extraction at ss, 125 °C. `python3 -m arum.plots step WAVE OUTPUT.png` draws both edges of a run's `step_wave.txt` with the figures of the post script marked (`doc/step_sky130.png`).
+The full-scale step (`benches/step.sp`) first finds T1, T31 and the LSB at its own corner with a 1 mV DC sweep, then steps `vin` from T1 - 1 LSB to T31 + 1 LSB with a 20 ps edge, holds 6 ns and steps back, with 10 fF on each output. Its post script, `python3 -m arum.post.measure step`, prints `settle_rise_ns`, `settle_fall_ns` and `settle_ns`, each from the 50% point of the input edge to the last moment at which any output bit is outside 10% of its final rail, with the output bit and the thermometer bit that settle last on each edge. The sign-off runs it on the RC extraction at ss, 125 °C. `python3 -m arum.post.plots step WAVE OUTPUT.png` draws both edges of a run's `step_wave.txt` with the figures of the post script marked (`doc/step_sky130.png`).
 
 The encoder delay bench (`benches/encoder_delay.sp` with its own configuration `benches/encoder_delay.toml`) walks the thermometer code of `tiq_encoder` from 0 to 31 and back with 100 ps edges and 10 fF on each output, on its RC extraction at ss, 125 °C. `make encoder-delay` runs it outside the sign-off and writes the delay of every input on both edges to `doc/encoder_delay_sky130.rst` (Encoder delay). The design of the encoder and its recorded attempts are in Thermometer-to-binary encoder (`doc/encoder.rst`), and the step of the extracted block is taken apart in Full-scale step on SKY130 (`doc/settle_sky130.rst`).
 
 `make contact-routes` writes the resistance of every column of the cells in `benches/contact_routes.toml` from `signoff extract`, from Magic's extraction of the cell's own view and from the decks, in Contact resistance by extraction route (`doc/contact_routes_sky130.rst`).
 
-`python3 -m arum.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
+`python3 -m arum.post.thresholds` compares the seed thresholds with the transitions of the ramp at tt, 27 °C and writes `doc/thresholds_sky130.rst`. `python3 -m arum.post.plots dc` draws the DNL and INL of every code at the nine points (`doc/dc_sky130.png`). The post scripts exit with 2 on a missing or garbled input and with 1 when a sweep reads but gives no figures.
 
 ## Run times
 
