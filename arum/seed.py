@@ -121,6 +121,21 @@ class Search:
         if self.best is None or abs(simulated - self.target) < abs(self.best[1] - self.target):
             self.best = (item, simulated)
 
+    def note(self, x, error):
+        """Keep the simulated point as the bracket end on its side and the slope from the last one."""
+        previous = self.last
+        self.last = (x, error)
+        if previous is not None and abs(x - previous[0]) > 1e-9:
+            slope = (error - previous[1]) / (x - previous[0])
+            if slope > 0:
+                self.slope = slope
+        if error < 0:
+            self.low = (x, error)
+            self.moved.append("low")
+        else:
+            self.high = (x, error)
+            self.moved.append("high")
+
 
 def least_area(options):
     """(ln, lp, x) of the option (ln, lp, x, wn, wp) with the shorter longest channel, then the least area."""
@@ -132,22 +147,21 @@ def least_area(options):
     return ln, lp, x
 
 
-class Seeder:
-    def __init__(self, kit, vdd, nfet, pfet, lsb):
+def clamp(value, low, high):
+    return min(max(value, low), high)
+
+
+class WidthGrid:
+    """Legal widths of the seed, each finger on the kit grid, from the least width to SEED_W_MAX."""
+
+    def __init__(self, kit):
         self.kit = kit
-        self.vdd = vdd
-        self.nfet = nfet
-        self.pfet = pfet
-        self.lsb = lsb
         self.w_max = min(kit.w_max, SEED_W_MAX)
         self.x_max = math.log(self.w_max / kit.w_min)
 
-    def clamp(self, value, low, high):
-        return min(max(value, low), high)
-
     def width(self, value):
         """The nearest width whose fingers are each on the grid."""
-        value = self.clamp(value, self.kit.w_min, self.w_max)
+        value = clamp(value, self.kit.w_min, self.w_max)
         count = sizes_file.fingers(value, self.kit.finger_w_max)
         return round(count * self.kit.snap(value / count), 6)
 
@@ -173,7 +187,7 @@ class Seeder:
     def widths(self, x, fixed=None):
         """Widths for the ratio e^x: the weaker device at the least width unless one device is held."""
         if fixed is None:
-            strong = self.width(self.kit.w_min * math.exp(abs(self.clamp(x, -self.x_max, self.x_max))))
+            strong = self.width(self.kit.w_min * math.exp(abs(clamp(x, -self.x_max, self.x_max))))
             return (self.kit.w_min, strong) if x >= 0 else (strong, self.kit.w_min)
         role, held = fixed
         if role == "p":
@@ -188,17 +202,32 @@ class Seeder:
             return math.log(held / self.w_max), math.log(held / self.kit.w_min)
         return math.log(self.kit.w_min / held), math.log(self.w_max / held)
 
-    def square_law(self, ln, lp, wn, wp):
+
+class SquareLaw:
+    """Square-law threshold of the extracted devices, which gives every cell its first size."""
+
+    def __init__(self, vdd, nfet, pfet, grid):
+        self.vdd = vdd
+        self.nfet = nfet
+        self.pfet = pfet
+        self.grid = grid
+
+    def predict(self, ln, lp, wn, wp):
         n, p = self.nfet.at(ln), self.pfet.at(lp)
         r = math.sqrt(strength_ratio(n, p, wn, ln, wp, lp))
         return r, threshold(r, self.vdd, n.vt, p.vt)
+
+    def slope(self, ln, lp, wn, wp):
+        r, _ = self.predict(ln, lp, wn, wp)
+        n, p = self.nfet.at(ln), self.pfet.at(lp)
+        return threshold_slope(r, self.vdd, n.vt, p.vt)
 
     def seed_x(self, target, ln, lp):
         """Square-law ratio for the target, or the bound on its side when the law has no answer."""
         n, p = self.nfet.at(ln), self.pfet.at(lp)
         r = strength_root(target, self.vdd, n.vt, p.vt)
         if r is None:
-            return (-self.x_max if target < n.vt else self.x_max), False
+            return (-self.grid.x_max if target < n.vt else self.grid.x_max), False
         return math.log(r * r * n.kp * lp / (p.kp * ln)), True
 
     def choose_lengths(self, target):
@@ -208,20 +237,98 @@ class Seeder:
         options = []
         for ln, lp in pairs:
             x, solved = self.seed_x(target, ln, lp)
-            if not solved or abs(x) > self.x_max:
+            if not solved or abs(x) > self.grid.x_max:
                 continue
-            wn, wp = self.widths(x)
+            wn, wp = self.grid.widths(x)
             options.append((ln, lp, x, wn, wp))
         if not options:
             x, _ = self.seed_x(target, least_n, least_p)
-            return least_n, least_p, self.clamp(x, -self.x_max, self.x_max)
+            return least_n, least_p, clamp(x, -self.grid.x_max, self.grid.x_max)
         return least_area(options)
 
+
+class Seeder:
+    """Secant steps of every cell's width ratio on its simulated threshold."""
+
+    def __init__(self, kit, vdd, nfet, pfet, lsb):
+        self.kit = kit
+        self.vdd = vdd
+        self.nfet = nfet
+        self.pfet = pfet
+        self.lsb = lsb
+        self.grid = WidthGrid(kit)
+        self.law = SquareLaw(vdd, nfet, pfet, self.grid)
+
     def cell(self, search, x=None):
-        wn, wp = self.widths(search.x if x is None else x, search.fixed)
+        wn, wp = self.grid.widths(search.x if x is None else x, search.fixed)
         item = sizes_file.CellSize(search.cell, round(search.target, 6), self.nfet.name, wn, search.ln, 1,
                                    self.pfet.name, wp, search.lp, 1, 0.0)
         return item.with_widths(wn, wp, self.kit.finger_w_max)
+
+    def step(self, search, simulated):
+        """Record a simulated threshold and choose the next width ratio."""
+        item = self.cell(search)
+        x = math.log(item.wp_um / item.wn_um)
+        error = simulated - search.target
+        search.tried[(item.wn_um, item.wp_um, search.ln, search.lp)] = simulated
+        search.keep_if_closer(item, simulated)
+        if abs(error) <= TOLERANCE_LSB * self.lsb:
+            search.done = True
+            return
+        search.note(x, error)
+
+        low, high = self.grid.bounds(search.fixed)
+        if search.low and search.high:
+            proposal = self.bracketed(search)
+        else:
+            proposal = self.open_ended(search, item, x, error, low, high)
+        if proposal is not None:
+            self.move(search, item, error, clamp(proposal, low, high))
+
+    def bracketed(self, search):
+        """The next ratio between both sides of the target, or None when the search was moved otherwise."""
+        (x0, e0), (x1, e1) = search.low, search.high
+        sides = self.finger_sides(search)
+        if sides:
+            untried = [side for side, seen in sides if not seen]
+            if untried:
+                search.x = untried[0]
+            elif not self.hold(search):
+                search.stuck = "the target falls in the threshold step at a finger count change"
+            return None
+        if len(search.moved) >= 3 and len(set(search.moved[-3:])) == 1:
+            return (x0 + x1) / 2
+        return x0 - e0 * (x1 - x0) / (e1 - e0)
+
+    def open_ended(self, search, item, x, error, low, high):
+        """The next ratio from one side of the target, or None when a longer channel was taken."""
+        slope = search.slope or self.law.slope(search.ln, search.lp, item.wn_um, item.wp_um)
+        proposal = x + clamp(-error / slope, -STEP_LIMIT, STEP_LIMIT)
+
+        # past the widest stronger device: a longer channel on the weaker one, judged only at the
+        # bound or from simulated slopes because the square law is far off at the ends
+        if search.fixed is None and error < 0 and x >= 0 and proposal > high and (
+                x >= high - 1e-9 or (search.slope and error + search.slope * (high - x) < -self.lsb)):
+            if not self.lengthen(search, "n"):
+                search.stuck = "pfet at the widest and nfet at the longest reference length"
+            return None
+        if search.fixed is None and error > 0 and x <= 0 and proposal < low and (
+                x <= low + 1e-9 or (search.slope and error - search.slope * (x - low) > self.lsb)):
+            if not self.lengthen(search, "p"):
+                search.stuck = "nfet at the widest and pfet at the longest reference length"
+            return None
+        return proposal
+
+    def move(self, search, item, error, proposal):
+        # a proposal that snaps onto a tried size moves one grid step toward the target instead
+        candidate = self.cell(search, proposal)
+        if (candidate.wn_um, candidate.wp_um, search.ln, search.lp) in search.tried:
+            proposal = self.nudge(search, item, error)
+            if proposal is None:
+                if not self.hold(search):
+                    search.stuck = "no untried width on the grid between the bracketing sizes"
+                return
+        search.x = proposal
 
     def lengthen(self, search, role):
         lengths = (self.nfet if role == "n" else self.pfet).lengths
@@ -235,7 +342,7 @@ class Seeder:
             search.lp = longer[0]
         # the stronger device stays at its bound, since a longer weaker device moves the threshold
         # toward the target from there
-        search.x = self.x_max if role == "n" else -self.x_max
+        search.x = self.grid.x_max if role == "n" else -self.grid.x_max
         search.fixed = None
         search.restart()
         return True
@@ -249,11 +356,11 @@ class Seeder:
         if search.fixed is not None or not (search.low and search.high):
             return False
         if search.high[0] > 0:
-            wn, wp = self.widths(search.high[0])
+            wn, wp = self.grid.widths(search.high[0])
             search.fixed = ("p", wp)
             start = search.high
         else:
-            wn, wp = self.widths(search.low[0])
+            wn, wp = self.grid.widths(search.low[0])
             search.fixed = ("n", wn)
             start = search.low
         search.restart()
@@ -261,82 +368,10 @@ class Seeder:
             search.low = start
         else:
             search.high = start
-        slope = search.slope or self.model_slope(search, wn, wp)
-        low, high = self.bounds(search.fixed)
-        search.x = self.clamp(start[0] - start[1] / slope, low, high)
+        slope = search.slope or self.law.slope(search.ln, search.lp, wn, wp)
+        low, high = self.grid.bounds(search.fixed)
+        search.x = clamp(start[0] - start[1] / slope, low, high)
         return True
-
-    def model_slope(self, search, wn, wp):
-        r, _ = self.square_law(search.ln, search.lp, wn, wp)
-        n, p = self.nfet.at(search.ln), self.pfet.at(search.lp)
-        return threshold_slope(r, self.vdd, n.vt, p.vt)
-
-    def step(self, search, simulated):
-        """Record a simulated threshold and choose the next width ratio."""
-        item = self.cell(search)
-        x = math.log(item.wp_um / item.wn_um)
-        error = simulated - search.target
-        search.tried[(item.wn_um, item.wp_um, search.ln, search.lp)] = simulated
-        search.keep_if_closer(item, simulated)
-        if abs(error) <= TOLERANCE_LSB * self.lsb:
-            search.done = True
-            return
-
-        previous = search.last
-        search.last = (x, error)
-        if previous is not None and abs(x - previous[0]) > 1e-9:
-            slope = (error - previous[1]) / (x - previous[0])
-            if slope > 0:
-                search.slope = slope
-        if error < 0:
-            search.low = (x, error)
-            search.moved.append("low")
-        else:
-            search.high = (x, error)
-            search.moved.append("high")
-        low, high = self.bounds(search.fixed)
-
-        if search.low and search.high:
-            (x0, e0), (x1, e1) = search.low, search.high
-            sides = self.finger_sides(search)
-            if sides:
-                untried = [side for side, seen in sides if not seen]
-                if untried:
-                    search.x = untried[0]
-                elif not self.hold(search):
-                    search.stuck = "the target falls in the threshold step at a finger count change"
-                return
-            if len(search.moved) >= 3 and len(set(search.moved[-3:])) == 1:
-                proposal = (x0 + x1) / 2
-            else:
-                proposal = x0 - e0 * (x1 - x0) / (e1 - e0)
-        else:
-            slope = search.slope or self.model_slope(search, item.wn_um, item.wp_um)
-            proposal = x + self.clamp(-error / slope, -STEP_LIMIT, STEP_LIMIT)
-
-            # past the widest stronger device: a longer channel on the weaker one, judged only at the
-            # bound or from simulated slopes because the square law is far off at the ends
-            if search.fixed is None and error < 0 and x >= 0 and proposal > high and (
-                    x >= high - 1e-9 or (search.slope and error + search.slope * (high - x) < -self.lsb)):
-                if not self.lengthen(search, "n"):
-                    search.stuck = "pfet at the widest and nfet at the longest reference length"
-                return
-            if search.fixed is None and error > 0 and x <= 0 and proposal < low and (
-                    x <= low + 1e-9 or (search.slope and error - search.slope * (x - low) > self.lsb)):
-                if not self.lengthen(search, "p"):
-                    search.stuck = "nfet at the widest and pfet at the longest reference length"
-                return
-        proposal = self.clamp(proposal, low, high)
-
-        # a proposal that snaps onto a tried size moves one grid step toward the target instead
-        candidate = self.cell(search, proposal)
-        if (candidate.wn_um, candidate.wp_um, search.ln, search.lp) in search.tried:
-            proposal = self.nudge(search, item, error)
-            if proposal is None:
-                if not self.hold(search):
-                    search.stuck = "no untried width on the grid between the bracketing sizes"
-                return
-        search.x = proposal
 
     def finger_sides(self, search):
         """Both sizes at a finger count change inside the bracket, with whether each was simulated."""
@@ -349,13 +384,13 @@ class Seeder:
             index = 0
         else:
             return None
-        varying = sorted(self.widths(x)[index] for x in ends)
+        varying = sorted(self.grid.widths(x)[index] for x in ends)
         counts = [sizes_file.fingers(w, self.kit.finger_w_max) for w in varying]
         if counts[1] - counts[0] != 1:
             return None
         below = round(counts[0] * self.kit.finger_w_max, 6)
         sides = []
-        for width in (below, self.neighbour(below, 1)):
+        for width in (below, self.grid.neighbour(below, 1)):
             wn, wp = (self.kit.w_min, width) if index else (width, self.kit.w_min)
             sides.append((math.log(wp / wn), (wn, wp, search.ln, search.lp) in search.tried))
         return sides
@@ -369,9 +404,9 @@ class Seeder:
             else:
                 vary = "p" if wp > self.kit.w_min + 1e-9 or (rising and wn <= self.kit.w_min + 1e-9) else "n"
             if vary == "p":
-                wp = self.neighbour(wp, count if rising else -count)
+                wp = self.grid.neighbour(wp, count if rising else -count)
             else:
-                wn = self.neighbour(wn, -count if rising else count)
+                wn = self.grid.neighbour(wn, -count if rising else count)
             if wn is None or wp is None:
                 return None
             x = math.log(wp / wn)
@@ -458,11 +493,11 @@ def plan(seeder, points):
     searches = []
     rows = []
     for index, target in enumerate(points, start=1):
-        ln, lp, x = seeder.choose_lengths(target)
+        ln, lp, x = seeder.law.choose_lengths(target)
         search = Search(index, target, ln, lp, x)
         item = seeder.cell(search)
         n, p = seeder.nfet.at(ln), seeder.pfet.at(lp)
-        _, predicted = seeder.square_law(ln, lp, item.wn_um, item.wp_um)
+        _, predicted = seeder.law.predict(ln, lp, item.wn_um, item.wp_um)
         searches.append(search)
         rows.append({"seed": item, "r": strength_root(target, seeder.vdd, n.vt, p.vt), "predicted": predicted})
     return searches, rows
