@@ -3,9 +3,9 @@ import os
 import shlex
 import sys
 
-from . import kits
+from . import bins, kits
 from .errors import ArumError, ToolError, UsageError
-from .sizes import SizesError
+from .sizes import Point, SizesError
 
 # 1 is kept for a check that ran and failed, which the commands return themselves
 EXIT_INPUT = 2
@@ -31,6 +31,66 @@ def parse_range(text):
     except ValueError:
         raise UsageError(f"--range {text!r} must be LOW:HIGH in volts, such as 0.55:1.15") from None
     return low, high
+
+
+def parse_points(text, kit):
+    """Points from 'tt:27,ss:125', each a process section of the kit and a temperature."""
+    points = []
+    for item in text.split(","):
+        try:
+            process, temp = item.split(":")
+            temp = float(temp)
+        except ValueError:
+            raise UsageError(f"--points {text!r}: each point must be PROCESS:TEMP, such as tt:27") from None
+        if process not in kit.sections:
+            raise UsageError(f"--points: kit {kit.name} has no process {process!r}; it has "
+                             + ", ".join(kit.sections))
+        if not -55 <= temp <= 150:
+            raise UsageError(f"--points: {temp:g} C is outside -55 to 150 C")
+        points.append(Point(process, temp))
+    if len({(p.process, p.temp) for p in points}) != len(points):
+        raise UsageError(f"--points {text!r}: a point is repeated")
+    if not any(p.process == "tt" and p.temp == 27 for p in points):
+        raise UsageError(f"--points {text!r}: tt:27 must be among them, because the window is placed there")
+    return tuple(points)
+
+
+def parse_family(text, kit):
+    """A family from NFET:LN:PFET:LP, each device of this kit and each L in its bin."""
+    from .sizing.scan import Family
+
+    parts = text.split(":")
+    if len(parts) != 4:
+        raise UsageError(f"--family {text!r} must be NFET:LN:PFET:LP, such as nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35")
+    try:
+        ln, lp = float(parts[1]), float(parts[3])
+    except ValueError:
+        raise UsageError(f"--family {text!r}: LN and LP must be lengths in um") from None
+    nfet, pfet = kit_device(kit, parts[0], text), kit_device(kit, parts[2], text)
+    if nfet.polarity != "n" or pfet.polarity != "p":
+        raise UsageError(f"--family {text!r}: the first device must be an nfet and the second a pfet")
+    for flavour, length in ((nfet, ln), (pfet, lp)):
+        broken = dict(bins.bounds(kit, flavour, kit.w_min, length, 1))
+        if "L" in broken or "L grid" in broken:
+            raise UsageError(f"--family {text!r}: L = {length:g} um of {flavour.short} is outside "
+                             f"{broken.get('L', 'the kit grid')}")
+        bins.check(kit, flavour.name, kit.w_min, length, 1)
+    return Family(nfet.name, ln, pfet.name, lp)
+
+
+def kit_device(kit, name, text):
+    try:
+        return kit.flavour(name)
+    except kits.KitError:
+        for other in kits.names():
+            if other == kit.name:
+                continue
+            try:
+                kits.get(other).flavour(name)
+            except kits.KitError:
+                continue
+            raise UsageError(f"--family {text!r}: {name} is a device of kit {other}, not of {kit.name}") from None
+        raise
 
 
 def command_seed(args):
@@ -70,7 +130,7 @@ def command_verify(args):
 
 
 def command_size(args):
-    from .sizing import scan, size
+    from .sizing import size
     kit = kits.get(args.kit)
     span = None
     if args.fixed_range not in (None, True):
@@ -79,7 +139,7 @@ def command_size(args):
         span = parse_range(args.fixed_range)
     elif args.range is not None:
         span = parse_range(args.range)
-    points = scan.parse_points(args.points, kit) if args.points else None
+    points = parse_points(args.points, kit) if args.points else None
     if args.width_only:
         if args.family:
             raise UsageError("--width-only holds the plain devices at their least length, so it takes no --family")
@@ -96,6 +156,11 @@ def command_size(args):
                              "--points or --pass with it")
         numbers = parse_cells(args.cell)
         return size.resize(options, args.sizes or default_sizes(kit), numbers)
+
+    # the family is read after the other options are checked, so that their errors come first
+    size.check(options)
+    if options.family:
+        options.family = parse_family(options.family, kit)
     return size.run(options)
 
 

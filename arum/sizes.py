@@ -61,6 +61,20 @@ STATUS = ("feasible", "placement", "tracking", "mismatch", "delay", "footprint")
 
 
 @dataclass(frozen=True)
+class Point:
+    process: str
+    temp: float
+
+    @property
+    def name(self):
+        return f"{self.process} {self.temp:g} C"
+
+    @property
+    def tag(self):
+        return f"{self.process}_{'m' if self.temp < 0 else ''}{abs(self.temp):g}"
+
+
+@dataclass(frozen=True)
 class Sized:
     cell: CellSize
     vth: dict
@@ -75,13 +89,11 @@ class Sized:
 
 def corner_points(kit):
     """Points of the kit other than tt at 27 C, each with its threshold column."""
-    from .sizing import scan
-
     points = []
     for corner in kit.corners:
         for temp in kit.temps:
             if (corner.process, temp) != ("tt", 27):
-                point = scan.Point(corner.process, temp)
+                point = Point(corner.process, temp)
                 points.append((point, f"vth_{point.tag}_v"))
     return points
 
@@ -251,15 +263,13 @@ def read(path, kit=None):
 
 def read_sized(path, kit):
     """Cells of a sizes file written by arum size, with their corner thresholds and constraints."""
-    from .sizing import scan
-
     cells, extras = load(path, kit)
     if extras is None:
         raise SizesError(f"{path}: holds no sized columns, as a seed file does, so it was not written by "
                          "passes 1 and 2 of arum size")
     result = []
     for item, values in zip(cells, extras):
-        vth = {scan.Point("tt", 27): item.vth_tt_v}
+        vth = {Point("tt", 27): item.vth_tt_v}
         for point, name in corner_points(kit):
             vth[point] = values[name]
         result.append(Sized(cell=item, vth=vth, **{name: values[name] for name in SIZED_FLOATS + ("status",)}))

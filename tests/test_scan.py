@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from arum import bins, contacts, kits, seed, spice
+from arum import bins, cli, contacts, kits, seed, spice
 from arum.errors import UsageError
 from arum.sizing import scan
 
@@ -42,7 +42,7 @@ def test_samples_hold_both_sides_of_every_finger_change():
 
 
 def test_family_option():
-    family = scan.parse_family("nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35", KIT)
+    family = cli.parse_family("nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35", KIT)
     assert family == scan.Family(LVT_N, 0.5, LVT_P, 0.35)
     assert family.option == "nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35"
 
@@ -56,14 +56,14 @@ def test_family_option():
 ])
 def test_bad_family(text, message):
     with pytest.raises(UsageError, match=message):
-        scan.parse_family(text, KIT)
+        cli.parse_family(text, KIT)
 
 
 def test_family_of_another_kit():
     with pytest.raises(kits.KitError, match="no device 'nfet_03v3'"):
-        scan.parse_family("nfet_03v3:0.5:pfet_01v8_lvt:0.35", KIT)
+        cli.parse_family("nfet_03v3:0.5:pfet_01v8_lvt:0.35", KIT)
     with pytest.raises(UsageError, match="sg13_lv_nmos is a device of kit ihp-sg13g2, not of sky130"):
-        scan.parse_family("sg13_lv_nmos:0.5:pfet_01v8_lvt:0.35", KIT)
+        cli.parse_family("sg13_lv_nmos:0.5:pfet_01v8_lvt:0.35", KIT)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -75,7 +75,7 @@ def test_family_of_another_kit():
 ])
 def test_bad_points(text, message):
     with pytest.raises(UsageError, match=message):
-        scan.parse_points(text, KIT)
+        cli.parse_points(text, KIT)
 
 
 def test_read_nodes_refuses_missing_and_garbled_values():

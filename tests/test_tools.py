@@ -84,7 +84,7 @@ def test_size_with_a_run_past_its_guard_exits_3(tmp_path, monkeypatch, capsys):
 def test_a_stretch_that_ngspice_cannot_solve_is_still_left_out(tmp_path, monkeypatch):
     # ngspice's own failure lines make an infeasible stretch, as before
     tools(monkeypatch, tmp_path / "bin", ngspice="timestep")
-    family = scan.parse_family(FAMILY, KIT)
+    family = cli.parse_family(FAMILY, KIT)
     curves, runner = scan.run(KIT, [family], [scan.Point("tt", 27)], str(tmp_path / "scan"), top=2.0,
                               grid_points=2)
     assert not curves
@@ -115,7 +115,7 @@ def trial():
 
 def goal():
     points = (passes.PLACEMENT, passes.DELAY_POINT)
-    return passes.Goal(cell=16, family=scan.parse_family(FAMILY, KIT), points=points, target=0.905,
+    return passes.Goal(cell=16, family=cli.parse_family(FAMILY, KIT), points=points, target=0.905,
                        lsb={p: 0.0183 for p in points}, centres={p: 0.905 for p in points}, sigma_limit=0.004,
                        delay_span=(0.61, 1.2), start_x=math.log(2.0), start_total=1.26, slope=0.15,
                        others_width=95.0, height=12.0)

@@ -6,6 +6,8 @@ from scipy import optimize, special, stats
 
 from ..errors import ArumError, UsageError
 
+YIELD_BUDGET = 0.03
+
 # Without least areas every area is held above this fraction of its uniform-split area, so that
 # the solver never divides by a zero area.
 FLOOR = 1e-6

@@ -11,9 +11,7 @@ from .. import bins, spice
 from ..errors import ArumError, ToolError, UsageError
 from ..sizes import CellSize, fingers
 from . import celldelay, cellsweep, footprint, mismatch, optimizer, scan
-
-PLACEMENT = scan.Point("tt", 27)
-DELAY_POINT = scan.Point("ss", 125)
+from .scan import DELAY_POINT, PLACEMENT
 
 PLACEMENT_LSB = 0.05
 INL_LSB = 0.85

@@ -2,7 +2,8 @@ import os
 
 from . import footprint as footprints
 from . import window
-from .size import DELAY_POINT, PLACEMENT, YIELD_BUDGET
+from .budget import YIELD_BUDGET
+from .scan import DELAY_POINT, PLACEMENT
 
 
 def grid(headings, rows):

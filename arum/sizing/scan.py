@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import bins, contacts, spice
-from ..errors import ToolError, UsageError
+from ..errors import ToolError
+from ..sizes import CellSize, Point, fingers
 
 STRONG_W_MAX = 40.0
 LENGTH_TOP = 0.5
@@ -17,48 +18,15 @@ PRINT_CHUNK = 64
 # the time grows faster than the size of the deck, so larger runs are slower in total
 FAMILIES_PER_RUN = 4
 
+PLACEMENT = Point("tt", 27)
+DELAY_POINT = Point("ss", 125)
+
 NODE = re.compile(r"^\s*v\(s(\d+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-
-
-@dataclass(frozen=True)
-class Point:
-    process: str
-    temp: float
-
-    @property
-    def name(self):
-        return f"{self.process} {self.temp:g} C"
-
-    @property
-    def tag(self):
-        return f"{self.process}_{'m' if self.temp < 0 else ''}{abs(self.temp):g}"
 
 
 def sizing_points(kit):
     """Every process corner of the kit at every temperature, the skewed ones included."""
     return tuple(Point(c.process, t) for c in kit.corners for t in kit.temps)
-
-
-def parse_points(text, kit):
-    """Points from 'tt:27,ss:125', each a process section of the kit and a temperature."""
-    points = []
-    for item in text.split(","):
-        try:
-            process, temp = item.split(":")
-            temp = float(temp)
-        except ValueError:
-            raise UsageError(f"--points {text!r}: each point must be PROCESS:TEMP, such as tt:27") from None
-        if process not in kit.sections:
-            raise UsageError(f"--points: kit {kit.name} has no process {process!r}; it has "
-                             + ", ".join(kit.sections))
-        if not -55 <= temp <= 150:
-            raise UsageError(f"--points: {temp:g} C is outside -55 to 150 C")
-        points.append(Point(process, temp))
-    if len({(p.process, p.temp) for p in points}) != len(points):
-        raise UsageError(f"--points {text!r}: a point is repeated")
-    if not any(p.process == "tt" and p.temp == 27 for p in points):
-        raise UsageError(f"--points {text!r}: tt:27 must be among them, because the window is placed there")
-    return tuple(points)
 
 
 @dataclass(frozen=True)
@@ -96,43 +64,6 @@ def families(kit, top=LENGTH_TOP, step=LENGTH_STEP):
                 for lp in lengths(kit, pfet, top, step):
                     found.append(Family(nfet.name, ln, pfet.name, lp))
     return found
-
-
-def parse_family(text, kit):
-    """A family from NFET:LN:PFET:LP, each device of this kit and each L in its bin."""
-    parts = text.split(":")
-    if len(parts) != 4:
-        raise UsageError(f"--family {text!r} must be NFET:LN:PFET:LP, such as nfet_01v8_lvt:0.5:pfet_01v8_lvt:0.35")
-    try:
-        ln, lp = float(parts[1]), float(parts[3])
-    except ValueError:
-        raise UsageError(f"--family {text!r}: LN and LP must be lengths in um") from None
-    nfet, pfet = device(kit, parts[0], text), device(kit, parts[2], text)
-    if nfet.polarity != "n" or pfet.polarity != "p":
-        raise UsageError(f"--family {text!r}: the first device must be an nfet and the second a pfet")
-    for flavour, length in ((nfet, ln), (pfet, lp)):
-        broken = dict(bins.bounds(kit, flavour, kit.w_min, length, 1))
-        if "L" in broken or "L grid" in broken:
-            raise UsageError(f"--family {text!r}: L = {length:g} um of {flavour.short} is outside "
-                             f"{broken.get('L', 'the kit grid')}")
-        bins.check(kit, flavour.name, kit.w_min, length, 1)
-    return Family(nfet.name, ln, pfet.name, lp)
-
-
-def device(kit, name, text):
-    from .. import kits
-    try:
-        return kit.flavour(name)
-    except kits.KitError:
-        for other in kits.names():
-            if other == kit.name:
-                continue
-            try:
-                kits.get(other).flavour(name)
-            except kits.KitError:
-                continue
-            raise UsageError(f"--family {text!r}: {name} is a device of kit {other}, not of {kit.name}") from None
-        raise
 
 
 @dataclass(frozen=True)
@@ -415,8 +346,6 @@ def run(kit, families_list, points, work, jobs=1, top=STRONG_W_MAX, grid_points=
 
 def cell_size(kit, family, x, scale=1.0, cell=1, target=0.0, vth=0.0):
     """The drawn cell at width ratio e^x with its weaker device at scale times the least width."""
-    from ..sizes import CellSize, fingers
-
     weak = kit.w_min * scale
     strong = kit.w_min * scale * math.exp(abs(x))
 

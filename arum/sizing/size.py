@@ -7,18 +7,17 @@ from dataclasses import dataclass, field, replace
 from .. import output as output_folder
 from ..errors import UsageError
 from . import scan, window
+from .budget import YIELD_BUDGET
+from .scan import DELAY_POINT, PLACEMENT
 
-YIELD_BUDGET = 0.03
 LEAST_COPIES = 200
-DELAY_POINT = scan.Point("ss", 125)
-PLACEMENT = scan.Point("tt", 27)
 CURRENT_POINT = scan.Point("ff", 125)
 
 
 @dataclass
 class Options:
     kit: object
-    family: str = None
+    family: object = None
     span: tuple = None
     fixed: bool = False
     points: tuple = None
@@ -178,7 +177,7 @@ def run(options, out=None):
     out = out or sys.stdout
     kit = options.kit
     points = check(options)
-    families = [scan.parse_family(options.family, kit)] if options.family else \
+    families = [options.family] if options.family else \
         scan.families(kit, step=options.length_step)
     report_path = options.report or os.path.join("doc", f"sizing_{kit.folder}.rst")
     output_folder.folder(os.path.dirname(report_path) or ".", "--report")
