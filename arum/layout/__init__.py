@@ -172,7 +172,7 @@ def mid_scale_currents(kit, cells, folder):
 
 def check_straps(kit, sizes_path, layout, order, drawn):
     """Straps at least as wide as the mid-scale current needs for 1 mV between columns."""
-    from .. import strap
+    from ..sizing import strap
 
     cells, extra = sizes_file.load(sizes_path, kit)
     if extra is None:

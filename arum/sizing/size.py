@@ -4,21 +4,20 @@ import sys
 import time
 from dataclasses import dataclass, field, replace
 
-from . import output as output_folder
+from .. import output as output_folder
+from ..errors import CheckError, UsageError
 from . import scan, window
-from .errors import CheckError, UsageError
+from .budget import YIELD_BUDGET
+from .scan import DELAY_POINT, PLACEMENT
 
-YIELD_BUDGET = 0.03
 LEAST_COPIES = 200
-DELAY_POINT = scan.Point("ss", 125)
-PLACEMENT = scan.Point("tt", 27)
 CURRENT_POINT = scan.Point("ff", 125)
 
 
 @dataclass
 class Options:
     kit: object
-    family: str = None
+    family: object = None
     span: tuple = None
     fixed: bool = False
     points: tuple = None
@@ -254,7 +253,7 @@ def run(options, out=None):
     out = out or sys.stdout
     kit = options.kit
     points = check(options)
-    families = [scan.parse_family(options.family, kit)] if options.family else \
+    families = [options.family] if options.family else \
         scan.families(kit, step=options.length_step)
     options.output, report_path = outputs(options)
     work = output_folder.folder(os.path.join(options.work, kit.folder), "--work")
@@ -397,7 +396,8 @@ def encoder_table(kit):
 
 def delay_limits(kit, count, out):
     """Each cell's (rising, falling) delay limit from the encoder delay table, or the end-cell item without one."""
-    from . import encoder_timing, passes
+    from ..post import encoder_timing
+    from . import passes
 
     path = encoder_table(kit)
     if not os.path.exists(path):
@@ -442,7 +442,8 @@ def cells_pass(options, outcome, points, work, out):
 
 def finish(options, outcome, plan, slots, work, out, started, kept=None):
     """Static current, built footprint and the sizes file; kept holds the rows of cells not sized here."""
-    from . import cellsweep, footprint, passes, sizes
+    from . import cellsweep, footprint, passes
+    from .. import sizes
 
     kit = options.kit
     count = plan.count
@@ -525,7 +526,8 @@ def block_monte_carlo(options, outcome, cells, work, out):
 
 def resize(options, source, numbers, out=None):
     """Pass 2 of the given inner cells against the other cells of a sizes file, which stay as they are."""
-    from . import footprint, passes, sizes
+    from . import footprint, passes
+    from .. import sizes
 
     out = out or sys.stdout
     kit = options.kit

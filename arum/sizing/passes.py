@@ -7,12 +7,11 @@ from dataclasses import dataclass, field, replace
 
 from scipy import special
 
-from . import bins, celldelay, cellsweep, footprint, mismatch, optimizer, scan, spice
-from .errors import ArumError, ToolError, UsageError
-from .sizes import CellSize, fingers
-
-PLACEMENT = scan.Point("tt", 27)
-DELAY_POINT = scan.Point("ss", 125)
+from .. import bins, spice
+from ..errors import ArumError, ToolError, UsageError
+from ..sizes import CellSize, fingers
+from . import celldelay, cellsweep, footprint, mismatch, optimizer, scan
+from .scan import DELAY_POINT, PLACEMENT
 
 PLACEMENT_LSB = 0.05
 INL_LSB = 0.85
