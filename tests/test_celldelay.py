@@ -269,7 +269,8 @@ def test_rising_delay_against_the_sizing_report(delays):
 def test_end_cells_of_the_committed_sizes_repeat_their_delays(tmp_path):
     """Cells 1 and 31 of designs/sky130/sizes.csv on their 1 LSB edges, which are the edges the sizing wrote,
     between the step bench's levels at ss, 125 C."""
-    from arum import scan, sizes
+    from arum.sizing import scan
+    from arum import sizes
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     rows = sizes.read_sized(os.path.join(root, "designs", "sky130", "sizes.csv"), KIT)

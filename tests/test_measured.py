@@ -4,9 +4,10 @@ import os
 
 import pytest
 
-from arum import celldelay, cellsweep, cli, errors, footprint, kits, optimizer, passes, scan, size, sizes, spice
-from arum.cellsweep import Threshold
-from arum.passes import DELAY_POINT, PLACEMENT, Goal, Trial
+from arum import cli, errors, kits, sizes, spice
+from arum.sizing import celldelay, cellsweep, footprint, optimizer, passes, scan, size
+from arum.sizing.cellsweep import Threshold
+from arum.sizing.passes import DELAY_POINT, PLACEMENT, Goal, Trial
 
 KIT = kits.get("sky130")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

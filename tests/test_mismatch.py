@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from arum import kits, mismatch, scan
+from arum import kits
+from arum.sizing import mismatch, scan
 
 KIT = kits.get("sky130")
 FAMILY = scan.Family("sky130_fd_pr__nfet_01v8_lvt", 0.4, "sky130_fd_pr__pfet_01v8_lvt", 0.4)

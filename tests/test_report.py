@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from arum import footprint, kits, report, scan, size, sizes
+from arum import kits, sizes
+from arum.sizing import footprint, report, scan, size
 from arum.sizes import CellSize
 
 KIT = kits.get("sky130")

@@ -82,10 +82,10 @@ def test_bad_points(text, message):
 def test_points_at_and_just_past_each_temperature_bound(temp, kept):
     text = f"tt:27,ss:{temp:g}"
     if kept:
-        assert scan.parse_points(text, KIT) == (scan.Point("tt", 27), scan.Point("ss", temp))
+        assert cli.parse_points(text, KIT) == (scan.Point("tt", 27), scan.Point("ss", temp))
         return
     with pytest.raises(UsageError, match=f"{temp:g} C is outside -55 to 150 C"):
-        scan.parse_points(text, KIT)
+        cli.parse_points(text, KIT)
 
 
 def test_read_nodes_refuses_missing_and_garbled_values():

@@ -3,7 +3,8 @@ import os
 
 import pytest
 
-from arum import celldelay, cellsweep, kits, passes, scan, sizes, spice
+from arum import kits, sizes, spice
+from arum.sizing import celldelay, cellsweep, passes, scan
 from arum.netlist import deck_netlist
 
 KIT = kits.get("sky130")

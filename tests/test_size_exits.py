@@ -2,9 +2,10 @@ import os
 
 import pytest
 
-from arum import cellsweep, cli, footprint, kits, optimizer, passes, size, sizes
-from arum.celldelay import Delay
-from arum.cellsweep import Threshold
+from arum import cli, kits, sizes
+from arum.sizing import cellsweep, footprint, optimizer, passes, size
+from arum.sizing.celldelay import Delay
+from arum.sizing.cellsweep import Threshold
 from conftest import CASES
 
 KIT = kits.get("sky130")

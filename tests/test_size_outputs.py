@@ -6,7 +6,8 @@ import types
 import numpy as np
 import pytest
 
-from arum import celldelay, cli, kits, passes, scan, seed, size, window
+from arum import cli, kits, seed
+from arum.sizing import celldelay, passes, scan, size, window
 from conftest import CASES, ROOT
 
 KIT = kits.get("sky130")

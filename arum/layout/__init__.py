@@ -160,8 +160,8 @@ class Layout:
 
 def mid_scale_currents(kit, cells, folder):
     """Static current of every cell at the sizing's current point, for a sizes file that holds none."""
-    from .. import cellsweep
-    from ..size import CURRENT_POINT
+    from ..sizing import cellsweep
+    from ..sizing.size import CURRENT_POINT
 
     vin = cellsweep.mid_scale(cells[0].vth_tt_v, cells[-1].vth_tt_v, len(cells))
     found = cellsweep.currents(kit, cells, CURRENT_POINT, vin, folder)

@@ -142,7 +142,7 @@ def committed(path, what, options, cut):
                              f"write it; {hint}")
         return
     recorded = output_folder.written_by(path)
-    from .cli import parse_command, same_run
+    from ..cli import parse_command, same_run
 
     if recorded is not None and same_run(recorded, options.command):
         return
