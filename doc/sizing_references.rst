@@ -1,7 +1,9 @@
 Sizing references
 =================
 
-The committed SKY130 sizes are compared here with two other runs of ``arum size`` and with the Pelgrom bound. Each figure names the run that made it. The three runs used 8 cores, seed 7, 40 mismatch copies and 64 trials a cell. Their own reports are Sizing on SKY130 and its two siblings in this folder.
+The runs below were made with the first sizing method, in which the cells had their own lengths, and the first row is the block that the re-sizing on one length pair replaced (Sizing on SKY130 now gives 163.7 µm² of gate in 1412.6 µm² of columns on 0.64 V to 1.24 V). The references were not run again with the present method. The width-only run can no longer be repeated as written, because ``arum size`` now refuses a held window outside the family's reach, and ``nfet_01v8`` with ``pfet_01v8`` at 0.15 µm reaches only 0.5995 V to 1.0822 V (0.483 V) at tt, 27 °C, so it holds no window of 0.52 V or more. The table therefore labels that run by the window it was asked for, which its thresholds did not span.
+
+The first committed SKY130 sizes are compared here with two other runs of ``arum size`` and with the Pelgrom bound. Each figure names the run that made it. The three runs used 8 cores, seed 7, 40 mismatch copies and 64 trials a cell. Their own reports are Sizing on SKY130 and its two siblings in this folder.
 
 .. list-table::
    :header-rows: 1
