@@ -44,7 +44,7 @@ LAYER_NAMES = {"rl1": "li1", "rm1": "met1", "rm2": "met2", "rm3": "met3", "rm4":
 
 BENCHES = ("dc", "encoder_delay")
 BLOCKS = {"dc": "tiq_adc", "encoder_delay": "tiq_encoder"}
-OUTPUT_FILES = {"dc": measure.SWEEP_FILE, "encoder_delay": "encoder_delay.txt"}
+OUTPUT_FILES = {"dc": measure.FINE_FILE, "encoder_delay": "encoder_delay.txt"}
 NEEDED = {"dc": ("range_v", "dnl_lsb", "inl_lsb", "missing_codes"),
           "encoder_delay": ("worst_ns", "worst_input", "worst_rising", "worst_rise_ns", "worst_fall_ns")}
 # the encoder's table and plot are written only where these are set, so they are kept from every post
@@ -421,8 +421,7 @@ class DcFigures:
 def dc_figures(folder):
     where = os.path.join(folder, "post.log")
     printed = figures_of(runs.read_text(where, CrossingError), NEEDED["dc"], where)
-    sweep = measure.read_sweep(os.path.join(folder, measure.SWEEP_FILE))
-    result = measure.transfer(sweep)
+    result = measure.read_ramp(folder)[1]
     worst_dnl, worst_inl = result.worst_dnl(), result.worst_inl()
 
     # the sweep is read again for the worst codes, and must give what the post script printed

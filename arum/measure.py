@@ -12,6 +12,8 @@ from .errors import ArumError
 BITS = 5
 FULL = 2 ** BITS - 1
 SWEEP_FILE = "dc_sweep.txt"
+COARSE_FILE = "dc_coarse.txt"
+FINE_FILE = "dc_fine.txt"
 COLUMNS = ("vin", "code", "idd")
 STEP_TOLERANCE = 1e-3
 
@@ -206,11 +208,77 @@ def check_sweep(sweep, step=None, span=None):
                              f"the bench sweeps {low:.6g} V to {high:.6g} V")
 
 
+def merge(coarse, fine):
+    """The fine sweep over the codes with the coarse points outside it, which must hold its end codes."""
+    slack = fine.step / 2
+    span = f"the fine sweep from {fine.vin[0]:.6g} V to {fine.vin[-1]:.6g} V"
+    if fine.vin[0] < coarse.vin[0] - slack or fine.vin[-1] > coarse.vin[-1] + slack:
+        raise SweepError(f"{fine.source}: vin runs from {fine.vin[0]:.6g} V to {fine.vin[-1]:.6g} V, "
+                         f"outside the coarse sweep from {coarse.vin[0]:.6g} V to {coarse.vin[-1]:.6g} V")
+
+    below = coarse.vin < fine.vin[0] - slack
+    above = coarse.vin > fine.vin[-1] + slack
+    for side, outside, end in (("below", below, fine.code[0]), ("above", above, fine.code[-1])):
+        stray = np.flatnonzero(outside & (coarse.code != end))
+        if stray.size:
+            index = stray[0]
+            raise MeasureError(f"{coarse.source}: code {coarse.code[index]} at vin = {coarse.vin[index]:.6g} V, "
+                               f"{side} {span}, which {'starts' if side == 'below' else 'ends'} at code {end}")
+
+    # both sweeps run on one grid, so the coarse points inside the fine span fall on fine points
+    inside = np.flatnonzero(~below & ~above)
+    nearest = np.clip(np.rint((coarse.vin[inside] - fine.vin[0]) / fine.step).astype(int), 0, len(fine.vin) - 1)
+    same = np.abs(fine.vin[nearest] - coarse.vin[inside]) <= STEP_TOLERANCE * fine.step
+    differ = np.flatnonzero(same & (fine.code[nearest] != coarse.code[inside]))
+    if differ.size:
+        index = differ[0]
+        raise MeasureError(f"{coarse.source}: code {coarse.code[inside[index]]} at vin = "
+                           f"{coarse.vin[inside[index]]:.6g} V, where {span} gives code {fine.code[nearest[index]]}")
+
+    pieces = ((coarse, below), (fine, slice(None)), (coarse, above))
+    vin, code, idd = (np.concatenate([getattr(source, name)[part] for source, part in pieces])
+                      for name in COLUMNS)
+    return Sweep(vin, code, idd, fine.step, fine.source)
+
+
+def check_margin(result, coarse, fine, margin):
+    """The fine sweep must reach margin beyond T1 and T31, or the ends of the coarse sweep."""
+    slack = STEP_TOLERANCE * fine.step
+    if fine.vin[0] > max(result.t1 - margin, coarse.vin[0]) + slack:
+        raise MeasureError(f"{fine.source}: the fine sweep starts at {fine.vin[0]:.6g} V, "
+                           f"{(result.t1 - fine.vin[0]) * 1e3:.6g} mV below T1 at {result.t1:.6g} V, "
+                           f"inside the {margin * 1e3:g} mV margin")
+    if fine.vin[-1] < min(result.t31 + margin, coarse.vin[-1]) - slack:
+        raise MeasureError(f"{fine.source}: the fine sweep ends at {fine.vin[-1]:.6g} V, "
+                           f"{(fine.vin[-1] - result.t31) * 1e3:.6g} mV above T31 at {result.t31:.6g} V, "
+                           f"inside the {margin * 1e3:g} mV margin")
+
+
+def read_ramp(folder, step=None, coarse_step=None, span=None, margin=None):
+    """The merged sweep of the DC ramp's run folder and its transfer."""
+    coarse = read_sweep(os.path.join(folder, COARSE_FILE))
+    fine = read_sweep(os.path.join(folder, FINE_FILE))
+    check_sweep(coarse, coarse_step, span)
+    check_sweep(fine, step)
+    sweep = merge(coarse, fine)
+    result = transfer(sweep)
+    if margin is not None:
+        check_margin(result, coarse, fine, margin)
+    return sweep, result
+
+
 def command_dc(args):
-    path = args.sweep or os.path.join(os.environ.get("SIGNOFF_DIR", "."), SWEEP_FILE)
-    sweep = read_sweep(path)
-    check_sweep(sweep, args.step, parse_span(args.span) if args.span else None)
-    print(text(figures(transfer(sweep))))
+    span = parse_span(args.span) if args.span else None
+    if args.sweep:
+        if args.coarse_step is not None or args.margin is not None:
+            raise SweepError("--coarse-step and --margin belong to the coarse and fine sweeps, not to --sweep")
+        sweep = read_sweep(args.sweep)
+        check_sweep(sweep, args.step, span)
+        result = transfer(sweep)
+    else:
+        folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
+        result = read_ramp(folder, args.step, args.coarse_step, span, args.margin)[1]
+    print(text(figures(result)))
     return 0
 
 
@@ -227,9 +295,13 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", metavar="COMMAND")
     commands.required = True
     dc = commands.add_parser("dc", help="figures of the DC ramp")
-    dc.add_argument("--sweep", help=f"decoded sweep (default $SIGNOFF_DIR/{SWEEP_FILE})")
-    dc.add_argument("--step", type=float, help="the bench's step in volts, checked against the sweep")
-    dc.add_argument("--span", help="LOW:HIGH, the bench's sweep in volts, checked against the sweep")
+    dc.add_argument("--folder", help=f"run folder with {COARSE_FILE} and {FINE_FILE} (default $SIGNOFF_DIR)")
+    dc.add_argument("--sweep", help="one sweep in equal steps in place of the coarse and fine sweeps")
+    dc.add_argument("--step", type=float, help="the fine sweep's step in volts (or that of --sweep)")
+    dc.add_argument("--coarse-step", type=float, help="the coarse sweep's step in volts")
+    dc.add_argument("--span", help="LOW:HIGH, the coarse sweep's span in volts (or that of --sweep)")
+    dc.add_argument("--margin", type=float,
+                    help="volts of the fine sweep below T1 and above T31, unless it reaches the span's end")
     dc.set_defaults(handler=command_dc)
     step = commands.add_parser("step", help="settling times of the full-scale step")
     step.add_argument("--wave", help=f"step waveform (default $SIGNOFF_DIR/{settle.WAVE_FILE})")

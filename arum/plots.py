@@ -23,16 +23,17 @@ class PlotError(ArumError):
         super().__init__(message, code=2)
 
 
-def sweep_path(folder, process, temp):
-    path = os.path.join(folder, f"{process}_temp_{temp}", measure.SWEEP_FILE)
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no sweep for {process}, {temp} C; run signoff on the dc bench first")
+def run_path(folder, process, temp):
+    path = os.path.join(folder, f"{process}_temp_{temp}")
+    for name in (measure.COARSE_FILE, measure.FINE_FILE):
+        if not os.path.isfile(os.path.join(path, name)):
+            raise PlotError(f"{os.path.join(path, name)}: no sweep for {process}, {temp} C; "
+                            "run signoff on the dc bench first")
     return path
 
 
 def transfers(folder):
-    return {(process, temp): measure.transfer(measure.read_sweep(sweep_path(folder, process, temp)))
-            for process, temp in POINTS}
+    return {(process, temp): measure.read_ramp(run_path(folder, process, temp))[1] for process, temp in POINTS}
 
 
 def load_pyplot():

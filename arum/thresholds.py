@@ -77,8 +77,7 @@ def table(rows):
     return lines
 
 
-def report(sweep_path, sizes_path, command, source):
-    folder = os.path.dirname(os.path.abspath(sweep_path))
+def report(folder, sizes_path, command, source):
     run = run_of(folder)
     if run["process"].lower() != "tt" or abs(run["temp"] - 27) > 1e-6:
         raise ReportError(f"{folder}: the run is at {run['process']}, {run['temp']:g} C, not tt, 27 C")
@@ -87,14 +86,13 @@ def report(sweep_path, sizes_path, command, source):
         cells = sizes.read(sizes_path)
     except sizes.SizesError as error:
         raise ReportError(str(error)) from None
-    sweep = measure.read_sweep(sweep_path)
-    result = measure.transfer(sweep)
+    sweep, result = measure.read_ramp(folder)
     if len(cells) != measure.FULL:
         raise ReportError(f"{sizes_path}: {len(cells)} cells, the DC ramp decodes {measure.FULL}")
     rows = compare(cells, result)
     worst = largest_difference(rows)
     values = measure.figures(result)
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(sweep_path), datetime.timezone.utc)
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, measure.FINE_FILE)), datetime.timezone.utc)
 
     title = "Thresholds of the SKY130 quantizer"
     lines = [
@@ -107,7 +105,7 @@ def report(sweep_path, sizes_path, command, source):
         f"compared here with the transitions of the DC ramp of the whole ``tiq_adc`` at tt, 27 °C. "
         f"The ramp ran on the {run['netlist'].split(' (')[0]} netlist. "
         "Transition k is T1 plus the summed widths of codes 1 to k-1, as in the ``dc`` bench, "
-        f"so it is resolved to the {sweep.step * 1e3:g} mV step of the sweep and falls on the first point "
+        f"so it is resolved to the {sweep.step * 1e3:g} mV step of the fine sweep and falls on the first point "
         "above the threshold. "
         "The seed takes each cell alone with its output at vdd/2, while the ramp sees the cell where the "
         "encoder reads its output, together with the other 30 cells on the same supplies.",
@@ -162,13 +160,13 @@ def report(sweep_path, sizes_path, command, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arum.thresholds",
                                      description="Compare the seed thresholds with the DC ramp of tiq_adc.")
-    parser.add_argument("--sweep", required=True, help="dc_sweep.txt of a signoff run folder at tt, 27 C")
+    parser.add_argument("--run", required=True, help="signoff run folder of the dc bench at tt, 27 C")
     parser.add_argument("--sizes", default=os.path.join("designs", "sky130", "sizes.csv"))
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--output", default=os.path.join("doc", "thresholds_sky130.rst"))
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        text = report(args.sweep, args.sizes, args.command, os.path.relpath(args.sweep))
+        text = report(os.path.abspath(args.run), args.sizes, args.command, os.path.relpath(args.run))
     except ArumError as error:
         print(f"arum.thresholds: {error}", file=sys.stderr)
         return error.code

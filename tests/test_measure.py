@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from arum import measure
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, split_ramp, write_ramp
 
 DC_CASES = os.path.join(CASES, "dc")
+RAMP_CASES = os.path.join(CASES, "dc_ramp")
+BENCH = ["--step", "0.00025", "--coarse-step", "0.005", "--span", "0.3:1.5", "--margin", "0.01"]
 STEP = 0.25e-3
 FINE_STEP = 1e-5
 
@@ -337,11 +339,11 @@ def test_good_case_prints_every_figure(capsys):
 
 
 def test_post_runs_as_module_in_run_folder(tmp_path):
-    vin, code, current, _ = ramp([80] * 30)
-    rows = "".join(f" {v:.9e}  {c:.9e}  {i:.9e}\n" for v, c, i in zip(vin, code, current))
-    (tmp_path / measure.SWEEP_FILE).write_text(" v-sweep code idd\n" + rows)
+    # 4801 points, 0.3 V to 1.5 V, as the bench sweeps
+    vin, code, current, _ = ramp([80] * 30, tail=1401)
+    write_ramp(tmp_path, vin, code, current)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", "--step", "0.00025"],
+    done = subprocess.run([sys.executable, "-m", "arum.measure", "dc", *BENCH],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "range_v = 0.6\n" in done.stdout and "missing_codes = 0\n" in done.stdout
@@ -363,6 +365,161 @@ def test_deck_writes_what_the_post_reads():
     with open(os.path.join(ROOT, "benches", "dc_ramp.sp")) as handle:
         deck = handle.read()
     assert deck.startswith("*")
-    assert "dc vvin 0.3 1.5 0.25m" in deck
-    assert f"wrdata {measure.SWEEP_FILE} code idd" in deck
+    assert "dc vvin 0.3 1.5 5m" in deck and "dc vvin $&low $&high 0.25m" in deck
+    assert deck.index(f"wrdata {measure.COARSE_FILE} code idd") < deck.index("dc vvin $&low")
+    assert deck.index("dc vvin $&low") < deck.index(f"wrdata {measure.FINE_FILE} code idd")
+    # the fine sweep starts 10 mV below the coarse point before the first change, a coarse step and the margin
+    assert "let low = first - 15m" in deck and "let high = last + 15m" in deck
     assert "tiq_adc" in deck and "{vdd}" in deck
+
+
+def test_signoff_post_checks_the_deck_sweeps():
+    try:
+        import tomllib
+    except ModuleNotFoundError:
+        import tomli as tomllib
+    with open(os.path.join(ROOT, "signoff", "tiq_sky130.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    dc = next(bench for bench in config["bench"] if bench["name"] == "dc")
+    assert dc["deck"] == "benches/dc_ramp.sp"
+    assert dc["post"] == "python3 -m arum.measure dc " + " ".join(BENCH)
+
+
+# coarse and fine sweeps
+
+def split(vin, code, current, every=20, margin=40):
+    indices, low, high = split_ramp(code, every, margin)
+    coarse = measure.sweep_from(vin[indices], code[indices], current[indices], "coarse")
+    fine = measure.sweep_from(vin[low:high + 1], code[low:high + 1], current[low:high + 1], "fine")
+    return coarse, fine
+
+
+@pytest.mark.parametrize("widths", [
+    deviated({9: 0.4, 10: -0.4, 19: -0.3, 20: 0.3}, lsb_points=80),
+    [80] * 11 + [0, 160] + [80] * 17,
+    deviated({1: -0.45, 30: 0.45}, lsb_points=80),
+])
+def test_merged_sweep_gives_the_figures_of_the_whole_fine_sweep(widths):
+    vin, code, current, _ = ramp(widths, lead=1000, tail=4801 - 1000 - sum(widths),
+                                 idd=lambda v: 2e-3 + 1e-3 * (v - 0.3))
+    coarse, fine = split(vin, code, current)
+    assert len(coarse.vin) == 241 and fine.vin[0] > 0.3 and fine.vin[-1] < 1.5
+    merged = measure.figures(measure.transfer(measure.merge(coarse, fine)))
+    whole = measure.figures(result_of(vin, code, current))
+    assert merged == pytest.approx(whole, rel=1e-12, abs=1e-12)
+    assert measure.text(merged) == measure.text(whole)
+
+
+@pytest.mark.parametrize("shift", [0, 1, 19])
+def test_deck_split_keeps_every_code_change_inside_the_fine_sweep(shift):
+    # the transfer moved by part of a coarse step, so that T1 and T31 fall anywhere between coarse points
+    vin, code, current, _ = ramp([80] * 30, lead=1000 + shift, tail=1401 - shift)
+    indices, low, high = split_ramp(code)
+    result = result_of(vin, code, current)
+    assert result.t1 - vin[low] >= 0.01 + STEP - 1e-9
+    assert vin[high] - result.t31 >= 0.01 - 1e-9
+    changes = np.flatnonzero(np.diff(code)) + 1
+    assert low < changes[0] and changes[-1] <= high
+
+
+@pytest.mark.parametrize("where, code, message", [
+    (50, 1, "code 1 at vin = 0.55 V, below the fine sweep from 0.785 V to 1.41 V, which starts at code 0"),
+    (96, 1, "code 1 at vin = 0.78 V, below the fine sweep from 0.785 V to 1.41 V, which starts at code 0"),
+    (230, 30, "code 30 at vin = 1.45 V, above the fine sweep from 0.785 V to 1.41 V, which ends at code 31"),
+    (223, 30, "code 30 at vin = 1.415 V, above the fine sweep from 0.785 V to 1.41 V, which ends at code 31"),
+    (97, 1, "code 1 at vin = 0.785 V, where the fine sweep from 0.785 V to 1.41 V gives code 0"),
+])
+def test_stray_coarse_code_fails(where, code, message):
+    vin, code_values, current, _ = ramp([80] * 30, lead=2000, tail=401)
+    coarse, fine = split(vin, code_values, current)
+    coarse.code[where] = code
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.merge(coarse, fine)
+
+
+@pytest.mark.parametrize("end, points, inside", [
+    ("low", 40, True), ("low", 39, False), ("high", 40, True), ("high", 39, False),
+])
+def test_margin_just_inside_and_outside(end, points, inside):
+    vin, code, current, edges = ramp([80] * 30, lead=1000, tail=1401)
+    low, high = edges[0] - points, edges[30] + points
+    if end == "low":
+        high = edges[30] + 40
+    else:
+        low = edges[0] - 40
+    coarse = measure.sweep_from(vin[::20], code[::20], current[::20], "coarse")
+    fine = measure.sweep_from(vin[low:high + 1], code[low:high + 1], current[low:high + 1], "fine")
+    result = measure.transfer(measure.merge(coarse, fine))
+    if inside:
+        measure.check_margin(result, coarse, fine, 0.01)
+    else:
+        with pytest.raises(measure.MeasureError, match="inside the 10 mV margin"):
+            measure.check_margin(result, coarse, fine, 0.01)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_margin_is_waived_at_the_end_of_the_span(end):
+    # T1 5 mV above the span's start, or T31 5 mV below its end, with the fine sweep out to that end
+    lead, tail = (20, 4801 - 20 - 2400) if end == "low" else (4801 - 21 - 2400, 21)
+    vin, code, current, _ = ramp([80] * 30, lead=lead, tail=tail)
+    coarse, fine = split(vin, code, current)
+    assert (fine.vin[0] if end == "low" else fine.vin[-1]) == pytest.approx(0.3 if end == "low" else 1.5)
+    result = measure.transfer(measure.merge(coarse, fine))
+    measure.check_margin(result, coarse, fine, 0.01)
+
+
+def test_fine_sweep_outside_the_coarse_one_fails():
+    vin, code, current, _ = ramp([80] * 30, tail=1401)
+    coarse, fine = split(vin, code, current)
+    coarse = measure.sweep_from(coarse.vin[:-1], coarse.code[:-1], coarse.idd[:-1], "coarse")
+    fine = measure.sweep_from(vin[3000:], code[3000:], current[3000:], "fine")
+    with pytest.raises(measure.SweepError, match="outside the coarse sweep from 0.3 V to 1.495 V"):
+        measure.merge(coarse, fine)
+
+
+def ramp_case(capsys, name, *arguments):
+    return run_case(capsys, "--folder", os.path.join(RAMP_CASES, name), "--step", "0.00025",
+                    "--coarse-step", "0.005", "--span", "0.3:0.5", "--margin", "0.01", *arguments)
+
+
+def test_ramp_case_prints_every_figure(capsys):
+    # codes of 1 mV from T1 = 0.36 V, code 10 1.5 mV wide and code 11 0.5 mV, the fine sweep ends 10 mV above T31
+    for name in ("good", "margin_low_inside"):
+        status, out, err = ramp_case(capsys, name)
+        assert status == 0, err
+        values = dict(line.split(" = ") for line in out.splitlines())
+        assert float(values["range_v"]) == pytest.approx(0.03)
+        assert float(values["dnl_lsb"]) == pytest.approx(0.5)
+        assert float(values["inl_lsb"]) == pytest.approx(0.5)
+        assert values["missing_codes"] == "0" and values["out_of_sequence"] == "0"
+        assert float(values["idd_mid_ma"]) == pytest.approx(1.075)
+
+
+@pytest.mark.parametrize("name, code, message", [
+    ("stray_below", 1, "dc_coarse.txt: code 3 at vin = 0.32 V, below the fine sweep from 0.345 V to 0.4 V"),
+    ("stray_above", 1, "dc_coarse.txt: code 30 at vin = 0.45 V, above the fine sweep from 0.345 V to 0.4 V"),
+    ("stray_inside", 1, "dc_coarse.txt: code 2 at vin = 0.35 V, where the fine sweep"),
+    ("fine_step_0p5", 2, "dc_fine.txt: step 0.0005 V, the bench sweeps in 0.00025 V"),
+    ("coarse_step_10m", 2, "dc_coarse.txt: step 0.01 V, the bench sweeps in 0.005 V"),
+    ("no_coarse", 2, "dc_coarse.txt: no sweep file"),
+    ("no_fine", 2, "dc_fine.txt: no sweep file"),
+    ("garbled_coarse", 2, "dc_coarse.txt, line 7: "),
+    ("garbled_fine", 2, "dc_fine.txt, line 7: "),
+    ("margin_low_outside", 1, "starts at 0.35025 V, 9.75 mV below T1 at 0.36 V, inside the 10 mV margin"),
+    ("margin_high_outside", 1, "ends at 0.39975 V, 9.75 mV above T31 at 0.39 V, inside the 10 mV margin"),
+])
+def test_bad_ramp_case_fails(capsys, name, code, message):
+    status, out, err = ramp_case(capsys, name)
+    assert status == code and out == ""
+    assert message in err and name in err
+    assert len(err.strip().splitlines()) == 1
+
+
+def test_span_of_the_coarse_sweep_is_checked(capsys):
+    status, out, err = run_case(capsys, "--folder", os.path.join(RAMP_CASES, "good"), "--span", "0.3:1.5")
+    assert status == 2 and out == "" and "dc_coarse.txt: vin runs from 0.3 V to 0.5 V" in err
+
+
+def test_coarse_options_need_both_sweeps(capsys):
+    status, out, err = run_case(capsys, "--sweep", os.path.join(DC_CASES, "good.txt"), "--margin", "0.01")
+    assert status == 2 and out == "" and "--margin" in err

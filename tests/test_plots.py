@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from arum import plots, settle
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, write_ramp
 
 STEP = 0.25e-3
 
@@ -21,12 +21,7 @@ def write_sweep(folder, process, temp, wide_code, extra_points):
     index = np.arange(edges[-1] + 400)
     code = np.searchsorted(edges, index, side="right")
     vin = 0.3 + index * STEP
-    path = os.path.join(folder, f"{process}_temp_{temp}")
-    os.makedirs(path)
-    with open(os.path.join(path, "dc_sweep.txt"), "w") as handle:
-        handle.write("v-sweep code idd\n")
-        for v, c in zip(vin, code):
-            handle.write(f"{v:.6f} {c} 1e-4\n")
+    write_ramp(os.path.join(folder, f"{process}_temp_{temp}"), vin, code, np.full(len(vin), 1e-4))
 
 
 def folder_with(tmp_path, worst):
@@ -71,7 +66,7 @@ def test_panels_hold_the_dnl_and_inl_of_the_sweeps(tmp_path):
 
 def test_missing_point_exits_2(tmp_path, capsys):
     folder = folder_with(tmp_path / "runs", ("tt", 27))
-    os.remove(folder / "ff_temp_-40" / "dc_sweep.txt")
+    os.remove(folder / "ff_temp_-40" / "dc_coarse.txt")
     assert plots.main(["dc", str(folder), str(tmp_path / "dc.png")]) == 2
     assert "no sweep for ff, -40 C" in capsys.readouterr().err
     assert not (tmp_path / "dc.png").exists()
@@ -83,7 +78,9 @@ def test_missing_point_exits_2(tmp_path, capsys):
 ])
 def test_exit_code_of_a_bad_point(tmp_path, case, status, message):
     folder = folder_with(tmp_path / "runs", ("tt", 27))
-    shutil.copy(os.path.join(CASES, "dc", case), folder / "ss_temp_125" / "dc_sweep.txt")
+    # the case stands for both sweeps, so that it is read as it is
+    for name in ("dc_coarse.txt", "dc_fine.txt"):
+        shutil.copy(os.path.join(CASES, "dc", case), folder / "ss_temp_125" / name)
     done = subprocess.run([sys.executable, "-m", "arum.plots", "dc", str(folder), str(tmp_path / "dc.png")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == status and done.stdout == ""

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from arum import measure, sizes, thresholds
-from conftest import CASES, ROOT, plain_cells
+from conftest import CASES, ROOT, plain_cells, write_ramp
 
 LOG = "Note: No compatibility mode selected!\nUsing KLU as Direct Linear Solver\n"
 
@@ -28,17 +28,15 @@ def run_folder(tmp_path, header="* run at tt, 1.8 V, 27 C", cells="* tiq_adc, ex
     index = np.arange(edges[-1] + 1000)
     code = np.searchsorted(edges, index, side="right")
     vin = 0.3 + index * 0.25e-3
-    rows = "".join(f" {v:.9e}  {c:.9e}  2.0e-03\n" for v, c in zip(vin, code))
-    sweep = folder / measure.SWEEP_FILE
-    sweep.write_text(" v-sweep code idd\n" + rows)
-    return sweep
+    write_ramp(folder, vin, code, np.full(len(vin), 2e-3))
+    return folder
 
 
-def report_of(tmp_path, sweep, capsys):
+def report_of(tmp_path, folder, capsys):
     sizes_path = tmp_path / "sizes.csv"
     sizes.write(sizes_path, plain_cells(), "test case")
     output = tmp_path / "thresholds.rst"
-    status = thresholds.main(["--sweep", str(sweep), "--sizes", str(sizes_path),
+    status = thresholds.main(["--run", str(folder), "--sizes", str(sizes_path),
                               "--command", "signoff sim case", "--output", str(output)])
     error = capsys.readouterr().err
     return status, output.read_text() if output.exists() else None, error
@@ -89,9 +87,9 @@ def test_report_refuses_another_run(tmp_path, capsys, header, cells, message):
 
 
 def test_report_without_run_deck_fails(tmp_path, capsys):
-    sweep = run_folder(tmp_path)
-    (sweep.parent / "run.sp").unlink()
-    status = thresholds.main(["--sweep", str(sweep), "--command", "case",
+    folder = run_folder(tmp_path)
+    (folder / "run.sp").unlink()
+    status = thresholds.main(["--run", str(folder), "--command", "case",
                               "--output", str(tmp_path / "out.rst")])
     assert status == 2 and "run.sp" in capsys.readouterr().err
 
@@ -113,16 +111,17 @@ def test_report_without_mode_or_solver_fails(tmp_path, capsys, log, message):
     ("never_31.txt", 1, "never reaches code 31"),
 ])
 def test_report_exit_code_of_the_sweep(tmp_path, capsys, case, status, message):
-    sweep = run_folder(tmp_path)
-    shutil.copy(os.path.join(CASES, "dc", case), sweep)
-    found, text, error = report_of(tmp_path, sweep, capsys)
+    folder = run_folder(tmp_path)
+    for name in (measure.COARSE_FILE, measure.FINE_FILE):
+        shutil.copy(os.path.join(CASES, "dc", case), folder / name)
+    found, text, error = report_of(tmp_path, folder, capsys)
     assert found == status and text is None
     assert message in error
 
 
 def test_missing_sizes_exit_2(tmp_path):
-    sweep = run_folder(tmp_path)
-    done = subprocess.run([sys.executable, "-m", "arum.thresholds", "--sweep", str(sweep), "--command", "case",
+    folder = run_folder(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "arum.thresholds", "--run", str(folder), "--command", "case",
                            "--sizes", str(tmp_path / "none.csv"), "--output", str(tmp_path / "out.rst")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
