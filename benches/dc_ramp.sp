@@ -10,7 +10,7 @@ set wr_vecnames
 set numdgt=9
 
 * coarse sweep of the whole span
-dc vvin 0.3 1.5 5m
+dc vvin 0.3 1.5 2m
 let half = v(vdd) / 2
 let code = (v(d0) gt half) + 2 * (v(d1) gt half) + 4 * (v(d2) gt half) + 8 * (v(d3) gt half) + 16 * (v(d4) gt half)
 let idd = -(i(vvdd) + i(vvddq))
@@ -21,8 +21,8 @@ wrdata dc_coarse.txt code idd
 * over the coarse sweep gets the whole span
 let first = vecmin(v(vin) + 10 * (code eq 0))
 let last = vecmax(v(vin) - 10 * (code eq 31))
-let low = first - 15m
-let high = last + 15m
+let low = first - 12m
+let high = last + 12m
 if first > 1.5
   let low = 0.3
   let high = 1.5

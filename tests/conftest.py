@@ -29,7 +29,7 @@ def sizes_path(tmp_path):
     return path
 
 
-def split_ramp(code, every=20, margin=40):
+def split_ramp(code, every=8, margin=40):
     """Index ranges of the DC ramp's coarse and fine sweeps in a ramp of fine points, as the deck picks them."""
     coarse = np.arange(0, len(code), every)
     changed = coarse[code[coarse] != 0]
@@ -46,7 +46,7 @@ def sweep_text(vin, code, current):
     return " v-sweep          code             idd\n" + rows
 
 
-def write_ramp(folder, vin, code, current, every=20, margin=40):
+def write_ramp(folder, vin, code, current, every=8, margin=40):
     """The coarse and fine sweep files that the DC ramp's deck would write for this transfer."""
     coarse, low, high = split_ramp(np.asarray(code), every, margin)
     os.makedirs(folder, exist_ok=True)

@@ -120,7 +120,7 @@ def test_rows_are_judged_against_their_limits():
 
 def test_the_study_matches_its_configuration_and_the_locked_limits():
     corners, posts = crossings.study_corners(os.path.join(ROOT, crossings.CONFIG))
-    assert posts["dc"] == "python3 -m arum.post.measure dc --step 0.00025 --coarse-step 0.005 --span 0.3:1.5 --margin 0.01"
+    assert posts["dc"] == "python3 -m arum.post.measure dc --step 0.00025 --coarse-step 0.002 --span 0.3:1.5 --margin 0.01"
     assert corners["ss_m40_1v98"] == crossings.Corner("ss_m40_1v98", "ss", 1.98, -40)
     assert corners["ff_125_1v62"] == crossings.Corner("ff_125_1v62", "ff", 1.62, 125)
     assert corners["tt_27_1v62"] == crossings.Corner("tt_27_1v62", "tt", 1.62, 27)

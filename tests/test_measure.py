@@ -10,7 +10,7 @@ from conftest import CASES, ROOT, split_ramp, write_ramp
 
 DC_CASES = os.path.join(CASES, "dc")
 RAMP_CASES = os.path.join(CASES, "dc_ramp")
-BENCH = ["--step", "0.00025", "--coarse-step", "0.005", "--span", "0.3:1.5", "--margin", "0.01"]
+BENCH = ["--step", "0.00025", "--coarse-step", "0.002", "--span", "0.3:1.5", "--margin", "0.01"]
 STEP = 0.25e-3
 FINE_STEP = 1e-5
 
@@ -365,11 +365,11 @@ def test_deck_writes_what_the_post_reads():
     with open(os.path.join(ROOT, "benches", "dc_ramp.sp")) as handle:
         deck = handle.read()
     assert deck.startswith("*")
-    assert "dc vvin 0.3 1.5 5m" in deck and "dc vvin $&low $&high 0.25m" in deck
+    assert "dc vvin 0.3 1.5 2m" in deck and "dc vvin $&low $&high 0.25m" in deck
     assert deck.index(f"wrdata {measure.COARSE_FILE} code idd") < deck.index("dc vvin $&low")
     assert deck.index("dc vvin $&low") < deck.index(f"wrdata {measure.FINE_FILE} code idd")
     # the fine sweep starts 10 mV below the coarse point before the first change, a coarse step and the margin
-    assert "let low = first - 15m" in deck and "let high = last + 15m" in deck
+    assert "let low = first - 12m" in deck and "let high = last + 12m" in deck
     assert "tiq_adc" in deck and "{vdd}" in deck
 
 
@@ -387,7 +387,7 @@ def test_signoff_post_checks_the_deck_sweeps():
 
 # coarse and fine sweeps
 
-def split(vin, code, current, every=20, margin=40):
+def split(vin, code, current, every=8, margin=40):
     indices, low, high = split_ramp(code, every, margin)
     coarse = measure.sweep_from(vin[indices], code[indices], current[indices], "coarse")
     fine = measure.sweep_from(vin[low:high + 1], code[low:high + 1], current[low:high + 1], "fine")
@@ -403,14 +403,14 @@ def test_merged_sweep_gives_the_figures_of_the_whole_fine_sweep(widths):
     vin, code, current, _ = ramp(widths, lead=1000, tail=4801 - 1000 - sum(widths),
                                  idd=lambda v: 2e-3 + 1e-3 * (v - 0.3))
     coarse, fine = split(vin, code, current)
-    assert len(coarse.vin) == 241 and fine.vin[0] > 0.3 and fine.vin[-1] < 1.5
+    assert len(coarse.vin) == 601 and fine.vin[0] > 0.3 and fine.vin[-1] < 1.5
     merged = measure.figures(measure.transfer(measure.merge(coarse, fine)))
     whole = measure.figures(result_of(vin, code, current))
     assert merged == pytest.approx(whole, rel=1e-12, abs=1e-12)
     assert measure.text(merged) == measure.text(whole)
 
 
-@pytest.mark.parametrize("shift", [0, 1, 19])
+@pytest.mark.parametrize("shift", [0, 1, 7])
 def test_deck_split_keeps_every_code_change_inside_the_fine_sweep(shift):
     # the transfer moved by part of a coarse step, so that T1 and T31 fall anywhere between coarse points
     vin, code, current, _ = ramp([80] * 30, lead=1000 + shift, tail=1401 - shift)
@@ -423,11 +423,11 @@ def test_deck_split_keeps_every_code_change_inside_the_fine_sweep(shift):
 
 
 @pytest.mark.parametrize("where, code, message", [
-    (50, 1, "code 1 at vin = 0.55 V, below the fine sweep from 0.785 V to 1.41 V, which starts at code 0"),
-    (96, 1, "code 1 at vin = 0.78 V, below the fine sweep from 0.785 V to 1.41 V, which starts at code 0"),
-    (230, 30, "code 30 at vin = 1.45 V, above the fine sweep from 0.785 V to 1.41 V, which ends at code 31"),
-    (223, 30, "code 30 at vin = 1.415 V, above the fine sweep from 0.785 V to 1.41 V, which ends at code 31"),
-    (97, 1, "code 1 at vin = 0.785 V, where the fine sweep from 0.785 V to 1.41 V gives code 0"),
+    (125, 1, "code 1 at vin = 0.55 V, below the fine sweep from 0.788 V to 1.41 V, which starts at code 0"),
+    (243, 1, "code 1 at vin = 0.786 V, below the fine sweep from 0.788 V to 1.41 V, which starts at code 0"),
+    (575, 30, "code 30 at vin = 1.45 V, above the fine sweep from 0.788 V to 1.41 V, which ends at code 31"),
+    (556, 30, "code 30 at vin = 1.412 V, above the fine sweep from 0.788 V to 1.41 V, which ends at code 31"),
+    (244, 1, "code 1 at vin = 0.788 V, where the fine sweep from 0.788 V to 1.41 V gives code 0"),
 ])
 def test_stray_coarse_code_fails(where, code, message):
     vin, code_values, current, _ = ramp([80] * 30, lead=2000, tail=401)
@@ -447,7 +447,7 @@ def test_margin_just_inside_and_outside(end, points, inside):
         high = edges[30] + 40
     else:
         low = edges[0] - 40
-    coarse = measure.sweep_from(vin[::20], code[::20], current[::20], "coarse")
+    coarse = measure.sweep_from(vin[::8], code[::8], current[::8], "coarse")
     fine = measure.sweep_from(vin[low:high + 1], code[low:high + 1], current[low:high + 1], "fine")
     result = measure.transfer(measure.merge(coarse, fine))
     if inside:
@@ -473,13 +473,13 @@ def test_fine_sweep_outside_the_coarse_one_fails():
     coarse, fine = split(vin, code, current)
     coarse = measure.sweep_from(coarse.vin[:-1], coarse.code[:-1], coarse.idd[:-1], "coarse")
     fine = measure.sweep_from(vin[3000:], code[3000:], current[3000:], "fine")
-    with pytest.raises(measure.SweepError, match="outside the coarse sweep from 0.3 V to 1.495 V"):
+    with pytest.raises(measure.SweepError, match="outside the coarse sweep from 0.3 V to 1.498 V"):
         measure.merge(coarse, fine)
 
 
 def ramp_case(capsys, name, *arguments):
     return run_case(capsys, "--folder", os.path.join(RAMP_CASES, name), "--step", "0.00025",
-                    "--coarse-step", "0.005", "--span", "0.3:0.5", "--margin", "0.01", *arguments)
+                    "--coarse-step", "0.002", "--span", "0.3:0.5", "--margin", "0.01", *arguments)
 
 
 def test_ramp_case_prints_every_figure(capsys):
@@ -500,7 +500,7 @@ def test_ramp_case_prints_every_figure(capsys):
     ("stray_above", 1, "dc_coarse.txt: code 30 at vin = 0.45 V, above the fine sweep from 0.345 V to 0.4 V"),
     ("stray_inside", 1, "dc_coarse.txt: code 2 at vin = 0.35 V, where the fine sweep"),
     ("fine_step_0p5", 2, "dc_fine.txt: step 0.0005 V, the bench sweeps in 0.00025 V"),
-    ("coarse_step_10m", 2, "dc_coarse.txt: step 0.01 V, the bench sweeps in 0.005 V"),
+    ("coarse_step_4m", 2, "dc_coarse.txt: step 0.004 V, the bench sweeps in 0.002 V"),
     ("no_coarse", 2, "dc_coarse.txt: no sweep file"),
     ("no_fine", 2, "dc_fine.txt: no sweep file"),
     ("garbled_coarse", 2, "dc_coarse.txt, line 7: "),
