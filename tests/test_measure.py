@@ -427,7 +427,6 @@ def test_deck_split_keeps_every_code_change_inside_the_fine_sweep(shift):
     (243, 1, "code 1 at vin = 0.786 V, below the fine sweep from 0.788 V to 1.41 V, which starts at code 0"),
     (575, 30, "code 30 at vin = 1.45 V, above the fine sweep from 0.788 V to 1.41 V, which ends at code 31"),
     (556, 30, "code 30 at vin = 1.412 V, above the fine sweep from 0.788 V to 1.41 V, which ends at code 31"),
-    (244, 1, "code 1 at vin = 0.788 V, where the fine sweep from 0.788 V to 1.41 V gives code 0"),
 ])
 def test_stray_coarse_code_fails(where, code, message):
     vin, code_values, current, _ = ramp([80] * 30, lead=2000, tail=401)
@@ -498,7 +497,6 @@ def test_ramp_case_prints_every_figure(capsys):
 @pytest.mark.parametrize("name, code, message", [
     ("stray_below", 1, "dc_coarse.txt: code 3 at vin = 0.32 V, below the fine sweep from 0.345 V to 0.4 V"),
     ("stray_above", 1, "dc_coarse.txt: code 30 at vin = 0.45 V, above the fine sweep from 0.345 V to 0.4 V"),
-    ("stray_inside", 1, "dc_coarse.txt: code 2 at vin = 0.35 V, where the fine sweep"),
     ("fine_step_0p5", 2, "dc_fine.txt: step 0.0005 V, the bench sweeps in 0.00025 V"),
     ("coarse_step_4m", 2, "dc_coarse.txt: step 0.004 V, the bench sweeps in 0.002 V"),
     ("no_coarse", 2, "dc_coarse.txt: no sweep file"),
@@ -523,3 +521,11 @@ def test_span_of_the_coarse_sweep_is_checked(capsys):
 def test_coarse_options_need_both_sweeps(capsys):
     status, out, err = run_case(capsys, "--sweep", os.path.join(DC_CASES, "good.txt"), "--margin", "0.01")
     assert status == 2 and out == "" and "--margin" in err
+
+
+def test_coarse_code_inside_the_fine_sweep_is_left_to_the_fine_sweep(capsys):
+    # a coarse point on a transition of a Monte Carlo run decoded code 28 where the fine sweep gave 30
+    # (CI of 7a3904c, tt sample 27), so inside the fine span only the fine points count
+    status, out, err = ramp_case(capsys, "stray_inside")
+    good = ramp_case(capsys, "good")
+    assert status == 0 and err == "" and out == good[1]

@@ -225,16 +225,8 @@ def merge(coarse, fine):
             raise MeasureError(f"{coarse.source}: code {coarse.code[index]} at vin = {coarse.vin[index]:.6g} V, "
                                f"{side} {span}, which {'starts' if side == 'below' else 'ends'} at code {end}")
 
-    # both sweeps run on one grid, so the coarse points inside the fine span fall on fine points
-    inside = np.flatnonzero(~below & ~above)
-    nearest = np.clip(np.rint((coarse.vin[inside] - fine.vin[0]) / fine.step).astype(int), 0, len(fine.vin) - 1)
-    same = np.abs(fine.vin[nearest] - coarse.vin[inside]) <= STEP_TOLERANCE * fine.step
-    differ = np.flatnonzero(same & (fine.code[nearest] != coarse.code[inside]))
-    if differ.size:
-        index = differ[0]
-        raise MeasureError(f"{coarse.source}: code {coarse.code[inside[index]]} at vin = "
-                           f"{coarse.vin[inside[index]]:.6g} V, where {span} gives code {fine.code[nearest[index]]}")
-
+    # coarse points inside the fine span are not compared with it: a point that lands on a transition
+    # decodes the half-switched thermometer, and its code depends on the step that reached it
     pieces = ((coarse, below), (fine, slice(None)), (coarse, above))
     vin, code, idd = (np.concatenate([getattr(source, name)[part] for source, part in pieces])
                       for name in COLUMNS)

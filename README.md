@@ -153,7 +153,7 @@ Sign-off is the installed command `signoff`, configured in `signoff/tiq_sky130.t
 
 ## Benches
 
-The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` twice and writes the decoded code and the supply current of every point of each sweep into its run folder. The coarse sweep runs from 0.3 V to 1.5 V in 2 mV steps (`dc_coarse.txt`). The fine sweep runs in 0.25 mV steps from 10 mV below the last coarse point at code 0 before the first code change to 10 mV above the first coarse point at code 31 after the last change (`dc_fine.txt`), and over the whole span when the coarse sweep never leaves code 0 or never shows a code other than 31. Both sweeps are placed at the run's own corner. The coarse step is a tenth of the LSB of about 20 mV. Each cell switches once on a DC ramp, so a code that the coarse sweep misses outside the fine sweep needs two cells that switch within 2 mV of each other, away from the other cells, and an encoder that returns to the code it held before. The post script, `python3 -m arum.post.measure dc`, merges the two sweeps and prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method from the fine points. It exits with 1 when a coarse point outside the fine sweep holds another code than the fine sweep's nearer end, when a coarse point and a fine point at the same input give different codes, or when the fine sweep ends less than 10 mV beyond T1 or T31 short of the span's end. It exits with 2 when either sweep is missing or garbled, when the fine step is not 0.25 mV or the coarse step not 2 mV, and when the coarse sweep does not run from 0.3 V to 1.5 V. The sign-off runs it on the RC extraction at every corner and temperature of the specification and at the project's own skewed corners sf and fs (1.8 V, -40, 27 and 125 °C), and 40 times with mismatch at tt.
+The DC ramp (`benches/dc_ramp.sp`) sweeps `vin` of `tiq_adc` twice and writes the decoded code and the supply current of every point of each sweep into its run folder. The coarse sweep runs from 0.3 V to 1.5 V in 2 mV steps (`dc_coarse.txt`). The fine sweep runs in 0.25 mV steps from 10 mV below the last coarse point at code 0 before the first code change to 10 mV above the first coarse point at code 31 after the last change (`dc_fine.txt`), and over the whole span when the coarse sweep never leaves code 0 or never shows a code other than 31. Both sweeps are placed at the run's own corner. The coarse step is a tenth of the LSB of about 20 mV. Each cell switches once on a DC ramp, so a code that the coarse sweep misses outside the fine sweep needs two cells that switch within 2 mV of each other, away from the other cells, and an encoder that returns to the code it held before. The post script, `python3 -m arum.post.measure dc`, merges the two sweeps and prints the input range, DNL, INL, missing codes and mid-scale current by the code-density method from the fine points. It exits with 1 when a coarse point outside the fine sweep holds another code than the fine sweep's nearer end, or when the fine sweep ends less than 10 mV beyond T1 or T31 short of the span's end. It exits with 2 when either sweep is missing or garbled, when the fine step is not 0.25 mV or the coarse step not 2 mV, and when the coarse sweep does not run from 0.3 V to 1.5 V. The sign-off runs it on the RC extraction at every corner and temperature of the specification and at the project's own skewed corners sf and fs (1.8 V, -40, 27 and 125 °C), and 40 times with mismatch at tt.
 
 The full-scale step (`benches/step.sp`) first finds T1, T31 and the LSB at its own corner with a 1 mV DC sweep, then steps `vin` from T1 - 1 LSB to T31 + 1 LSB with a 20 ps edge, holds 6 ns and steps back, with 10 fF on each output. Its post script, `python3 -m arum.post.measure step`, prints `settle_rise_ns`, `settle_fall_ns` and `settle_ns`, each from the 50% point of the input edge to the last moment at which any output bit is outside 10% of its final rail, with the output bit and the thermometer bit that settle last on each edge. The sign-off runs it on the RC extraction at ss, 125 °C. `python3 -m arum.post.plots step WAVE OUTPUT.png` draws both edges of a run's `step_wave.txt` with the figures of the post script marked (`doc/step_sky130.png`).
 
