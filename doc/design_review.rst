@@ -257,3 +257,8 @@ The plan was examined before design work from the requirements and the plan alon
      - moderate
      - The ramp runs a 2 mV sweep over the whole span, the coarsest that the plan allows, and a 0.25 mV sweep from 10 mV below the last coarse point at code 0 to 10 mV above the first at code 31. The post script takes every figure from the fine points and fails on a coarse code outside the fine span that differs from its end code and on a fine sweep that ends within 10 mV of T1 or T31. Coarse points inside the fine span are not compared with it, because in the CI run of 7a3904c a coarse point that landed on a transition of Monte Carlo sample 27 decoded code 28 where the fine sweep gave 30, and the comparison failed the run. A code that two cells open and close within 2 mV of each other outside the fine span is not seen, where the single sweep counted it, and the plan's rule counts a stray coarse code as out of sequence while the post script fails the run. With a 5 mV coarse step one run took 15% to 22% less at tt, 27 °C and 10% to 17% less at ff, 125 °C; the 2 mV step keeps less of that.
      - ``tests/test_measure.py`` (stray codes either side and inside, a margin just inside and outside, steps and files that are not the bench's). With the 5 mV coarse step, ``signoff sim signoff/tiq_sky130.toml dc --samples 0`` and ``dc --corner tt --samples 40`` on the committed sizes repeated every printed figure of the single sweep at the 15 points and the 39 of 40 clean Monte Carlo runs, and the fine points are the same with the 2 mV step.
+   * - R50
+     - Read as covering 1.62 V to 1.98 V, the crossing study left out ss and sf at -40 °C, 1.62 V, which miss DNL and INL.
+     - minor
+     - Documents give the rows at 1.8 V and list the miss.
+     - ``arum:crossings``
